@@ -1,0 +1,50 @@
+# ellwakefilter
+
+CONFIG := signoff/ellwakefilter.toml
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF ?= signoff
+
+.PHONY: all build filter test check signoff lock cases core clean
+
+# Run the whole filter at the typical corner
+all: filter
+
+filter:
+	$(SIGNOFF) sim $(CONFIG) filter --corner typical
+
+# Build the generated views from source
+build: build/core/ellwake_core.sp
+
+build/core/ellwake_core.sp: design/make_core.tcl
+	mkdir -p build/core
+	tclsh design/make_core.tcl $@
+
+# Write the committed core netlist again
+core:
+	tclsh design/make_core.tcl design/ellwake_core.sp
+
+# Measurement tests
+test:
+	tclsh tests/all.tcl
+
+# Tests, then every configuration in full
+check: build test signoff
+
+signoff:
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# Copy the locked limits beside the configuration
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# Write the synthetic test records again
+cases:
+	tclsh tests/cases/make_cases.tcl
+
+clean:
+	rm -rf build

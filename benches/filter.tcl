@@ -1,0 +1,198 @@
+#!/usr/bin/env tclsh
+# Whole-filter transient bench
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Select the variant
+# wake: pd falls and en rises together, then a differential step is fitted.
+# standby: pd falls, en rises after 100 us of standby, and only wake-up is taken.
+# ends: as wake, then the trim code steps from 16 to 0 and on to 31, and the locked duty cycle is
+#   read at each code.
+set variant [expr {[llength $argv] > 0 ? [lindex $argv 0] : "wake"}]
+if {$variant ni {wake standby ends}} {
+    error "unknown variant $variant"
+}
+
+set folder [signoff_env DIR]
+set header [signoff_env HEADER]
+set netlist [signoff_env NETLIST]
+set vdd [signoff_env VDD]
+set vcm [signoff_env VCM]
+
+# Timing
+set refPeriod 250e-9
+set tPd 0.5e-6
+set tEnable [expr {$variant eq "standby" ? $tPd + 100e-6 : $tPd}]
+set tStep [expr {$tEnable + 14e-6}]
+set fitWindow 8e-6
+set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow : $tStep}]
+set segment 8e-6
+if {$variant eq "ends"} {
+    set tStep [expr {$tEnable + 10e-6}]
+    set tStop [expr {$tStep + 2 * $segment}]
+}
+set stepAmplitude 0.2
+set settleWindow 2e-6
+
+# Trim code until the trim search exists
+set code 16
+
+# Write the deck
+kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
+set deck [file join $folder filter.sp]
+set channel [open $deck w]
+puts $channel "* ellwakefilter $variant bench at [signoff_env CORNER]
+.include $header
+.include $netlist
+.include [file join $folder kitcells.spice]
+.include [file join $root design ellwakefilter.sp]
+
+* supply
+Vdd vdd 0 $vdd
+Vss vss 0 0
+
+* common-mode reference with its source resistance
+Vref vcmsrc 0 $vcm
+Rref vcmsrc vcm 200
+Cref vcm 0 2p
+
+* 32 MHz and 4 MHz clocks through 50 ohm, 0.5 ns edges
+Vclk clksrc 0 pulse(0 $vdd 0 0.5n 0.5n 15.125n 31.25n)
+Rclk clksrc clk 50
+Vref4 refsrc 0 pulse(0 $vdd 7n 0.5n 0.5n 124.5n 250n)
+Rref4 refsrc clk_ref 50
+
+* pd falls at $tPd s, en rises at $tEnable s
+Vpd pdsrc 0 pwl(0 $vdd $tPd $vdd [expr {$tPd + 1e-9}] 0)
+Rpd pdsrc pd 50
+Ven ensrc 0 pwl(0 0 $tEnable 0 [expr {$tEnable + 1e-9}] $vdd)
+Ren ensrc en 50"
+if {$variant eq "ends"} {
+    set codes [list $code 0 31]
+} else {
+    set codes [list $code]
+}
+puts $channel "\n* trim codes $codes, each held for one segment after the first"
+for {set bit 0} {$bit < 5} {incr bit} {
+    set points {}
+    set previous {}
+    foreach value $codes index [lsearch -all $codes *] {
+        set level [expr {($value >> $bit) & 1 ? $vdd : 0}]
+        set time [expr {$index == 0 ? 0 : $tStep + ($index - 1) * $segment}]
+        if {$previous ne ""} {
+            lappend points [expr {$time - 10e-9}] $previous
+        }
+        lappend points $time $level
+        set previous $level
+    }
+    puts $channel "Vtrim$bit trimsrc$bit 0 pwl($points)\nRtrim$bit trimsrc$bit trim$bit 1k"
+}
+set half [expr {$variant eq "ends" ? 0.0 : $stepAmplitude / 4.0}]
+puts $channel "
+* differential input step through 500 ohm, 5 ns edge
+Vinp inpsrc 0 pwl(0 $vcm $tStep $vcm [expr {$tStep + 5e-9}] [expr {$vcm + $half}])
+Vinn innsrc 0 pwl(0 $vcm $tStep $vcm [expr {$tStep + 5e-9}] [expr {$vcm - $half}])
+Rinp inpsrc inp 500
+Rinn innsrc inn 500
+
+* next-stage load
+Cloadp outp 0 2p
+Cloadn outn 0 2p
+
+Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd vss ellwakefilter
+
+.options method=gear reltol=1e-4 itl4=100
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(outp) v(outn) v(xdut.phi) i(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb1.tailsrc) v(xdut.xcmfb2.tail) v(xdut.xcmfb2.tailsrc) v(xdut.xcmfb3.tail) v(xdut.xcmfb3.tailsrc)
+tran 0.5n $tStop 0 0.5n
+wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) v(xdut.xcmfb1.tail)-v(xdut.xcmfb1.tailsrc) v(xdut.xcmfb2.tail)-v(xdut.xcmfb2.tailsrc) v(xdut.xcmfb3.tail)-v(xdut.xcmfb3.tailsrc)
+.endc
+.end"
+close $channel
+
+set seconds [run_ngspice $deck [file join $folder filter.log]]
+
+# Read the record
+puts "reading the record"
+set record [::record::read [file join $folder filter.txt]]
+set columns [dict get $record columns]
+lassign $columns times outp outn phi supply tail1 tail2 tail3
+::record::require_span $times 0 [expr {$tStop - 1e-9}] "filter record"
+set cm [lmap p $outp n $outn {expr {0.5 * ($p + $n)}}]
+set diff [lmap p $outp n $outn {expr {$p - $n}}]
+
+# Duty cycle per reference period
+set settleStart [expr {$tStep - $settleWindow}]
+set windows [::duty::per_window $times $phi [expr {$vdd / 2}] $tEnable $tStep $refPeriod]
+set settled {}
+set dutySamples {}
+foreach window $windows {
+    lassign $window centre value
+    lappend dutySamples [list [expr {$centre - $refPeriod / 2}] $value]
+    if {$centre > $settleStart} {
+        lappend settled $value
+    }
+}
+set duty [expr {[tcl::mathop::+ {*}$settled] / [llength $settled]}]
+set spread [expr {([tcl::mathfunc::max {*}$settled] - [tcl::mathfunc::min {*}$settled]) / $duty}]
+puts [format "locked duty cycle %.4f, spread %.2f%% over the last %.1f us" $duty [expr {100 * $spread}] [expr {$settleWindow * 1e6}]]
+if {$spread > 0.03} {
+    error "duty cycle has not settled before the step: spread [format %.1f [expr {100 * $spread}]]%"
+}
+
+# Output common mode in 50 ns bins
+lassign [::record::bin_means $times $cm $tEnable $tStep 50e-9] centres means
+set cmSamples [lmap centre $centres mean $means {list [expr {$centre - 25e-9}] $mean}]
+set cmSettled [::record::mean $times $cm $settleStart $tStep]
+
+# Wake-up
+set wakeDuty [::wakeup::settle_time $dutySamples $duty 0.03 $tEnable rel]
+set wakeCm [::wakeup::settle_time $cmSamples $cmSettled 0.010 $tEnable abs]
+set wake [::wakeup::worst $wakeDuty $wakeCm]
+puts [format "wake-up: duty cycle %.2f us, common mode %.2f us" [expr {$wakeDuty * 1e6}] [expr {$wakeCm * 1e6}]]
+figure wake_us [expr {$wake * 1e6}]
+if {$variant eq "standby"} {
+    exit 0
+}
+
+# Locked duty cycle at the ends of the trim range
+if {$variant eq "ends"} {
+    set locked [list $duty]
+    foreach index {1 2} name {code 0 code 31} {
+        set end [expr {$tStep + $index * $segment}]
+        set values [lmap window [::duty::per_window $times $phi [expr {$vdd / 2}] [expr {$end - $settleWindow}] $end $refPeriod] {lindex $window 1}]
+        set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        set spread [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $mean}]
+        if {$spread > 0.03} {
+            error "duty cycle has not settled at $name: spread [format %.1f [expr {100 * $spread}]]%"
+        }
+        lappend locked $mean
+    }
+    lassign $locked middle low high
+    puts [format "locked duty cycle: %.4f at code 16, %.4f at code 0, %.4f at code 31" $middle $low $high]
+    figure trim_low_pct [expr {100 * (1 - $low / $middle)}]
+    figure trim_high_pct [expr {100 * ($high / $middle - 1)}]
+    exit 0
+}
+
+# Offset, current and headroom before the step
+figure offset_mv [expr {1e3 * [::record::mean $times $diff [expr {$tStep - 1e-6}] $tStep]}]
+figure idd_active_ua [expr {-1e6 * [::record::mean $times $supply $settleStart $tStep]}]
+set tails [lmap column [list $tail1 $tail2 $tail3] {::record::mean $times $column $settleStart $tStep}]
+figure cmfb_tail_mv [expr {1e3 * [tcl::mathfunc::min {*}$tails]}]
+figure output_cm_mv [expr {1e3 * $cmSettled}]
+figure duty [expr {$duty}]
+
+# Step fit on 10 ns bin means
+lassign [::record::bin_means $times $diff [expr {$tStep - 1e-6}] $tStop 10e-9] binTimes binValues
+set fit [::stepfit::fit $binTimes $binValues $tStep $stepAmplitude $fitWindow]
+puts [format "step fit: f0 %.2f kHz, gain %.4f, rms residual %.2f mV" \
+    [expr {[dict get $fit f0] / 1e3}] [dict get $fit gain] [expr {1e3 * [dict get $fit rms]}]]
+figure f3db_khz [expr {[dict get $fit f3db] / 1e3}]
+figure q [dict get $fit q]
+figure dc_gain [dict get $fit gain]
+puts [format "trim code %d, transistor netlist %s, ngspice %.0f s" $code [file tail $netlist] $seconds]

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan, and again later from the plan and the specification alone. Each finding below was worked
+through with numbers. None of the fixes eases a requirement. The last column names the check
+that covers the case; where that check is not built yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Rfb and R2 both crossed give a loop gain of +(w0/s)^2, a right-half-plane pole at
+       +0.52 w0, and the filter latches within about 7 us of the clocks starting.
+     - Blocks
+     - Rfb is the only crossed branch. RQ and R2 are straight.
+     - Row function_typical, and the project row loop_sign on the zero-input offset after
+       wake-up (filter bench).
+   * - R2
+     - A static clk leaves phi in an undefined phase, and the master with phi high has no DC
+       point, so the margins and the noise were read from saturated amplifiers.
+     - Blocks
+     - Standby holds phi high and phib low with both clocks blocked and the master reset.
+       The off-phase is measured with a 1 GH bench inductor across each integrating capacitor.
+     - Stability and noise benches, which fail unless phi is within 50 mV of its rail and
+       every opamp output is in its linear range.
+   * - R3
+     - A master drive taken straight from vcm leaves the Csc switches 80 mV below threshold at
+       ss, 1.08 V, -20 C, so Csc takes 87% of its charge and the master locks d 13% low.
+     - Blocks
+     - vmp and vmn come from a divider on vcm (0.25 V and 0.05 V), so no master switch terminal
+       exceeds 0.25 V.
+     - Row corner at the slow corner. The check that Csc settles within each phase at slow is
+       not built yet and is listed.
+   * - R4
+     - With 1% steps the span above code 16 is exactly 15%, and 1% of wiring on the array
+       brings it to 14.85%.
+     - Blocks
+     - The LSB is 1.15% of Csc at code 16, so the spans are -18.4% and +17.2%.
+     - Rows trim_step and trim_range (csc bench).
+   * - R5
+     - With every switch open in standby, a 2 mV offset ramps integrator 1 to its rail within
+       0.1 ms, and each wake-up starts from a clipped state.
+     - Margin
+     - Standby holds phi high, so the biquad keeps its DC feedback.
+     - Project row wake_from_standby (wake-up after 100 us of standby, typical).
+   * - R6
+     - Finite GBW and Rb loading raise Q to 0.745 to 0.754 against the 0.750 limit, and trim
+       cannot move Q.
+     - Blocks
+     - RQ is predistorted (12 of 18 units) and Q has a budget of 0.7071 +-2%.
+     - Row function_corners.
+   * - R7
+     - The clock gates, a start-up that fights its clamp and a clocked controller add 1.3 to
+       2.1 uA to 1 uA of leakage in power-down.
+     - Blocks
+     - Each clock pin meets a NOR2 with pd first, pd disables the bias start-up, and the
+       controller's clock will be blocked by pd at its input.
+     - Row idd_powerdown with both clocks running at 0.5 ns edges. The controller is not built yet.
+   * - R8
+     - The first error budget summed to 6.5%, a plain binary search errs by up to a whole step,
+       and a model that steps a phase at once misses the opamps' settling.
+     - Margin
+     - The search compares its final code with the neighbour, the model substeps each phase,
+       and the budget is 0.6% + 1.5% + 1.0% + 3%.
+     - Rows model_corner, corner and corner_mismatch. The model and the search are not built yet.
+   * - R9
+     - Integrating the held-phase noise over the mapped band reads Rb low by the square root of
+       d (57 uV against 81 uV at d = 0.5).
+     - Margin
+     - Each source class is mapped on its own, Rb and the amplifiers with a further 1/d.
+     - Row noise, and the tcltest cases noise-1 and noise-2.
+   * - C1
+     - A trim search on the slow-corner model (1.08 V, -20 C) picks a code that hides the drift
+       from 1.2 V, 27 C, so a part that reads 232 kHz in production passes.
+     - Blocks
+     - The trim search is to use block parameters simulated at 1.2 V and 27 C for each process
+       corner, and keep the sign-off-corner parameters for model_corner and THD.
+     - Not built yet (trim search), listed.
+   * - C2
+     - Without pd in the opamp the second-stage gates float in power-down, and a pMOS device
+       that drifts on sends about 16 uA from vdd through the branches to the input pins.
+     - Blocks
+     - ellwake_opamp has a pd pin that ties each second-stage gate to its off rail. The
+       powerdown bench enters power-down from run.
+     - Row idd_powerdown. The bench also prints the input-pin and vcm-pin currents.
+   * - C3
+     - Margins measured with the opamp inputs at 0.4 V (off-phase inductors, master in reset)
+       see a starved input pair at slow and read high.
+     - Margin
+     - A DC source in series with each bench inductor holds the inputs at their run level
+       (0.2 V biquad, 0.15 V master), and the master is measured with its reset open as well.
+     - Stability bench, cases released and off.
+   * - C4
+     - The filter bench sees d of 0.40 to 0.61 only, so a duty-cycle generator that saturates at
+       d = 0.65 at slow passes every row while code 31 cannot be reached.
+     - Blocks
+     - The whole circuit is to be run at codes 0 and 31 at slow and fast, with rows on the
+       averaged d.
+     - Not built yet, listed.
+   * - C5
+     - A supply ramp with pd low and en high can leave the controller's flops with run high and a
+       random trim code.
+     - Blocks
+     - ellwake_ctrl is to reset every flop asynchronously from pd and from a power-on reset.
+       The present top has no trim register, and the trim pins drive the Csc switches directly.
+     - Not built yet (ellwake_ctrl), listed.

@@ -1,0 +1,230 @@
+# Measurement procedures
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach name {record stepfit duty wakeup noisemap loopgain} {
+    source [file join $root measure $name.tcl]
+}
+set cases [file join $root tests cases]
+
+proc load_case {name} {
+    global cases
+    return [::record::read [file join $cases $name]]
+}
+
+proc fit_case {name window} {
+    set record [load_case $name]
+    ::stepfit::fit [::record::column $record time] [::record::column $record vdiff] 2e-6 0.2 $window
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Step fit
+test stepfit-1 {250 kHz Butterworth step} -body {
+    set fit [fit_case step_250k.txt 8e-6]
+    list [near [dict get $fit f3db] 250e3 1.5e3] [near [dict get $fit q] 0.7071 0.01] \
+        [near [dict get $fit gain] 1.0 0.01] [near [dict get $fit baseline] 0.003 0.001]
+} -result {1 1 1 1}
+
+test stepfit-2 {half the corner and a higher Q are told apart} -body {
+    set fit [fit_case step_125k_q09.txt 16e-6]
+    list [near [dict get $fit f0] 125e3 1e3] [near [dict get $fit q] 0.9 0.01] \
+        [near [dict get $fit f3db] [::stepfit::f3db 125e3 0.9] 1.5e3]
+} -result {1 1 1}
+
+test stepfit-3 {an inverted output gives a negative gain, not another corner} -body {
+    set fit [fit_case step_inverted.txt 8e-6]
+    list [near [dict get $fit gain] -1.0 0.01] [near [dict get $fit f3db] 250e3 1.5e3]
+} -result {1 1}
+
+test stepfit-4 {a record shorter than the fit window fails} -body {
+    fit_case step_truncated.txt 8e-6
+} -returnCodes error -match glob -result {step fit: record spans*}
+
+test stepfit-5 {a garbled sample fails} -body {
+    fit_case step_garbled.txt 8e-6
+} -returnCodes error -match glob -result {*not a number}
+
+test stepfit-6 {a line cut short fails} -body {
+    fit_case step_cut_line.txt 8e-6
+} -returnCodes error -match glob -result {*has 1 fields, expected 2}
+
+test stepfit-7 {f3db equals f0 at Q of 0.7071 and falls below it at lower Q} -body {
+    list [near [::stepfit::f3db 250e3 [expr {sqrt(0.5)}]] 250e3 1] [expr {[::stepfit::f3db 250e3 0.6] < 250e3}]
+} -result {1 1}
+
+# Bin means
+test bins-1 {bin means of a ramp and a step} -body {
+    lassign [::record::bin_means {0 1 2 3 4} {0 1 2 3 4} 0 4 2] centres means
+    lassign [::record::bin_means {0 0.999 1.001 4} {0 0 5 5} 0 4 1] stepCentres stepMeans
+    list $centres $means [near [lindex $stepMeans 0] 0.00125 1e-9] [near [lindex $stepMeans 1] 4.99875 1e-9] [lindex $stepMeans 3]
+} -result {{1.0 3.0} {1.0 3.0} 1 1 5.0}
+
+test bins-2 {bins past the record fail} -body {
+    ::record::bin_means {0 1 2} {0 1 2} 0 3 1
+} -returnCodes error -match glob -result {bin means: record spans*}
+
+# Raw files
+test raw-1 {an ASCII raw file with a name holding spaces} -body {
+    set raw [::record::read_raw [file join $cases noise_two_points.raw]]
+    list [dict get $raw names] [dict get $raw columns]
+} -result {{frequency onoise_r.x1.r2 {onoise_n.x1.xr1.nr1_body thermal noise}} {{1.000000e+03 1.000000e+04} {2.000000e-08 2.500000e-08} {3.000000e-08 3.500000e-08}}}
+
+test raw-2 {a raw file cut short fails} -body {
+    ::record::read_raw [file join $cases noise_cut.raw]
+} -returnCodes error -match glob -result {*point 1 is missing or garbled}
+
+# Duty cycle
+proc duty_case {name} {
+    set record [load_case $name]
+    ::duty::per_window [::record::column $record time] [::record::column $record phi] 0.6 0 500e-9 250e-9
+}
+
+test duty-1 {duty cycle in two windows, low then high} -body {
+    lassign [duty_case phi_30_60.txt] first second
+    list [near [lindex $first 1] 0.30 0.002] [near [lindex $second 1] 0.60 0.002] [near [lindex $first 0] 125e-9 1e-12]
+} -result {1 1 1}
+
+test duty-2 {an inverted clock reads as the complement, high then low} -body {
+    lassign [duty_case phi_60_30_inverted.txt] first second
+    list [near [lindex $first 1] 0.40 0.002] [near [lindex $second 1] 0.70 0.002]
+} -result {1 1}
+
+test duty-3 {windows past the end of the record fail} -body {
+    set record [load_case phi_30_60.txt]
+    ::duty::per_window [::record::column $record time] [::record::column $record phi] 0.6 0 750e-9 250e-9
+} -returnCodes error -match glob -result {duty cycle: record spans*}
+
+# Wake-up
+test wakeup-1 {settles after the last sample outside the band} -body {
+    set samples {{0 0.2} {1e-6 0.4} {2e-6 0.49} {3e-6 0.512} {4e-6 0.504} {5e-6 0.5}}
+    list [::wakeup::settle_time $samples 0.5 0.03 0 rel] [::wakeup::settle_time $samples 0.5 0.005 0.5e-6 abs]
+} -result {2e-6 3.5e-6}
+
+test wakeup-2 {an undershoot that leaves the band again counts} -body {
+    set samples {{0 0.2} {1e-6 0.5} {2e-6 0.45} {3e-6 0.5} {4e-6 0.5}}
+    ::wakeup::settle_time $samples 0.5 0.03 0 rel
+} -result 3e-6
+
+test wakeup-3 {a record that never settles fails} -body {
+    ::wakeup::settle_time {{0 0.2} {1e-6 0.3} {2e-6 0.4}} 0.5 0.03 0 rel
+} -returnCodes error -match glob -result {*still outside*}
+
+test wakeup-4 {the worst of two times, in both orders} -body {
+    list [::wakeup::worst 3.5e-6 7.25e-6] [::wakeup::worst 7.25e-6 3.5e-6]
+} -result {7.25e-6 7.25e-6}
+
+test wakeup-5 {a garbled time fails} -body {
+    ::wakeup::worst 3.5e-6 nan?
+} -returnCodes error -match glob -result {*is not a time}
+
+# Noise mapping
+proc noise_case {} {
+    set record [load_case noise_white.txt]
+    set frequencies [::record::column $record frequency]
+    set classes {}
+    foreach class {branch bias amplifier} {
+        dict set classes $class [::record::column $record $class]
+    }
+    return [list $frequencies $classes]
+}
+
+test noise-1 {white densities at d = 0.5 give the known rms values} -body {
+    lassign [noise_case] frequencies classes
+    set result [::noisemap::map $frequencies $classes 0.5 1e3 250e3]
+    set band [expr {(250e3 - 1e3) / 0.5}]
+    list [near [dict get $result branch] [expr {sqrt(4e-14 * $band)}] 1e-9] \
+        [near [dict get $result bias] [expr {sqrt(1e-14 * $band / 0.5)}] 1e-9] \
+        [near [dict get $result amplifier] [expr {sqrt(2e-14 * $band * 1.25 / 0.5)}] 1e-9] \
+        [near [dict get $result total] [expr {sqrt($band * (4e-14 + 1e-14 / 0.5 + 2.5e-14 / 0.5))}] 1e-9]
+} -result {1 1 1 1}
+
+test noise-2 {a lower duty cycle widens the band and raises the unswitched sources} -body {
+    lassign [noise_case] frequencies classes
+    set high [::noisemap::map $frequencies $classes 0.5 1e3 250e3]
+    set low [::noisemap::map $frequencies $classes 0.25 1e3 250e3]
+    list [near [expr {[dict get $low branch] / [dict get $high branch]}] [expr {sqrt(2)}] 1e-3] \
+        [near [expr {[dict get $low bias] / [dict get $high bias]}] 2.0 1e-3]
+} -result {1 1}
+
+test noise-3 {a spectrum that stops short of the mapped band fails} -body {
+    lassign [noise_case] frequencies classes
+    ::noisemap::map $frequencies $classes 0.1 1e3 250e3
+} -returnCodes error -match glob -result {noise integral: spectrum spans*}
+
+test noise-4 {a negative density fails} -body {
+    ::noisemap::integrate {1e3 1e4 1e5 1e6} {1e-14 -1e-14 1e-14 1e-14} 1e3 5e5
+} -returnCodes error -match glob -result {*not a non-negative number}
+
+test noise-5 {an unknown source class fails} -body {
+    ::noisemap::map {1e3 1e7} {switch {1e-14 1e-14}} 0.5 1e3 250e3
+} -returnCodes error -match glob -result {*unknown source class switch}
+
+# Loop gain
+proc two_pole_loop {gain p1 p2 frequencies} {
+    lmap f $frequencies {
+        # T = gain / ((1 + j f/p1) (1 + j f/p2))
+        set re [expr {1.0 - $f * $f / ($p1 * $p2)}]
+        set im [expr {$f / $p1 + $f / $p2}]
+        set norm [expr {$re * $re + $im * $im}]
+        list [expr {$gain * $re / $norm}] [expr {-$gain * $im / $norm}]
+    }
+}
+set loopFrequencies {}
+for {set step 0} {$step <= 120} {incr step} {
+    lappend loopFrequencies [expr {10 ** ($step / 15.0)}]
+}
+
+test loopgain-1 {phase margin of a two-pole loop} -body {
+    # Crossing near 1 MHz with the second pole at 1 MHz gives 45 deg less the first pole's 90
+    set values [two_pole_loop 1e4 100.0 1e6 $loopFrequencies]
+    lassign [::loopgain::phase_margin $loopFrequencies $values] margin crossing
+    list [near $margin 51.8 0.5] [near [expr {$crossing / 1e6}] 0.786 0.01]
+} -result {1 1}
+
+test loopgain-2 {a second pole at half the frequency gives a smaller margin} -body {
+    set values [two_pole_loop 1e4 100.0 0.5e6 $loopFrequencies]
+    lassign [::loopgain::phase_margin $loopFrequencies $values] margin
+    near $margin 38.2 0.5
+} -result 1
+
+test loopgain-3 {a positive feedback loop fails} -body {
+    set values [lmap value [two_pole_loop 1e4 100.0 1e6 $loopFrequencies] {lmap part $value {expr {-$part}}}]
+    ::loopgain::phase_margin $loopFrequencies $values
+} -returnCodes error -match glob -result {*not negative feedback}
+
+test loopgain-4 {a sweep that stops before the crossing fails} -body {
+    set values [two_pole_loop 1e4 100.0 1e6 $loopFrequencies]
+    ::loopgain::phase_margin [lrange $loopFrequencies 0 80] [lrange $values 0 80]
+} -returnCodes error -match glob -result {*does not fall below 1*}
+
+test loopgain-5 {the two injections combine into the loop gain} -body {
+    # Driver gain A = 100, impedance ratio Zs/Zl = 0.25: Tv = A + z, Ti = (1 + A)/z, T = A/(1 + z)
+    lassign [::loopgain::combine {100.25 0} {404.0 0}] re im
+    list [near $re 80.0 1e-9] [near $im 0.0 1e-9]
+} -result {1 1}
+
+test loopgain-6 {a loop that rises from below 1, as one closed only by an inductor does} -body {
+    # T = 20 s/(s + z) / (1 + s/p2) with z at 1 kHz and p2 at 1 MHz, crossing near 20 MHz
+    set values [lmap f $loopFrequencies {
+        set a [expr {$f / 1e3}]
+        set b [expr {$f / 1e6}]
+        # 20 j a / ((1 + j a) (1 + j b))
+        set re [expr {1.0 - $a * $b}]
+        set im [expr {$a + $b}]
+        set norm [expr {$re * $re + $im * $im}]
+        list [expr {20.0 * $a * $im / $norm}] [expr {20.0 * $a * $re / $norm}]
+    }]
+    lassign [::loopgain::phase_margin $loopFrequencies $values] margin crossing
+    list [near $margin 92.9 0.5] [near [expr {$crossing / 1e6}] 19.97 0.1]
+} -result {1 1}
+
+test loopgain-7 {a garbled value fails} -body {
+    ::loopgain::phase_margin {1 2 3} {{1 0} {0.5 x} {0.1 0}}
+} -returnCodes error -match glob -result {*is not a complex number}
+
+cleanupTests
