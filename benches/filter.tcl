@@ -23,9 +23,9 @@ set vcm [signoff_env VCM]
 set refPeriod 250e-9
 set tPd 0.5e-6
 set tEnable [expr {$variant eq "standby" ? $tPd + 100e-6 : $tPd}]
-set tStep [expr {$tEnable + 14e-6}]
-set fitWindow 8e-6
-set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow : $tStep}]
+set tStep [expr {$tEnable + 12e-6}]
+set fitWindow 6e-6
+set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow + 50e-9 : $tStep}]
 set segment 8e-6
 if {$variant eq "ends"} {
     set tStep [expr {$tEnable + 10e-6}]
@@ -87,11 +87,13 @@ for {set bit 0} {$bit < 5} {incr bit} {
     }
     puts $channel "Vtrim$bit trimsrc$bit 0 pwl($points)\nRtrim$bit trimsrc$bit trim$bit 1k"
 }
-set half [expr {$variant eq "ends" ? 0.0 : $stepAmplitude / 4.0}]
+set half [expr {$variant eq "ends" ? 0.0 : $stepAmplitude / 2.0}]
+set bias 0.5e-3
 puts $channel "
 * differential input step through 500 ohm, 5 ns edge
-Vinp inpsrc 0 pwl(0 $vcm $tStep $vcm [expr {$tStep + 5e-9}] [expr {$vcm + $half}])
-Vinn innsrc 0 pwl(0 $vcm $tStep $vcm [expr {$tStep + 5e-9}] [expr {$vcm - $half}])
+* A 1 mV differential input comes first, so that a latched loop rails even in a symmetric netlist.
+Vinp inpsrc 0 pwl(0 [expr {$vcm + $bias}] $tStep [expr {$vcm + $bias}] [expr {$tStep + 5e-9}] [expr {$vcm + $bias + $half}])
+Vinn innsrc 0 pwl(0 [expr {$vcm - $bias}] $tStep [expr {$vcm - $bias}] [expr {$tStep + 5e-9}] [expr {$vcm - $bias - $half}])
 Rinp inpsrc inp 500
 Rinn innsrc inn 500
 
@@ -101,15 +103,17 @@ Cloadn outn 0 2p
 
 Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd vss ellwakefilter
 
-.options method=gear reltol=1e-4 itl4=100
+.options method=gear reltol=1e-3 itl4=100 klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(outp) v(outn) v(xdut.phi) i(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb1.tailsrc) v(xdut.xcmfb2.tail) v(xdut.xcmfb2.tailsrc) v(xdut.xcmfb3.tail) v(xdut.xcmfb3.tailsrc)
-tran 0.5n $tStop 0 0.5n
-wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) v(xdut.xcmfb1.tail)-v(xdut.xcmfb1.tailsrc) v(xdut.xcmfb2.tail)-v(xdut.xcmfb2.tailsrc) v(xdut.xcmfb3.tail)-v(xdut.xcmfb3.tailsrc)
+* Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
+optran 0 0 0 10n 10u 5u
+save v(outp) v(outn) v(xdut.phi) i(vdd) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail)
+tran 2n $tStop 0 2n
+wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail)
 .endc
 .end"
 close $channel
@@ -144,9 +148,9 @@ if {$spread > 0.03} {
     error "duty cycle has not settled before the step: spread [format %.1f [expr {100 * $spread}]]%"
 }
 
-# Output common mode in 50 ns bins
-lassign [::record::bin_means $times $cm $tEnable $tStep 50e-9] centres means
-set cmSamples [lmap centre $centres mean $means {list [expr {$centre - 25e-9}] $mean}]
+# Output common mode per reference period
+lassign [::record::bin_means $times $cm $tEnable $tStep $refPeriod] centres means
+set cmSamples [lmap centre $centres mean $means {list [expr {$centre - $refPeriod / 2}] $mean}]
 set cmSettled [::record::mean $times $cm $settleStart $tStep]
 
 # Wake-up
@@ -180,6 +184,7 @@ if {$variant eq "ends"} {
 }
 
 # Offset, current and headroom before the step
+# The output offset carries the 1 mV input, so it reads about 1 mV unless the loop latches.
 figure offset_mv [expr {1e3 * [::record::mean $times $diff [expr {$tStep - 1e-6}] $tStep]}]
 figure idd_active_ua [expr {-1e6 * [::record::mean $times $supply $settleStart $tStep]}]
 set tails [lmap column [list $tail1 $tail2 $tail3] {::record::mean $times $column $settleStart $tStep}]
@@ -188,7 +193,7 @@ figure output_cm_mv [expr {1e3 * $cmSettled}]
 figure duty [expr {$duty}]
 
 # Step fit on 10 ns bin means
-lassign [::record::bin_means $times $diff [expr {$tStep - 1e-6}] $tStop 10e-9] binTimes binValues
+lassign [::record::bin_means $times $diff [expr {$tStep - 1e-6 - 20e-9}] [expr {$tStop - 1e-9}] 10e-9] binTimes binValues
 set fit [::stepfit::fit $binTimes $binValues $tStep $stepAmplitude $fitWindow]
 puts [format "step fit: f0 %.2f kHz, gain %.4f, rms residual %.2f mV" \
     [expr {[dict get $fit f0] / 1e3}] [dict get $fit gain] [expr {1e3 * [dict get $fit rms]}]]

@@ -60,6 +60,8 @@ set wr_singlescale
 set wr_vecnames
 set filetype=ascii
 option numdgt=7
+* Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
+optran 0 0 0 10n 10u 5u
 op
 wrdata [file join $folder noise_op.txt] v(xdut.phi) v(xdut.phib) v(outp) v(outn) v(xdut.out1p) v(xdut.out1n)
 ac dec 20 1k 100meg
@@ -75,13 +77,13 @@ close $channel
 run_ngspice $deck [file join $folder noise.log]
 
 # Operating point of the held on-phase
-set op [::record::read [file join $folder noise_op.txt]]
-set level {{name} {lindex [::record::column $op $name] 0}}
-if {[apply $level v(xdut.phi)] < $vdd - 0.05 || [apply $level v(xdut.phib)] > 0.05} {
+set op [::record::read [file join $folder noise_op.txt] 1]
+set level {{record name} {lindex [::record::column $record $name] 0}}
+if {[apply $level $op v(xdut.phi)] < $vdd - 0.05 || [apply $level $op v(xdut.phib)] > 0.05} {
     error "standby does not hold phi high and phib low"
 }
 foreach net {v(outp) v(outn) v(xdut.out1p) v(xdut.out1n)} {
-    set value [apply $level $net]
+    set value [apply $level $op $net]
     if {$value < 0.15 || $value > $vdd - 0.15} {
         error "opamp output $net at [format %.3f $value] V is outside its linear range"
     }

@@ -43,6 +43,8 @@ Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd 0
 .control
 set num_threads=1
 save i(vdd) i(vinp) i(vinn) i(vref)
+* Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
+optran 0 0 0 10n 10u 5u
 tran 0.5n 9u 0 0.5n
 meas tran supply avg i(vdd) from=8u to=9u
 meas tran inputp avg i(vinp) from=8u to=9u

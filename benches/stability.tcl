@@ -35,7 +35,7 @@ set masterBridges {vgmp vintp 0.25 vgmn vintn 0.25}
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 lassign [top_body] ports body
 
-proc write_deck {case} {
+proc write_deck {case pass} {
     global folder header netlist vdd vcm loops body bridges masterBridges root
 
     # Rewire the opamps for every break
@@ -54,7 +54,7 @@ proc write_deck {case} {
         set lines [rewire $lines Xdutygen {4 phi_free 5 phib_free}]
     }
 
-    set deck [file join $folder stability_$case.sp]
+    set deck [file join $folder stability_${case}_$pass.sp]
     set channel [open $deck w]
     puts $channel "* ellwakefilter loop stability, $case case, at [signoff_env CORNER]
 .include $header
@@ -93,8 +93,17 @@ Vtrim0 trim0 0 0
     if {$case in {released off}} {
         lappend bridged {*}$masterBridges
     }
+    # The prepare pass shorts each bridge, since a 1 GH bridge cannot build up its DC current within
+    # a supply ramp. The DC solution is the same, and the measure pass starts from it.
     foreach {input output level} $bridged {
-        puts $channel "Lbridge_$input $input bridge_$input 1G\nVbridge_$input bridge_$input $output [expr {-$level}]"
+        if {$pass eq "prepare"} {
+            puts $channel "Vbridge_$input $input $output [expr {-$level}]"
+        } else {
+            puts $channel "Lbridge_$input $input bridge_$input 1G\nVbridge_$input bridge_$input $output [expr {-$level}]"
+        }
+    }
+    if {$pass eq "measure"} {
+        puts $channel ".include [file join $folder nodeset_$case.spice]"
     }
 
     puts $channel "\n* top, flattened with the opamps' inputs and common-mode pins broken"
@@ -110,6 +119,12 @@ Vtrim0 trim0 0 0
     }
 
     puts $channel "\n.options reltol=1e-4\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7"
+    if {$pass eq "prepare"} {
+        puts $channel "* Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit."
+        puts $channel "optran 0 0 0 10n 10u 5u\nop\nset filetype=ascii\nwrite [file join $folder op_$case.raw]\n.endc\n.end"
+        close $channel
+        return $deck
+    }
     puts $channel "op\nwrdata [file join $folder op_$case.txt] v(phi) v(phib) v(out1p) v(out1n) v(outp) v(outn) v(vintp) v(vintn) v(vg1p) v(vg2p) v(vgmp)"
     foreach {name instance pins mode} $loops {
         set nets [lmap {index net} $pins {set net}]
@@ -145,10 +160,10 @@ Vtrim0 trim0 0 0
 # Check the operating point of a case
 proc check_op {case} {
     global folder vdd
-    set record [::record::read [file join $folder op_$case.txt]]
-    set value {{name} {lindex [::record::column $record $name] 0}}
-    set phi [apply $value v(phi)]
-    set phib [apply $value v(phib)]
+    set record [::record::read [file join $folder op_$case.txt] 1]
+    set value {{record name} {lindex [::record::column $record $name] 0}}
+    set phi [apply $value $record v(phi)]
+    set phib [apply $value $record v(phib)]
     if {$case eq "off"} {
         set phaseOk [expr {$phi < 0.05 && $phib > $vdd - 0.05}]
     } else {
@@ -158,18 +173,46 @@ proc check_op {case} {
         error "$case case: phi [format %.3f $phi] V and phib [format %.3f $phib] V are not in the phase the case needs"
     }
     foreach net {out1p out1n outp outn vintp vintn} {
-        set level [apply $value v($net)]
+        set level [apply $value $record v($net)]
         if {$level < 0.15 || $level > $vdd - 0.15} {
             error "$case case: opamp output $net at [format %.3f $level] V is outside its linear range"
         }
     }
     puts [format "%s case: phi %.3f V, outputs in range, inputs %.3f %.3f %.3f V" $case $phi \
-        [apply $value v(vg1p)] [apply $value v(vg2p)] [apply $value v(vgmp)]]
+        [apply $value $record v(vg1p)] [apply $value $record v(vg2p)] [apply $value $record v(vgmp)]]
+}
+
+# Write a node's operating point as a nodeset for each circuit node of the prepare pass
+proc write_nodesets {case} {
+    global folder
+    set raw [::record::read_raw [file join $folder op_$case.raw]]
+    set channel [open [file join $folder nodeset_$case.spice] w]
+    set count 0
+    foreach name [dict get $raw names] column [dict get $raw columns] {
+        if {[regexp {^v\(([^#()]+)\)$} $name -> node] && $node ne "0"} {
+            puts $channel ".nodeset v($node)=[lindex $column 0]"
+            incr count
+        }
+    }
+    close $channel
+    if {$count < 100} {
+        error "$case case: only $count node voltages in the prepare pass"
+    }
+    puts "$case case: $count nodesets from the prepare pass"
 }
 
 # Run every case and print each loop's margin
 foreach case $cases {
-    run_ngspice [write_deck $case] [file join $folder stability_$case.log]
+    run_ngspice [write_deck $case prepare] [file join $folder stability_${case}_prepare.log]
+    write_nodesets $case
+    set log [file join $folder stability_${case}_measure.log]
+    run_ngspice [write_deck $case measure] $log
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[string match "*Transient op*" $text] || [string match "*stepping failed*" $text]} {
+        error "$case case: the measure pass left Newton for its operating point ($log)"
+    }
     check_op $case
     foreach {name instance pins mode} $loops {
         set tv [::record::read [file join $folder tv_${case}_$name.txt]]

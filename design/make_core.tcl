@@ -128,6 +128,9 @@ foreach {side other} {p n n p} {
     for {set index 1} {$index <= 6} {incr index} {
         lappend body "XCf${side}_$index $top vss cap_cmim $cell \$ fixed part, 6 cells of the C cell so C/Csc tracks"
     }
+    for {set index 1} {$index <= 4} {incr index} {
+        lappend body "XCg${side}_$index $top vss cap_cmim $trimCell \$ four trim cells lift Csc 4.7% against the opamps' finite GBW"
+    }
     for {set bit 0} {$bit < 5} {incr bit} {
         set count [expr {1 << $bit}]
         lappend body "* trim bit $bit, $side side"

@@ -21,10 +21,11 @@ proc ::loopgain::combine {tv ti} {
 }
 
 # Phase margin in degrees of a loop gain given as lists of frequency and complex values.
-# The loop gain peaks above 1 with a phase near 0 degrees, as a negative feedback loop has it,
-# and the margin is read where it next falls through 1. The peak need not be at the lowest
-# frequency, since a loop closed at DC only through a bench inductor rises from below 1.
-# Returns {margin crossing}.
+# The margin is read where the loop gain last falls through 1, the amplifier's crossover.
+# Below it the loop gain may rise from under 1, as a loop closed at DC only by a bench inductor
+# does, or sit near -180 deg, as at an integrator's input where the other integrator closes a
+# second loop back through RQ while this one is broken. A phase above 0 deg at the crossing is
+# positive feedback and fails. Returns {margin crossing}.
 proc ::loopgain::phase_margin {frequencies values} {
     if {[llength $frequencies] != [llength $values] || [llength $frequencies] < 3} {
         error "phase margin: [llength $frequencies] frequencies against [llength $values] values"
@@ -52,8 +53,8 @@ proc ::loopgain::phase_margin {frequencies values} {
     }
 
     # Peak of the loop gain
-    set peak 0
     set count [llength $frequencies]
+    set peak 0
     for {set index 1} {$index < $count} {incr index} {
         if {[lindex $magnitudes $index] > [lindex $magnitudes $peak]} {
             set peak $index
@@ -62,27 +63,27 @@ proc ::loopgain::phase_margin {frequencies values} {
     if {[lindex $magnitudes $peak] <= 1.0} {
         error "phase margin: the loop gain never exceeds 1 (peak [format %.3g [lindex $magnitudes $peak]])"
     }
-    set peakPhase [lindex $phases $peak]
-    set turns [expr {round($peakPhase / 360.0)}]
-    set phases [lmap phase $phases {expr {$phase - 360.0 * $turns}}]
-    if {abs([lindex $phases $peak]) > 60.0} {
-        error "phase margin: loop phase [format %.1f [lindex $phases $peak]] deg at the peak gain, so the loop is not negative feedback"
+    if {[lindex $magnitudes end] > 1.0} {
+        error "phase margin: the loop gain does not fall below 1 by [lindex $frequencies end] Hz"
     }
 
-    # First fall through 1 after the peak
-    for {set index [expr {$peak + 1}]} {$index < $count} {incr index} {
-        set m1 [lindex $magnitudes $index]
-        if {$m1 <= 1.0} {
-            set m0 [lindex $magnitudes [expr {$index - 1}]]
-            set f0 [lindex $frequencies [expr {$index - 1}]]
-            set f1 [lindex $frequencies $index]
-            set share [expr {log($m0) / (log($m0) - log($m1))}]
-            set crossing [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
-            set p0 [lindex $phases [expr {$index - 1}]]
-            set p1 [lindex $phases $index]
-            set phase [expr {$p0 + $share * ($p1 - $p0)}]
-            return [list [expr {180.0 + $phase}] $crossing]
-        }
+    # Last fall through 1
+    for {set index [expr {$count - 1}]} {[lindex $magnitudes [expr {$index - 1}]] <= 1.0} {incr index -1} {}
+    set m0 [lindex $magnitudes [expr {$index - 1}]]
+    set m1 [lindex $magnitudes $index]
+    set f0 [lindex $frequencies [expr {$index - 1}]]
+    set f1 [lindex $frequencies $index]
+    set share [expr {log($m0) / (log($m0) - log($m1))}]
+    set crossing [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+    set p0 [lindex $phases [expr {$index - 1}]]
+    set p1 [lindex $phases $index]
+    set phase [expr {$p0 + $share * ($p1 - $p0)}]
+
+    # Margin from the phase at the crossing, taken into -180 to 180 deg
+    set phase [expr {$phase - 360.0 * round($phase / 360.0)}]
+    set margin [expr {180.0 + $phase}]
+    if {$margin > 180.0} {
+        error "phase margin: loop phase [format %.1f $phase] deg at the crossing, so the loop is not negative feedback"
     }
-    error "phase margin: the loop gain does not fall below 1 by [lindex $frequencies end] Hz"
+    return [list $margin $crossing]
 }

@@ -4,7 +4,8 @@ namespace eval ::record {}
 
 # Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale set.
 # Returns a dict: names -> column names, columns -> list of column lists.
-proc ::record::read {path} {
+# An operating point is a table of one row, read with a minimum of 1.
+proc ::record::read {path {minimum 2}} {
     if {![file readable $path]} {
         error "record $path: cannot be read"
     }
@@ -35,8 +36,8 @@ proc ::record::read {path} {
         }
         lappend rows $line
     }
-    if {[llength $rows] < 2} {
-        error "record $path: fewer than two samples"
+    if {[llength $rows] < $minimum} {
+        error "record $path: fewer than $minimum samples"
     }
 
     set columns {}

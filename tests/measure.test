@@ -57,6 +57,16 @@ test stepfit-7 {f3db equals f0 at Q of 0.7071 and falls below it at lower Q} -bo
     list [near [::stepfit::f3db 250e3 [expr {sqrt(0.5)}]] 250e3 1] [expr {[::stepfit::f3db 250e3 0.6] < 250e3}]
 } -result {1 1}
 
+# Operating point
+test record-1 {an operating point reads as one row} -body {
+    set record [::record::read [file join $cases op_point.txt] 1]
+    ::record::column $record v(out1p)
+} -result 0.39
+
+test record-2 {a one-row table fails where a waveform is needed} -body {
+    load_case op_point.txt
+} -returnCodes error -match glob -result {*fewer than 2 samples}
+
 # Bin means
 test bins-1 {bin means of a ramp and a step} -body {
     lassign [::record::bin_means {0 1 2 3 4} {0 1 2 3 4} 0 4 2] centres means
@@ -221,6 +231,23 @@ test loopgain-6 {a loop that rises from below 1, as one closed only by an induct
     }]
     lassign [::loopgain::phase_margin $loopFrequencies $values] margin crossing
     list [near $margin 92.9 0.5] [near [expr {$crossing / 1e6}] 19.97 0.1]
+} -result {1 1}
+
+test loopgain-8 {a loop near -180 deg at low frequency is read at its last crossing} -body {
+    # T = -1e4 (1 - j f/1 kHz) / ((1 + j f/100 Hz) (1 + j f/10 kHz) (1 + j f/10 MHz)), crossing 7.86 MHz
+    set values [lmap f $loopFrequencies {
+        set value [list -1e4 [expr {1e4 * $f / 1e3}]]
+        foreach pole {1e2 1e4 1e7} {
+            lassign $value a b
+            set c 1.0
+            set d [expr {$f / $pole}]
+            set norm [expr {$c * $c + $d * $d}]
+            set value [list [expr {($a * $c + $b * $d) / $norm}] [expr {($b * $c - $a * $d) / $norm}]]
+        }
+        set value
+    }]
+    lassign [::loopgain::phase_margin $loopFrequencies $values] margin crossing
+    list [near $margin 51.9 0.5] [near [expr {$crossing / 1e6}] 7.86 0.1]
 } -result {1 1}
 
 test loopgain-7 {a garbled value fails} -body {
