@@ -103,14 +103,14 @@ Cloadn outn 0 2p
 
 Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd vss ellwakefilter
 
-.options method=gear reltol=1e-3 itl4=100 klu
+.options method=gear reltol=1e-3 itl4=100
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
-optran 0 0 0 10n 10u 5u
+optran 0 0 0 1n 10u 5u
 save v(outp) v(outn) v(xdut.phi) i(vdd) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail)
 tran 2n $tStop 0 2n
 wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail)

@@ -23,20 +23,15 @@ set loops {
 # on: standby as the pins leave it, phi held high and the master in reset.
 # released: standby with the master's reset open, its integrating capacitors bridged by a bench
 #   inductor with a source that holds its inputs at their run level.
-# off: the off-phase, phi low and phib high from the bench, every integrating capacitor bridged
-#   the same way, so the inductors are the only DC paths.
-# The master's inputs sit near 0.15 V and the biquad's near 0.2 V in run, and the sources hold them there.
-set cases {on released off}
-set bridges {
-    vg1p out1p 0.2 vg1n out1n 0.2 vg2p outp 0.2 vg2n outn 0.2
-}
+# The master's inputs sit near 0.15 V in run, and the sources hold them there.
+set cases {on released}
 set masterBridges {vgmp vintp 0.25 vgmn vintn 0.25}
 
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 lassign [top_body] ports body
 
-proc write_deck {case pass} {
-    global folder header netlist vdd vcm loops body bridges masterBridges root
+proc write_deck {case} {
+    global folder header netlist vdd vcm loops body masterBridges root
 
     # Rewire the opamps for every break
     set lines $body
@@ -47,14 +42,11 @@ proc write_deck {case pass} {
         }
         set lines [rewire $lines $instance $changes]
     }
-    if {$case in {released off}} {
+    if {$case eq "released"} {
         set lines [rewire $lines Xmaster {10 vdd}]
     }
-    if {$case eq "off"} {
-        set lines [rewire $lines Xdutygen {4 phi_free 5 phib_free}]
-    }
 
-    set deck [file join $folder stability_${case}_$pass.sp]
+    set deck [file join $folder stability_$case.sp]
     set channel [open $deck w]
     puts $channel "* ellwakefilter loop stability, $case case, at [signoff_env CORNER]
 .include $header
@@ -83,27 +75,15 @@ Vtrim2 trim2 0 0
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 "
-    if {$case eq "off"} {
-        puts $channel "* phases held in the off-phase\nVphi phi 0 0\nVphib phib 0 $vdd\n"
-    }
     set bridged {}
-    if {$case eq "off"} {
-        lappend bridged {*}$bridges
-    }
-    if {$case in {released off}} {
+    if {$case eq "released"} {
         lappend bridged {*}$masterBridges
     }
-    # The prepare pass shorts each bridge, since a 1 GH bridge cannot build up its DC current within
-    # a supply ramp. The DC solution is the same, and the measure pass starts from it.
+    # Bridge with 20 mH rather than 1 GH, because the operating point comes from a supply ramp and a
+    # 1 GH bridge cannot build up its DC current within it. At the crossovers, above 3 MHz, each
+    # bridge is over 30 times the reactance of the 5 pF capacitor it spans.
     foreach {input output level} $bridged {
-        if {$pass eq "prepare"} {
-            puts $channel "Vbridge_$input $input $output [expr {-$level}]"
-        } else {
-            puts $channel "Lbridge_$input $input bridge_$input 1G\nVbridge_$input bridge_$input $output [expr {-$level}]"
-        }
-    }
-    if {$pass eq "measure"} {
-        puts $channel ".include [file join $folder nodeset_$case.spice]"
+        puts $channel "Lbridge_$input $input bridge_$input 20m\nVbridge_$input bridge_$input $output [expr {-$level}]"
     }
 
     puts $channel "\n* top, flattened with the opamps' inputs and common-mode pins broken"
@@ -119,13 +99,8 @@ Vtrim0 trim0 0 0
     }
 
     puts $channel "\n.options reltol=1e-4\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7"
-    if {$pass eq "prepare"} {
-        puts $channel "* Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit."
-        puts $channel "optran 0 0 0 10n 10u 5u\nop\nset filetype=ascii\nwrite [file join $folder op_$case.raw]\n.endc\n.end"
-        close $channel
-        return $deck
-    }
-    puts $channel "op\nwrdata [file join $folder op_$case.txt] v(phi) v(phib) v(out1p) v(out1n) v(outp) v(outn) v(vintp) v(vintn) v(vg1p) v(vg2p) v(vgmp)"
+    puts $channel "* Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit."
+    puts $channel "optran 0 0 0 10n 10u 5u\nop\nwrdata [file join $folder op_$case.txt] v(phi) v(phib) v(out1p) v(out1n) v(outp) v(outn) v(vintp) v(vintn) v(vg1p) v(vg2p) v(vgmp)"
     foreach {name instance pins mode} $loops {
         set nets [lmap {index net} $pins {set net}]
         set amplitude [expr {$mode eq "differential" ? 0.5 : 1.0}]
@@ -164,12 +139,7 @@ proc check_op {case} {
     set value {{record name} {lindex [::record::column $record $name] 0}}
     set phi [apply $value $record v(phi)]
     set phib [apply $value $record v(phib)]
-    if {$case eq "off"} {
-        set phaseOk [expr {$phi < 0.05 && $phib > $vdd - 0.05}]
-    } else {
-        set phaseOk [expr {$phi > $vdd - 0.05 && $phib < 0.05}]
-    }
-    if {!$phaseOk} {
+    if {$phi < $vdd - 0.05 || $phib > 0.05} {
         error "$case case: phi [format %.3f $phi] V and phib [format %.3f $phib] V are not in the phase the case needs"
     }
     foreach net {out1p out1n outp outn vintp vintn} {
@@ -182,37 +152,9 @@ proc check_op {case} {
         [apply $value $record v(vg1p)] [apply $value $record v(vg2p)] [apply $value $record v(vgmp)]]
 }
 
-# Write a node's operating point as a nodeset for each circuit node of the prepare pass
-proc write_nodesets {case} {
-    global folder
-    set raw [::record::read_raw [file join $folder op_$case.raw]]
-    set channel [open [file join $folder nodeset_$case.spice] w]
-    set count 0
-    foreach name [dict get $raw names] column [dict get $raw columns] {
-        if {[regexp {^v\(([^#()]+)\)$} $name -> node] && $node ne "0"} {
-            puts $channel ".nodeset v($node)=[lindex $column 0]"
-            incr count
-        }
-    }
-    close $channel
-    if {$count < 100} {
-        error "$case case: only $count node voltages in the prepare pass"
-    }
-    puts "$case case: $count nodesets from the prepare pass"
-}
-
 # Run every case and print each loop's margin
 foreach case $cases {
-    run_ngspice [write_deck $case prepare] [file join $folder stability_${case}_prepare.log]
-    write_nodesets $case
-    set log [file join $folder stability_${case}_measure.log]
-    run_ngspice [write_deck $case measure] $log
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[string match "*Transient op*" $text] || [string match "*stepping failed*" $text]} {
-        error "$case case: the measure pass left Newton for its operating point ($log)"
-    }
+    run_ngspice [write_deck $case] [file join $folder stability_$case.log]
     check_op $case
     foreach {name instance pins mode} $loops {
         set tv [::record::read [file join $folder tv_${case}_$name.txt]]

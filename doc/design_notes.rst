@@ -27,9 +27,12 @@ Newton, gmin stepping and source stepping all failed on the whole filter, even i
 and the default transient operating point stopped on 'timestep too small'. Each bench now reaches
 its operating point by a 5 us supply ramp (``optran`` with a ramp time). A second analysis after
 ``optran 1 ...`` silently started from all nodes at zero, so every bench uses ``optran 0 ...``,
-which repeats the ramp. The stability bench ramps once with its bench inductors shorted and starts
-its AC analyses from that solution as nodesets, because a 1 GH inductor cannot build up its DC
-current within a ramp.
+which repeats the ramp. A 1 GH bench inductor cannot build up its DC current within the ramp, so
+the released case of the stability bench bridges the master's capacitors with 20 mH. Starting the
+AC analyses from nodesets of a ramp with the bridges shorted worked in the on case but not in the
+released case, where Newton, gmin and source stepping failed again. In the off-phase a 20 mH bridge
+around each integrator closes a second integrating loop that oscillates, so the off-phase case is
+not measured yet and stands in ``signoff/pending``.
 
 Master integrator latched in reset
 ----------------------------------
@@ -65,8 +68,16 @@ Filter bench timed out
 ----------------------
 The first filter bench (reltol 1e-4, 0.5 ns steps, 22.5 us) ran past the 30 minute time-out. The
 transient costs about 60 s of CPU per microsecond with the clocks running, because the clock path
-makes about 115 time points per 32 MHz period. The bench now runs at reltol 1e-3 with 2 ns steps and
-KLU, and takes 18.5 us: 12 us to wake up and 6 us to fit the step.
+makes about 115 time points per 32 MHz period. The bench now runs at reltol 1e-3 with 2 ns steps,
+and takes 18.5 us: 12 us to wake up and 6 us to fit the step. KLU saved about 15% but left a
+singular matrix at an rppd internal node in one mismatch sample, so the bench keeps the default
+solver.
+
+Mismatch samples lost their operating point
+-------------------------------------------
+Four of eight mismatch samples stopped in the supply-ramp operating point with 'timestep too small'
+when the ramp allowed 10 ns steps. With 1 ns steps sample 2 passes, so the filter bench ramps with
+1 ns steps.
 
 Corner 4% low at code 16
 ------------------------

@@ -29,7 +29,8 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Standby holds phi high and phib low with both clocks blocked and the master reset.
        The off-phase is measured with a 1 GH bench inductor across each integrating capacitor.
      - Stability and noise benches, which fail unless phi is within 50 mV of its rail and
-       every opamp output is in its linear range.
+       every opamp output is in its linear range. The off-phase case is not built yet and is
+       listed.
    * - R3
      - A master drive taken straight from vcm leaves the Csc switches 80 mV below threshold at
        ss, 1.08 V, -20 C, so Csc takes 87% of its charge and the master locks d 13% low.
@@ -89,21 +90,24 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Blocks
      - ellwake_opamp has a pd pin that ties each second-stage gate to its off rail. The
        powerdown bench enters power-down from run.
-     - Row idd_powerdown. The bench also prints the input-pin and vcm-pin currents.
+     - Row idd_powerdown, with the bench entering power-down from run at 3 us. The bench also
+       prints the input-pin and vcm-pin currents.
    * - C3
      - Margins measured with the opamp inputs at 0.4 V (off-phase inductors, master in reset)
        see a starved input pair at slow and read high.
      - Margin
      - A DC source in series with each bench inductor holds the inputs at their run level
        (0.2 V biquad, 0.15 V master), and the master is measured with its reset open as well.
-     - Stability bench, cases released and off.
+     - Stability bench, released case, with 20 mH bridges because a 1 GH inductor cannot carry
+       its DC current after the supply ramp that sets the operating point. The off-phase case is
+       not built yet and is listed.
    * - C4
      - The filter bench sees d of 0.40 to 0.61 only, so a duty-cycle generator that saturates at
        d = 0.65 at slow passes every row while code 31 cannot be reached.
      - Blocks
-     - The whole circuit is to be run at codes 0 and 31 at slow and fast, with rows on the
-       averaged d.
-     - Not built yet, listed.
+     - The whole circuit runs at codes 16, 0 and 31 at slow and fast, and the locked duty cycle,
+       averaged per reference period, must move by at least 15% each way.
+     - Project rows trim_reach_low and trim_reach_high (trim_ends bench).
    * - C5
      - A supply ramp with pd low and en high can leave the controller's flops with run high and a
        random trim code.

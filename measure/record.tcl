@@ -34,6 +34,18 @@ proc ::record::read {path {minimum 2}} {
                 error "record $path: line $lineNumber holds '$field', which is not a number"
             }
         }
+        # ngspice writes a breakpoint twice, and the later row is the value after it
+        set time [lindex $line 0]
+        if {[llength $rows] > 0} {
+            set previous [lindex $rows end 0]
+            if {$time < $previous} {
+                error "record $path: time does not increase at $time"
+            }
+            if {$time == $previous} {
+                lset rows end $line
+                continue
+            }
+        }
         lappend rows $line
     }
     if {[llength $rows] < $minimum} {
@@ -47,14 +59,6 @@ proc ::record::read {path {minimum 2}} {
             lappend column [lindex $row $index]
         }
         lappend columns $column
-    }
-    set times [lindex $columns 0]
-    set previous -Inf
-    foreach time $times {
-        if {$time <= $previous} {
-            error "record $path: time does not increase at $time"
-        }
-        set previous $time
     }
     return [dict create names $names columns $columns]
 }

@@ -67,6 +67,15 @@ test record-2 {a one-row table fails where a waveform is needed} -body {
     load_case op_point.txt
 } -returnCodes error -match glob -result {*fewer than 2 samples}
 
+test record-3 {a repeated time keeps the later row} -body {
+    set record [load_case repeated_time.txt]
+    list [::record::column $record time] [::record::column $record v]
+} -result {{0 1e-9 2e-9} {0 2 3}}
+
+test record-4 {a falling time fails} -body {
+    load_case falling_time.txt
+} -returnCodes error -match glob -result {*time does not increase at 1e-9}
+
 # Bin means
 test bins-1 {bin means of a ramp and a step} -body {
     lassign [::record::bin_means {0 1 2 3 4} {0 1 2 3 4} 0 4 2] centres means
