@@ -30,7 +30,7 @@ set masterBridges {vgmp vintp 0.25 vgmn vintn 0.25}
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 lassign [top_body] ports body
 
-proc write_deck {case} {
+proc write_deck {case pass} {
     global folder header netlist vdd vcm loops body masterBridges root
 
     # Rewire the opamps for every break
@@ -46,7 +46,7 @@ proc write_deck {case} {
         set lines [rewire $lines Xmaster {10 vdd}]
     }
 
-    set deck [file join $folder stability_$case.sp]
+    set deck [file join $folder stability_${case}_$pass.sp]
     set channel [open $deck w]
     puts $channel "* ellwakefilter loop stability, $case case, at [signoff_env CORNER]
 .include $header
@@ -98,9 +98,20 @@ Vtrim0 trim0 0 0
         }
     }
 
+    if {$pass eq "measure"} {
+        puts $channel ".include [file join $folder nodeset_$case.spice]"
+    }
     puts $channel "\n.options reltol=1e-4\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7"
     puts $channel "* Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit."
-    puts $channel "optran 0 0 0 10n 10u 5u\nop\nwrdata [file join $folder op_$case.txt] v(phi) v(phib) v(out1p) v(out1n) v(outp) v(outn) v(vintp) v(vintn) v(vg1p) v(vg2p) v(vgmp)"
+    puts $channel "* The ramp needs 1 ns steps at the fast corner. Where the nodesets of the prepare pass let"
+    puts $channel "* Newton converge, each analysis skips the ramp."
+    puts $channel "optran 0 0 0 1n 6u 3u"
+    if {$pass eq "prepare"} {
+        puts $channel "op\nset filetype=ascii\nwrite [file join $folder op_$case.raw]\n.endc\n.end"
+        close $channel
+        return $deck
+    }
+    puts $channel "op\nwrdata [file join $folder op_$case.txt] v(phi) v(phib) v(out1p) v(out1n) v(outp) v(outn) v(vintp) v(vintn) v(vg1p) v(vg2p) v(vgmp)"
     foreach {name instance pins mode} $loops {
         set nets [lmap {index net} $pins {set net}]
         set amplitude [expr {$mode eq "differential" ? 0.5 : 1.0}]
@@ -152,9 +163,30 @@ proc check_op {case} {
         [apply $value $record v(vg1p)] [apply $value $record v(vg2p)] [apply $value $record v(vgmp)]]
 }
 
+# Write the prepare pass's node voltages as nodesets for the measure pass
+proc write_nodesets {case} {
+    global folder
+    set raw [::record::read_raw [file join $folder op_$case.raw]]
+    set channel [open [file join $folder nodeset_$case.spice] w]
+    set count 0
+    foreach name [dict get $raw names] column [dict get $raw columns] {
+        if {[regexp {^v\(([^#()]+)\)$} $name -> node]} {
+            puts $channel ".nodeset v($node)=[lindex $column 0]"
+            incr count
+        }
+    }
+    close $channel
+    if {$count < 100} {
+        error "$case case: only $count node voltages in the prepare pass"
+    }
+    puts "$case case: $count nodesets from the prepare pass"
+}
+
 # Run every case and print each loop's margin
 foreach case $cases {
-    run_ngspice [write_deck $case] [file join $folder stability_$case.log]
+    run_ngspice [write_deck $case prepare] [file join $folder stability_${case}_prepare.log]
+    write_nodesets $case
+    run_ngspice [write_deck $case measure] [file join $folder stability_${case}_measure.log]
     check_op $case
     foreach {name instance pins mode} $loops {
         set tv [::record::read [file join $folder tv_${case}_$name.txt]]
