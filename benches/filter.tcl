@@ -166,7 +166,7 @@ if {$variant eq "standby"} {
 # Locked duty cycle at the ends of the trim range
 if {$variant eq "ends"} {
     set locked [list $duty]
-    foreach index {1 2} name {code 0 code 31} {
+    foreach index {1 2} name {{code 0} {code 31}} {
         set end [expr {$tStep + $index * $segment}]
         set values [lmap window [::duty::per_window $times $phi [expr {$vdd / 2}] [expr {$end - $settleWindow}] $end $refPeriod] {lindex $window 1}]
         set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]

@@ -28,9 +28,10 @@ and the default transient operating point stopped on 'timestep too small'. Each 
 its operating point by a 5 us supply ramp (``optran`` with a ramp time). A second analysis after
 ``optran 1 ...`` silently started from all nodes at zero, so every bench uses ``optran 0 ...``,
 which repeats the ramp. A 1 GH bench inductor cannot build up its DC current within the ramp, so
-the released case of the stability bench bridges the master's capacitors with 20 mH. Starting the
-AC analyses from nodesets of a ramp with the bridges shorted worked in the on case but not in the
-released case, where Newton, gmin and source stepping failed again. In the off-phase a 20 mH bridge
+the released case of the stability bench bridges the master's capacitors with 20 mH. The stability
+bench ramps once per case and passes the result on as nodesets. Newton converges from them in the
+on case, while in the released case each AC analysis falls back to its own ramp. The ramp needs
+1 ns steps at the fast corner. In the off-phase a 20 mH bridge
 around each integrator closes a second integrating loop that oscillates, so the off-phase case is
 not measured yet and stands in ``signoff/pending``.
 
@@ -71,7 +72,9 @@ transient costs about 60 s of CPU per microsecond with the clocks running, becau
 makes about 115 time points per 32 MHz period. The bench now runs at reltol 1e-3 with 2 ns steps,
 and takes 18.5 us: 12 us to wake up and 6 us to fit the step. KLU saved about 15% but left a
 singular matrix at an rppd internal node in one mismatch sample, so the bench keeps the default
-solver.
+solver. One filter run at typical took 1219 s of CPU for its 18.5 us (ngspice 45, one thread,
+2026-12-22, with KLU and 10 ns ramp steps), so the eleven filter runs of a sign-off dominate CI,
+which takes over the 30 minutes it aims at.
 
 Mismatch samples lost their operating point
 -------------------------------------------
@@ -85,3 +88,19 @@ The first whole-circuit run fitted 240.2 kHz and Q 0.725 at typical with code 16
 opamps' finite GBW lowers the corner as the design note above predicts. Four trim-sized cells in the
 fixed part of each Csc array raise Csc by 4.7%, so code 16 sits near 250 kHz and the trim range
 stays symmetric enough for both spans.
+
+Transients stop in run mode
+---------------------------
+Some whole-circuit transients stop with 'timestep too small' and ngspice names vcm: mismatch sample 7
+at 8.5 us, the standby variant 0.9 us after en rises, and the trim_ends variant at the fast corner
+2.4 us after the code steps to 0. The same runs log rppd warnings that a terminal exceeds the
+model's vmax. The cause is not found yet, and the rows these runs feed stand in
+``signoff/pending``.
+
+Duty-cycle windows stalled on a rounded boundary
+------------------------------------------------
+At the slow corner the trim_ends bench ran past its time-out in Tcl after ngspice had finished. A
+sample that fell on a window boundary, where (t - start)/period rounded just below an integer,
+gave a zero-length piece and the loop never advanced. The window index now steps on past such a
+boundary (tcltest duty-boundary). The same variant also iterated over its code names one word at a
+time, which is fixed.

@@ -48,10 +48,15 @@ proc ::duty::per_window {times values threshold start end period} {
         set b [expr {min($b, $start + $windows * $period)}]
         while {$b > $a} {
             set window [expr {int(floor(($a - $start) / $period))}]
+            set windowEnd [expr {$start + ($window + 1) * $period}]
+            # Rounding can place a boundary sample just past its floor, which would stall here
+            if {$windowEnd <= $a} {
+                incr window
+                set windowEnd [expr {$start + ($window + 1) * $period}]
+            }
             if {$window >= $windows} {
                 break
             }
-            set windowEnd [expr {$start + ($window + 1) * $period}]
             set piece [expr {min($b, $windowEnd) - $a}]
             lset high $window [expr {[lindex $high $window] + $piece}]
             set a [expr {min($b, $windowEnd)}]

@@ -76,6 +76,12 @@ test record-4 {a falling time fails} -body {
     load_case falling_time.txt
 } -returnCodes error -match glob -result {*time does not increase at 1e-9}
 
+test duty-boundary {a sample on a rounded window boundary does not stall the windows} -body {
+    # (1.25e-6 - 1e-6) / 250e-9 rounds just below 1, while 1e-6 + 250e-9 equals 1.25e-6
+    set result [::duty::per_window {0 1.25e-6 1.5e-6} {1.0 1.0 1.0} 0.5 1e-6 1.5e-6 250e-9]
+    lmap window $result {format %.3f [lindex $window 1]}
+} -result {1.000 1.000}
+
 # Bin means
 test bins-1 {bin means of a ramp and a step} -body {
     lassign [::record::bin_means {0 1 2 3 4} {0 1 2 3 4} 0 4 2] centres means
