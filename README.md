@@ -59,7 +59,7 @@ current figures. `signoff/pending` lists what is not met or not built.
 | Active supply current (uA) | 632 | 406 | 991 | 1000 at typical | filter |
 | Least CMFB tail voltage (mV) | 575 | 413 | 742 | 100 | filter |
 | Locked duty cycle | 0.529 | 0.640 | 0.435 | | filter |
-| Corner in mismatch samples 1, 5, 6, 7 (kHz, CI run) | 254.4, 250.1, 254.9, 260.7 | | | 235 to 265 | filter |
+| Corner in mismatch samples 1, 5, 6, 7, 8 (kHz, CI run) | 254.4, 250.1, 254.9, 260.7, 248.9 | | | 235 to 265 | filter |
 | Phase margin, integrators and master (deg) | 74.9 to 94.9 | 75.3 to 93.6 | 73.1 to 95.1 | 55 | stability |
 | Phase margin, CMFB loops (deg) | 67.3 to 72.3 | 68.2 to 72.9 | 65.5 to 70.4 | 55 | stability |
 | Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 309 | | | 200 | noise |
