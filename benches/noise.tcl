@@ -78,12 +78,11 @@ run_ngspice $deck [file join $folder noise.log]
 
 # Operating point of the held on-phase
 set op [::record::read [file join $folder noise_op.txt] 1]
-set level {{record name} {lindex [::record::column $record $name] 0}}
-if {[apply $level $op v(xdut.phi)] < $vdd - 0.05 || [apply $level $op v(xdut.phib)] > 0.05} {
+if {[::record::first $op v(xdut.phi)] < $vdd - 0.05 || [::record::first $op v(xdut.phib)] > 0.05} {
     error "standby does not hold phi high and phib low"
 }
 foreach net {v(outp) v(outn) v(xdut.out1p) v(xdut.out1n)} {
-    set value [apply $level $op $net]
+    set value [::record::first $op $net]
     if {$value < 0.15 || $value > $vdd - 0.15} {
         error "opamp output $net at [format %.3f $value] V is outside its linear range"
     }

@@ -147,20 +147,19 @@ Vtrim0 trim0 0 0
 proc check_op {case} {
     global folder vdd
     set record [::record::read [file join $folder op_$case.txt] 1]
-    set value {{record name} {lindex [::record::column $record $name] 0}}
-    set phi [apply $value $record v(phi)]
-    set phib [apply $value $record v(phib)]
+    set phi [::record::first $record v(phi)]
+    set phib [::record::first $record v(phib)]
     if {$phi < $vdd - 0.05 || $phib > 0.05} {
         error "$case case: phi [format %.3f $phi] V and phib [format %.3f $phib] V are not in the phase the case needs"
     }
     foreach net {out1p out1n outp outn vintp vintn} {
-        set level [apply $value $record v($net)]
+        set level [::record::first $record v($net)]
         if {$level < 0.15 || $level > $vdd - 0.15} {
             error "$case case: opamp output $net at [format %.3f $level] V is outside its linear range"
         }
     }
     puts [format "%s case: phi %.3f V, outputs in range, inputs %.3f %.3f %.3f V" $case $phi \
-        [apply $value $record v(vg1p)] [apply $value $record v(vg2p)] [apply $value $record v(vgmp)]]
+        [::record::first $record v(vg1p)] [::record::first $record v(vg2p)] [::record::first $record v(vgmp)]]
 }
 
 # Write the prepare pass's node voltages as nodesets for the measure pass

@@ -54,14 +54,9 @@ proc ::loopgain::phase_margin {frequencies values} {
 
     # Peak of the loop gain
     set count [llength $frequencies]
-    set peak 0
-    for {set index 1} {$index < $count} {incr index} {
-        if {[lindex $magnitudes $index] > [lindex $magnitudes $peak]} {
-            set peak $index
-        }
-    }
-    if {[lindex $magnitudes $peak] <= 1.0} {
-        error "phase margin: the loop gain never exceeds 1 (peak [format %.3g [lindex $magnitudes $peak]])"
+    set peak [tcl::mathfunc::max {*}$magnitudes]
+    if {$peak <= 1.0} {
+        error "phase margin: the loop gain never exceeds 1 (peak [format %.3g $peak])"
     }
     if {[lindex $magnitudes end] > 1.0} {
         error "phase margin: the loop gain does not fall below 1 by [lindex $frequencies end] Hz"

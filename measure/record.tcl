@@ -63,6 +63,11 @@ proc ::record::read {path {minimum 2}} {
     return [dict create names $names columns $columns]
 }
 
+# Return the first value of a column, as of an operating point.
+proc ::record::first {record name} {
+    return [lindex [::record::column $record $name] 0]
+}
+
 # Return one column of a record by name.
 proc ::record::column {record name} {
     set index [lsearch -exact [dict get $record names] $name]

@@ -45,23 +45,22 @@ period, and a 5-bit Csc array trims what is left.
 ## Results
 
 Every figure below comes from the schematic netlists in `design/` (no layout is extracted yet),
-simulated in ngspice 45 by `signoff` on 2026-12-22 at trim code 16, because the trim search is not
-built yet. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. The
-filter figures at typical and slow come from the run of `signoff run signoff/ellwakefilter.toml`
-before the filter bench's operating-point ramp was shortened to 1 ns steps; the CI run prints the
-current figures. `signoff/pending` lists what is not met or not built.
+simulated in ngspice 45 by the clean-clone CI run (`.ci/run`, `signoff run signoff/ellwakefilter.toml`)
+of commit 59cf0f2 on 2026-12-22, at trim code 16, because the trim search is not built yet. Typical
+is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists
+what is not met or not built.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
 | Corner, fitted step (kHz) | 251.3 | 253.5 | 247.0 | 235 to 265 | filter |
 | Pole Q | 0.724 | 0.733 | 0.712 | 0.665 to 0.750 | filter |
-| Wake-up from enable (us) | 3.0 | 2.25 | 5.0 | 12 | filter |
+| Wake-up from enable (us) | 3.25 | 2.25 | 5.0 | 12 | filter |
 | Active supply current (uA) | 632 | 406 | 991 | 1000 at typical | filter |
 | Least CMFB tail voltage (mV) | 575 | 413 | 742 | 100 | filter |
 | Locked duty cycle | 0.529 | 0.640 | 0.435 | | filter |
-| Corner in mismatch samples 1, 5, 6, 7, 8 (kHz, CI run) | 254.4, 250.1, 254.9, 260.7, 248.9 | | | 235 to 265 | filter |
+| Corner in mismatch samples 1, 5, 6, 7, 8 (kHz) | 254.4, 250.1, 254.9, 260.7, 248.9 | | | 235 to 265 | filter |
 | Phase margin, integrators and master (deg) | 74.9 to 94.9 | 75.3 to 93.6 | 73.1 to 95.1 | 55 | stability |
-| Phase margin, CMFB loops (deg) | 67.3 to 72.3 | 68.2 to 72.9 | 65.5 to 70.4 | 55 | stability |
+| Phase margin, CMFB loops (deg) | 67.3 to 72.3 | 68.2 to 72.9 | 65.5 to 70.9 | 55 | stability |
 | Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 309 | | | 200 | noise |
 | Power-down current (uA) | 0.017 | 0.000 | 0.616 | 2 | powerdown |
 | Bias current 5 us after pd falls (uA) | 6.66 | 4.42 | 9.78 | 2 minimum | startup |
