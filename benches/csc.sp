@@ -1,6 +1,6 @@
 * Csc trim array by AC at each code
 Xcore inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n vmp vmn vgmp vgmn
-+ phi phib phi1r phi2r trim0 trim1 trim2 trim3 trim4 0 ellwake_core
++ phi phib phi1r phi2r trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 0 ellwake_core
 
 * biquad held at its operating point
 Vinp inp 0 dc 0.4
@@ -30,6 +30,11 @@ Vtrim1 trim1 0 dc {vdd}
 Vtrim2 trim2 0 dc {vdd}
 Vtrim3 trim3 0 dc {vdd}
 Vtrim4 trim4 0 dc {vdd}
+Vtrimn0 trimn0 0 dc 0
+Vtrimn1 trimn1 0 dc 0
+Vtrimn2 trimn2 0 dc 0
+Vtrimn3 trimn3 0 dc 0
+Vtrimn4 trimn4 0 dc 0
 
 .control
 set num_threads=1
@@ -64,6 +69,11 @@ while code < 32
   alter @vtrim2[dc] = b2*high
   alter @vtrim3[dc] = b3*high
   alter @vtrim4[dc] = b4*high
+  alter @vtrimn0[dc] = (1 - b0)*high
+  alter @vtrimn1[dc] = (1 - b1)*high
+  alter @vtrimn2[dc] = (1 - b2)*high
+  alter @vtrimn3[dc] = (1 - b3)*high
+  alter @vtrimn4[dc] = (1 - b4)*high
   destroy all
   ac lin 1 1meg 1meg
   let cp = -1/(omega*imag(1/(-i(vvgmp) - basep)))

@@ -1,19 +1,16 @@
 * Reference clock phases
 .subckt ellwake_refphase clk_ref phi1r phi2r run vdd vss
 
-* input buffers
-Xrefinv clk_ref_n clk_ref vdd vss sg13g2_inv_1
-Xrefbuf clk_ref_buf clk_ref vdd vss sg13g2_buf_1
+* run select
+Xrunsel clk_ref_sel clk_ref run_n vdd vss sg13g2_nor2_1
 Xruninv run_n run vdd vss sg13g2_inv_1
 
 * non-overlap latch
-* Feed each output back through two delay cells, so that the gap stays above 1 ns at fast.
-Xgate1 phi1_pre clk_ref_n phi2_late run_n vdd vss sg13g2_nor3_1
-Xgate2 phi2_pre clk_ref_buf phi1_late run_n vdd vss sg13g2_nor3_1
-Xdelay1a phi1_delay phi1r vdd vss sg13g2_dlygate4sd3_1
-Xdelay1b phi1_late phi1_delay vdd vss sg13g2_dlygate4sd3_1
-Xdelay2a phi2_delay phi2r vdd vss sg13g2_dlygate4sd3_1
-Xdelay2b phi2_late phi2_delay vdd vss sg13g2_dlygate4sd3_1
+* Hold phi1r high while run is low, so the Csc top plates sit on the master drive instead of
+* floating between two open switches. Each output feeds back from its driver, so the gap is three
+* gate delays.
+Xgate1 phi1_pre clk_ref_sel phi2r vdd vss sg13g2_nor2_1
+Xgate2 phi2_pre clk_ref phi1r run_n vdd vss sg13g2_nor3_1
 
 * drivers
 Xphi1mid phi1_mid phi1_pre vdd vss sg13g2_inv_1

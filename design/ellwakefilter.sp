@@ -34,9 +34,16 @@ Xopamp3 vgmn vgmp vintp vintn cmc3 pd vbp vbpc vbn vbnc vdd vss ellwake_opamp
 Xcmfb3 vintp vintn vcm cmc3 pd vbp vbpc vbn vbnc vdd vss ellwake_cmfb
 Xmaster vgmp vgmn vintp vintn vctrlp vctrln vmp vmn vcm run pd vdd vss ellwake_master
 
+* trim complements
+Xtrimn0 trimn0 trim0 vdd vss sg13g2_inv_1
+Xtrimn1 trimn1 trim1 vdd vss sg13g2_inv_1
+Xtrimn2 trimn2 trim2 vdd vss sg13g2_inv_1
+Xtrimn3 trimn3 trim3 vdd vss sg13g2_inv_1
+Xtrimn4 trimn4 trim4 vdd vss sg13g2_inv_1
+
 * drawn core
 Xcore inp inn vg1p vg1n out1p out1n vg2p vg2n outp outn vmp vmn vgmp vgmn phi phib phi1r phi2r
-+ trim0 trim1 trim2 trim3 trim4 vss ellwake_core
++ trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss ellwake_core
 
 * estimated wire loads
 * These plain capacitors are estimates of routing between blocks until the core is drawn and extracted.
