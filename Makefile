@@ -4,7 +4,7 @@ CONFIG := signoff/ellwakefilter.toml
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF ?= signoff
 
-.PHONY: all build filter test check signoff lock cases core clean
+.PHONY: all build filter test check signoff lock cases core layout clean
 
 # Run the whole filter at the typical corner
 all: filter
@@ -13,11 +13,21 @@ filter:
 	$(SIGNOFF) sim $(CONFIG) filter --corner typical
 
 # Build the generated views from source
-build: build/core/ellwake_core.sp
+build: build/core/ellwake_core.sp layout
 
 build/core/ellwake_core.sp: design/make_core.tcl
 	mkdir -p build/core
 	tclsh design/make_core.tcl $@
+
+# Draw the core with the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+
+layout: build/core/ellwake_core.gds
+
+build/core/ellwake_core.gds: layout/core.py
+	mkdir -p build/core
+	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py $@
 
 # Write the committed core netlist again
 core:

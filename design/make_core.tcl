@@ -145,18 +145,6 @@ foreach {side other} {p n n p} {
     block "Csc array, $side side" $body
 }
 
-# Wire estimates
-block "estimated wire loads" {
-    "* Plain capacitors stand for routing until the core is extracted."
-    "Cwire_phi phi vss 40f $ estimated wire load, phi spans every M1"
-    "Cwire_phib phib vss 40f $ estimated wire load, phib spans every M2"
-    "Cwire_out1p out1p vss 20f $ estimated wire load, out1 reaches the RQ and R2 arrays"
-    "Cwire_out1n out1n vss 20f $ estimated wire load, out1 reaches the RQ and R2 arrays"
-    "Cwire_out2p out2p vss 20f $ estimated wire load, out2 crosses to the Rfb array"
-    "Cwire_out2n out2n vss 20f $ estimated wire load, out2 crosses to the Rfb array"
-    "Cwire_cscp cscp vss 10f $ estimated wire load, Csc top plate bus"
-    "Cwire_cscn cscn vss 10f $ estimated wire load, Csc top plate bus"
-}
 lappend lines ".ends ellwake_core"
 
 set channel [open $output w]

@@ -1,0 +1,439 @@
+# Core layout writer
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# Layers
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+          "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+METAL = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
+LABEL = 25
+
+# Wire and device sizes in um
+WIRE = 0.3
+PITCH = 0.6
+VIA = 0.19
+PAD = 0.4
+SEGMENT = {"w": "0.5u", "l": "8.48u", "b": "0"}
+CELL = 11.8
+TRIM_CELL = 3.44
+DUMMY = 3.0
+CELL_GAP = 2.2
+RESISTOR_PITCH = 0.7
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ellwake_core")
+variants = {}
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def layer(name, purpose=None):
+    number, kind = LAYERS[name]
+    return layout.layer(number, kind if purpose is None else purpose)
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer(name)).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+def square(cell, name, x, y, size):
+    rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def hwire(cell, metal, y, x0, x1, width=WIRE):
+    rect(cell, METAL[metal], min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+
+def vwire(cell, metal, x, y0, y1, width=WIRE):
+    rect(cell, METAL[metal], x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+
+def stack(cell, x, y, low, high, bare=()):
+    """Vias from one metal up to another, with a pad on each metal they pass but those a wire already covers."""
+    for metal in range(low, high):
+        square(cell, f"Via{metal}", x, y, VIA)
+    for metal in range(low, high + 1):
+        if metal not in bare:
+            square(cell, METAL[metal], x, y, PAD)
+
+
+def place(cell, device, params, x, y):
+    """One kit PCell variant for each set of parameters, placed with its origin at x, y."""
+    key = (device, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(device, "SG13_dev", dict(params))
+    cell.insert(db.CellInstArray(variants[key].cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
+    return variants[key]
+
+
+def spread(counts, total=None):
+    """Order of groups that keeps each group's share even along the sequence."""
+    total = total or sum(counts.values())
+    placed, order = {key: 0 for key in counts}, []
+    for index in range(total):
+        key = max(counts, key=lambda k: (counts[k] * (index + 1) / total - placed[k], -list(counts).index(k)))
+        placed[key] += 1
+        order.append(key)
+    return order
+
+
+class Block:
+    """A subcell with the pins it leaves for the spine: (net, x, y, layer that arrives)."""
+
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.pins = []
+
+
+# Capacitor arrays
+def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, top_slots):
+    """Cells of one size on a grid, a ring of dummies, M3 tracks under each row and M4 collectors on the right.
+    grid[row][column] names a group, groups[group] gives its (top plate net, bottom plate net)."""
+    block = Block(name)
+    cell = block.cell
+    rows, columns = len(grid), len(grid[0])
+    plate = size + 1.2
+    tracks = {}
+
+    # Tracks of each row, top plate nets in the slots the top metal tab can reach
+    for row in range(rows):
+        nets = sorted({groups[key][0] for key in grid[row] if key != "dummy"})
+        bottoms = sorted({groups[key][1] for key in grid[row] if key != "dummy"} | {"vss"})
+        base = row * pitch_y
+        slots = [base + y for y in top_slots][:len(nets)]
+        others = [base - 0.4 + PITCH * k for k in range(int((size + 0.8) / PITCH) + 1)]
+        others = [y for y in others if all(abs(y - s) >= PITCH - 1e-6 for s in slots)]
+        assert len(others) >= len(bottoms), (name, row)
+        for net, y in zip(nets, slots):
+            tracks[row, net] = y
+        for net, y in zip(bottoms, others):
+            tracks[row, net] = y
+
+    # Active cells
+    for row in range(rows):
+        for column in range(columns):
+            key = grid[row][column]
+            x, y = column * pitch_x, row * pitch_y
+            place(cell, "cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
+            top_net, bottom_net = groups[key] if key != "dummy" else ("vss", "vss")
+            # bottom plate down to its track
+            yb = tracks[row, bottom_net]
+            stack(cell, x + size / 2, yb, 3, 5)
+            # top plate out to the gap, then down to its track, or for a dummy onto its own bottom plate
+            yt = tracks[row, top_net] if key != "dummy" else y + size / 2
+            xc = x + size + 0.6 + 0.3 + 0.31
+            rect(cell, "TopMetal1", x + size - 1.0, yt - 0.82, xc + 0.63, yt + 0.82)
+            square(cell, "TopVia1", xc, yt, 0.42)
+            square(cell, "Metal5", xc, yt, 0.62)
+            if key == "dummy":
+                rect(cell, "Metal5", x + size, yt - 0.31, xc, yt + 0.31)
+            else:
+                stack(cell, xc, yt, 3, 5)
+
+    # Ring of dummies, both plates on vss, each tied through its own top via outside the MIM
+    left, right = -1.8 - DUMMY / 2, columns * pitch_x + DUMMY / 2
+    bottom, top_y = -1.8 - DUMMY / 2, (rows - 1) * pitch_y + size + 1.8 + DUMMY / 2
+    ring = []
+    for row in range(rows):
+        y = row * pitch_y + size / 2
+        ring += [(left, y, DUMMY, size, -1, 0, tracks[row, "vss"]), (right, y, DUMMY, size, 1, 0, tracks[row, "vss"])]
+    for y, direction in ((bottom, -1), (top_y, 1)):
+        for column in range(columns):
+            ring.append((column * pitch_x + size / 2, y, size, DUMMY, 0, direction, y))
+        ring += [(left, y, DUMMY, DUMMY, -1, 0, y), (right, y, DUMMY, DUMMY, 1, 0, y)]
+    for x, y, width, height, dx, dy, yv in ring:
+        place(cell, "cmim", {"w": f"{width:g}u", "l": f"{height:g}u"}, x - width / 2, y - height / 2)
+        ex, ey = x + dx * (width / 2 + 1.3), y + dy * (height / 2 + 1.3)
+        rect(cell, "Metal5", x - 0.31 * (dx == 0), y - 0.31 * (dy == 0), ex + 0.31 * (dx or 1), ey + 0.31 * (dy or 1))
+        rect(cell, "TopMetal1", x - 0.82 * (dx == 0), y - 0.82 * (dy == 0), ex + 0.82 * (dx or 1), ey + 0.82 * (dy or 1))
+        square(cell, "TopVia1", ex, ey, 0.42)
+        stack(cell, x, yv, 3, 5)
+    for y in (bottom, top_y):
+        tracks["ring", y] = y
+
+    # Collectors beyond the right ring, one M4 line per net
+    nets = sorted({net for (row, net) in tracks if row != "ring"})
+    x0 = right + DUMMY / 2 + 1.3 + 0.82 + 1.0
+    collector = {net: x0 + PITCH * k for k, net in enumerate(nets)}
+    ytop = top_y + DUMMY / 2 + 2.2
+    for (row, net), y in tracks.items():
+        net = "vss" if row == "ring" else net
+        hwire(cell, 3, y, left - DUMMY / 2, collector[net])
+        stack(cell, collector[net], y, 3, 4)
+    for net, x in collector.items():
+        low = min(y for (row, n), y in tracks.items() if (n if row != "ring" else "vss") == net)
+        vwire(cell, 4, x, low, ytop)
+        block.pins.append((net, x, ytop, 4))
+    block.right = x0 + PITCH * len(nets)
+    block.top = ytop
+    block.left = left - DUMMY / 2 - 2.2
+    block.bottom = bottom - DUMMY / 2 - 2.2
+    return block
+
+
+def centroid_grid(rows, columns, singles, pairs):
+    """Point-symmetric map: singles are (group, partner) pairs of lone cells nearest the centre,
+    pairs holds the number of mirrored pairs of each group, handed out evenly from the centre outwards."""
+    cells = [(r, c) for r in range(rows) for c in range(columns)]
+    mirror = lambda rc: (rows - 1 - rc[0], columns - 1 - rc[1])
+    seen, halves = set(), []
+    for rc in sorted(cells, key=lambda rc: ((rc[0] - (rows - 1) / 2) ** 2 + (rc[1] - (columns - 1) / 2) ** 2, rc)):
+        if rc not in seen:
+            seen |= {rc, mirror(rc)}
+            halves.append(rc)
+    grid = [[None] * columns for _ in range(rows)]
+    for (first, second), rc in zip(singles, halves):
+        grid[rc[0]][rc[1]], grid[mirror(rc)[0]][mirror(rc)[1]] = first, second
+    for key, rc in zip(spread(pairs), halves[len(singles):]):
+        grid[rc[0]][rc[1]] = grid[mirror(rc)[0]][mirror(rc)[1]] = key
+    return [[key or "dummy" for key in row] for row in grid]
+
+
+# Resistor arrays
+def resistor_array(name, strings, order):
+    """Unit segments side by side in the given order, two shorted dummies at each end.
+    Each string runs through its segments left to right, linked alternately at the top and the bottom
+    on an M2 track of its own, and its ends leave downwards in M1 for the spine."""
+    block = Block(name)
+    cell = block.cell
+    order = ["dummy"] * 2 + list(order) + ["dummy"] * 2
+    index = {key: k for k, key in enumerate(strings)}
+    up, down = 9.09 + 0.4, -0.61 - 0.4
+    top_vss = up + PITCH * len(strings)
+    columns = {key: [k for k, name in enumerate(order) if name == key] for key in strings}
+    for k, key in enumerate(order):
+        x = k * RESISTOR_PITCH
+        place(cell, "rppd", SEGMENT, x, 0)
+        if key == "dummy":
+            rect(cell, "Metal1", x + 0.02, -0.43, x + 0.48, 8.91)
+            block.pins.append(("vss", x + 0.25, -0.28, 1))
+    for key, (start, end, count) in strings.items():
+        spots = columns[key]
+        assert len(spots) == count, key
+        for link in range(count - 1):
+            xa, xb = spots[link] * RESISTOR_PITCH + 0.25, spots[link + 1] * RESISTOR_PITCH + 0.25
+            if link % 2 == 0:
+                y, head = up + PITCH * index[key], 8.76
+            else:
+                y, head = down - PITCH * index[key], -0.28
+            for x in (xa, xb):
+                vwire(cell, 1, x, head, y)
+                stack(cell, x, y, 1, 2)
+            hwire(cell, 2, y, xa, xb)
+        first, last = spots[0] * RESISTOR_PITCH + 0.25, spots[-1] * RESISTOR_PITCH + 0.25
+        block.pins.append((start, first, -0.28, 1))
+        if count % 2 == 0:
+            block.pins.append((end, last, -0.28, 1))
+        else:
+            vwire(cell, 1, last, 8.76, top_vss)
+            stack(cell, last, top_vss, 1, 2)
+            block.ends_on_top = end
+    if hasattr(block, "ends_on_top"):
+        # ends at the top share one M2 track, taken down in M4 past the last dummy
+        xs = [columns[key][-1] * RESISTOR_PITCH + 0.25 for key, (s, e, count) in strings.items() if count % 2]
+        xdown = len(order) * RESISTOR_PITCH + 0.6
+        hwire(cell, 2, top_vss, min(xs), xdown)
+        stack(cell, xdown, top_vss, 2, 4)
+        block.pins.append((block.ends_on_top, xdown, top_vss, 4))
+    block.width = len(order) * RESISTOR_PITCH + 1.2
+    block.top = top_vss + 1.0
+    block.bottom = down - PITCH * len(strings)
+    return block
+
+
+# Switches
+def switch_row(name, devices, reserved):
+    """nMOS switches in one row. Each gets a gate bar under its fingers, its source strap over the middle
+    of the fingers and its drain strap above, and an M4 lane from each up to the spine. Lanes keep clear
+    of the reserved x ranges, where the arrays' collectors pass."""
+    block = Block(name)
+    cell = block.cell
+    x = 1.6
+    for label, drain, gate, source, width, fingers in devices:
+        small = width / fingers < 0.3
+        height, pitch = (0.3, 0.57) if small else (width / fingers, 0.51)
+        span = max(fingers * pitch + 0.3, 1.6)
+        while any(a - 0.6 < x + span + 0.6 and x - 0.6 < b for a, b in reserved):
+            x += 0.2
+        place(cell, "nmos", {"w": f"{width:g}u", "l": "0.13u", "ng": str(fingers)}, x, 0)
+        strips = [x + 0.15 + k * pitch for k in range(fingers + 1)]
+        gates = [x + (0.435 if small else 0.405) + k * pitch for k in range(fingers)]
+        # gate bar under the fingers, contact near its left end
+        low = -0.105 if small else -0.18
+        for gx in gates:
+            rect(cell, "GatPoly", gx - 0.065, -0.3, gx + 0.065, low)
+        rect(cell, "GatPoly", gates[0] - 0.065, -0.7, max(gates[-1] + 0.065, x + 1.0), -0.3)
+        gx, gy = gates[0] + 0.1, -0.5
+        square(cell, "Cont", gx, gy, 0.16)
+        rect(cell, "Metal1", gx - 0.2, gy - 0.15, gx + 0.2, gy + 0.15)
+        stack(cell, gx, gy, 1, 4)
+        # source strap over the middle, drain strap above
+        ys, yd = height / 2, height + 0.7
+        xs, xd = gx + PITCH, gx + 2 * PITCH
+        last_source = strips[-1 if fingers % 2 == 0 else -2]
+        last_drain = strips[-1 if fingers % 2 else -2]
+        hwire(cell, 2, ys, strips[0], max(last_source, xs))
+        hwire(cell, 2, yd, strips[1], max(last_drain, xd))
+        for k, sx in enumerate(strips):
+            if k % 2 == 0:
+                rect(cell, "Metal1", sx - 0.145, ys - 0.195, sx + 0.145, ys + 0.195)
+                square(cell, "Via1", sx, ys, VIA)
+            else:
+                rect(cell, "Metal1", sx - 0.08, height - 0.1, sx + 0.08, yd)
+                rect(cell, "Metal1", sx - 0.145, yd - 0.195, sx + 0.145, yd + 0.195)
+                square(cell, "Via1", sx, yd, VIA)
+        stack(cell, xs, ys, 2, 4)
+        stack(cell, xd, yd, 2, 4)
+        for net, lx, ly in ((gate, gx, gy), (source, xs, ys), (drain, xd, yd)):
+            block.pins.append((net, lx, ly, 4))
+        x = max(strips[-1], xd) + 0.8
+    # substrate ties under the row on one M1 rail, taken to the spine once
+    rail = -1.6
+    hwire(cell, 1, rail, 0, x, 0.5)
+    for tx in range(0, int(x), 25):
+        place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, tx, rail - 0.39)
+    lane = 0.39
+    stack(cell, lane, rail, 1, 4)
+    block.pins.append(("vss", lane, rail, 4))
+    block.width = x
+    block.top = 3.5
+    block.bottom = -2.2
+    return block
+
+
+# Spine
+def spine(blocks, y0, draw=True):
+    """One M3 track for each net between the blocks below and the resistor arrays above. Nets whose pins
+    do not overlap in x share a track. Pins arrive in M4 from below and in M1 or M4 from above."""
+    pins = [(net, x, y, metal) for block in blocks for net, x, y, metal in block.pins]
+    spans = {}
+    for net, x, y, metal in pins:
+        a, b = spans.get(net, (x, x))
+        spans[net] = (min(a, x), max(b, x))
+    ends, row = [], {}
+    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        a, b = spans[net][0], max(spans[net][1], spans[net][0] + 0.6)
+        free = [k for k, end in enumerate(ends) if end + 1.0 < a]
+        if free:
+            row[net] = free[0]
+            ends[free[0]] = b
+        else:
+            row[net] = len(ends)
+            ends.append(b)
+    track = {net: y0 + PITCH * k for net, k in row.items()}
+    if not draw:
+        return track, y0 + PITCH * len(ends)
+    lanes = []
+    for net, x, y, metal in pins:
+        yt = track[net]
+        if metal == 4:
+            for other, low, high in lanes:
+                assert abs(other - x) >= PITCH - 1e-6 or high < min(y, yt) - 0.5 or low > max(y, yt) + 0.5, (net, x, y, other, low, high)
+            lanes.append((x, min(y, yt), max(y, yt)))
+        vwire(top, metal, x, y, yt)
+        stack(top, x, yt, min(metal, 3), max(metal, 3), bare=(3, 4))
+    for net, (a, b) in spans.items():
+        hwire(top, 3, track[net], a, max(b, a + 0.6))
+    return track, y0 + PITCH * len(ends)
+
+
+def shifted(block, dx, dy):
+    top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(db.Point(nm(dx), nm(dy)))))
+    block.pins = [(net, x + dx, y + dy, metal) for net, x, y, metal in block.pins]
+    return block
+
+
+# Ports in the schematic's order
+PORTS = ("inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n vmp vmn vgmp vgmn phi phib phi1r phi2r "
+         "trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss").split()
+
+
+def build(path):
+    # Integrating capacitors and the fixed part of Csc, 11.8 um cells
+    big = {"C1p": ("vg1p", "out1p"), "C1n": ("vg1n", "out1n"), "C2p": ("vg2p", "out2p"), "C2n": ("vg2n", "out2n"),
+           "Cfp": ("cscp", "vss"), "Cfn": ("cscn", "vss")}
+    grid = centroid_grid(11, 8, [("C1p", "C1n"), ("C2p", "C2n")],
+                         {"C1p": 9, "C1n": 9, "C2p": 9, "C2n": 9, "Cfp": 3, "Cfn": 3})
+    caps = capacitor_array("capacitors", CELL, grid, big, CELL + 1.2 + CELL_GAP, CELL + 1.8, [1.2 + PITCH * k for k in range(15)])
+
+    # Csc trim array, 3.44 um cells
+    trim = {"gp": ("cscp", "vss"), "gn": ("cscn", "vss")}
+    for bit in range(5):
+        trim[f"tp{bit}"] = ("cscp", f"botp{bit}")
+        trim[f"tn{bit}"] = ("cscn", f"botn{bit}")
+    counts = {"gp": 2, "gn": 2, "tp1": 1, "tn1": 1, "tp2": 2, "tn2": 2, "tp3": 4, "tn3": 4, "tp4": 8, "tn4": 8}
+    grid = centroid_grid(18, 4, [("tp0", "tn0")], counts)
+    trims = capacitor_array("trim_capacitors", TRIM_CELL, grid, trim, TRIM_CELL + 1.2 + CELL_GAP, TRIM_CELL + 2.4, [1.3, 1.9])
+
+    # Arrays side by side, bottoms aligned
+    shifted(caps, -caps.left, -caps.bottom)
+    trim_x = caps.right - caps.left + 1.0 - trims.left
+    shifted(trims, trim_x, -trims.bottom)
+    height = max(caps.top - caps.bottom, trims.top - trims.bottom)
+
+    # Branch and master resistors, interleaved and mirrored about the array's centre
+    matched = {}
+    for side, other in (("p", "n"), ("n", "p")):
+        matched[f"in{side}"] = (f"in{side}", f"x1{side}", 18)
+        matched[f"q{side}"] = (f"out1{side}", f"x1{side}", 12)
+        matched[f"fb{side}"] = (f"out2{other}", f"x1{side}", 18)
+        matched[f"r2{side}"] = (f"out1{side}", f"x2{side}", 18)
+        matched[f"m{side}"] = (f"vm{side}", f"xm{side}", 18)
+    half = spread({key: count // 2 for key, (a, b, count) in matched.items()})
+    branches = resistor_array("branch_resistors", matched, half + half[::-1])
+
+    # Virtual-ground bias strings, interleaved
+    bias = {"b1p": ("vg1p", "vss", 11), "b1n": ("vg1n", "vss", 11), "b2p": ("vg2p", "vss", 37), "b2n": ("vg2n", "vss", 37)}
+    biases = resistor_array("bias_resistors", bias, spread({key: count for key, (a, b, count) in bias.items()}))
+
+    # Switches above the arrays, clear of the collectors
+    reserved = [(x - 0.5, x + 0.5) for block in (caps, trims) for net, x, y, metal in block.pins]
+    reserved += [(x + branches.width + 0.5, x + branches.width + 1.5) for net, x, y, metal in biases.pins if metal == 4]
+    devices = []
+    for side, other in (("p", "n"), ("n", "p")):
+        devices += [(f"M1x1{side}", f"vg1{side}", "phi", f"x1{side}", 28, 14),
+                    (f"M2x1{side}", f"x1{side}", "phib", "vss", 14, 7),
+                    (f"M1x2{side}", f"vg2{side}", "phi", f"x2{side}", 8, 4),
+                    (f"M2x2{side}", f"x2{side}", "phib", "vss", 4, 2),
+                    (f"M1xm{side}", f"vgm{side}", "phi", f"xm{side}", 8, 4),
+                    (f"M2xm{side}", f"xm{side}", "phib", "vss", 4, 2)]
+    for side, other in (("p", "n"), ("n", "p")):
+        devices += [(f"Msample{side}", f"csc{side}", "phi1r", f"vm{other}", 1, 1),
+                    (f"Mdump{side}", f"csc{side}", "phi2r", f"vgm{side}", 1, 1)]
+        for bit in range(5):
+            devices += [(f"Mtrim{side}{bit}", f"bot{side}{bit}", f"trim{bit}", "vss", 0.15 * 2 ** bit, 2 ** bit),
+                        (f"Mshort{side}{bit}", f"bot{side}{bit}", f"trimn{bit}", f"csc{side}", 0.15 * 2 ** bit, 2 ** bit)]
+    switches = switch_row("switches", devices, reserved)
+    shifted(switches, 0, height + 3.5 - switches.bottom)
+
+    # Spine, then the resistor arrays above it
+    y0 = height + 3.5 - switches.bottom + switches.top + 1.0
+    biases.pins = [(net, x + branches.width + 1.0, y, metal) for net, x, y, metal in biases.pins]
+    track, y1 = spine([caps, trims, switches, branches, biases], y0, draw=False)
+    biases.pins = [(net, x - branches.width - 1.0, y, metal) for net, x, y, metal in biases.pins]
+    above = y1 + 1.0 - branches.bottom
+    shifted(branches, 0, above)
+    shifted(biases, branches.width + 1.0, above - biases.bottom + branches.bottom)
+    track, y1 = spine([caps, trims, switches, branches, biases], y0)
+    print("widths", caps.right - caps.left, trims.right - trims.left, switches.width, branches.width, biases.width, "heights", height, branches.top - branches.bottom)
+
+    # Port labels on the spine
+    for port in PORTS:
+        pins = [x for block in (caps, trims, switches, branches, biases) for net, x, y, metal in block.pins if net == port]
+        top.shapes(layout.layer(LAYERS["Metal3"][0], LABEL)).insert(db.Text(port, db.Trans(db.Point(nm(min(pins)), nm(track[port])))))
+    print(f"spine tracks {round((y1 - y0) / PITCH)}, box {top.dbbox()}")
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/core/ellwake_core.gds")
