@@ -120,8 +120,9 @@ foreach {side other} {p n n p} {
     set top csc$side
     set body {}
     if {$side eq "p"} {
-        lappend body "* Trim switches sit at the bottom plates. A deselected cell is shorted plate to plate, so it" \
-            "* adds only its switches' junctions to Csc and has a DC path in every mode."
+        lappend body "* Each trim cell has its own switch pair beneath it. A deselected cell is shorted plate to plate," \
+            "* so it adds only its switches' junctions and its own bottom node to Csc, the same for every cell," \
+            "* and it has a DC path in every mode."
     }
     lappend body [nmos Msample$side $top phi1r vm$other 1 1 "Ron 1.8 kOhm at ss, settles Csc in over 40 time constants"]
     lappend body [nmos Mdump$side $top phi2r vgm$side 1 1 "Ron 1.8 kOhm at ss, settles Csc in over 40 time constants"]
@@ -132,15 +133,13 @@ foreach {side other} {p n n p} {
         lappend body "XCg${side}_$index $top vss cap_cmim $trimCell \$ four trim cells lift Csc 4.7% against the opamps' finite GBW"
     }
     for {set bit 0} {$bit < 5} {incr bit} {
-        set count [expr {1 << $bit}]
         lappend body "* trim bit $bit, $side side"
-        for {set index 1} {$index <= $count} {incr index} {
-            lappend body "XCt$side${bit}_$index $top bot$side$bit cap_cmim $trimCell \$ trim cell, 1.15% of Csc at code 16"
+        for {set index 1} {$index <= (1 << $bit)} {incr index} {
+            set bottom bot$side${bit}_$index
+            lappend body "XCt$side${bit}_$index $top $bottom cap_cmim $trimCell \$ trim cell, 1.15% of Csc at code 16" \
+                [nmos Mtrim$side${bit}_$index $bottom trim$bit vss 0.15 1 "minimum width keeps the deselected residue small"] \
+                [nmos Mshort$side${bit}_$index $bottom trimn$bit $top 0.15 1 "shorts a deselected cell, so its bottom plate never floats"]
         }
-        lappend body [nmos Mtrim$side$bit bot$side$bit trim$bit vss 0.15 1 \
-            "minimum width keeps the deselected residue small, m scales it with the bit weight" $count]
-        lappend body [nmos Mshort$side$bit bot$side$bit trimn$bit $top 0.15 1 \
-            "shorts a deselected cell, so its bottom plate never floats" $count]
     }
     block "Csc array, $side side" $body
 }

@@ -96,28 +96,25 @@ class Block:
 
 
 # Capacitor arrays
-def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, top_slots):
-    """Cells of one size on a grid, a ring of dummies, M3 tracks under each row and M4 collectors on the right.
-    grid[row][column] names a group, groups[group] gives its (top plate net, bottom plate net)."""
+def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, order):
+    """Cells of one size on a grid, a ring of dummies, tracks along each row and M4 collectors on the right.
+    grid[row][column] names a group, groups[group] gives its top plate net and its bottom plate net, or for a
+    switched trim cell the bit whose switch pair sits under it. row_tracks(groups) gives {net: (y, metal, width)}."""
     block = Block(name)
     cell = block.cell
     rows, columns = len(grid), len(grid[0])
-    plate = size + 1.2
     tracks = {}
 
-    # Tracks of each row, top plate nets in the slots the top metal tab can reach
+    def cells_of(key):
+        if key == "dummy":
+            return ()
+        top_net, bottom = groups[key]
+        return (top_net, f"trim{bottom}", f"trimn{bottom}") if isinstance(bottom, int) else (top_net, bottom)
+
     for row in range(rows):
-        nets = sorted({groups[key][0] for key in grid[row] if key != "dummy"})
-        bottoms = sorted({groups[key][1] for key in grid[row] if key != "dummy"} | {"vss"})
-        base = row * pitch_y
-        slots = [base + y for y in top_slots][:len(nets)]
-        others = [base - 0.4 + PITCH * k for k in range(int((size + 0.8) / PITCH) + 1)]
-        others = [y for y in others if all(abs(y - s) >= PITCH - 1e-6 for s in slots)]
-        assert len(others) >= len(bottoms), (name, row)
-        for net, y in zip(nets, slots):
-            tracks[row, net] = y
-        for net, y in zip(bottoms, others):
-            tracks[row, net] = y
+        used = [groups[key] for key in grid[row] if key != "dummy"]
+        for net, (y, metal, width) in row_tracks(used).items():
+            tracks[row, net] = (row * pitch_y + y, metal, width)
 
     # Active cells
     for row in range(rows):
@@ -125,12 +122,14 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, top_slots):
             key = grid[row][column]
             x, y = column * pitch_x, row * pitch_y
             place(cell, "cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
-            top_net, bottom_net = groups[key] if key != "dummy" else ("vss", "vss")
-            # bottom plate down to its track
-            yb = tracks[row, bottom_net]
-            stack(cell, x + size / 2, yb, 3, 5)
+            top_net, bottom = groups[key] if key != "dummy" else ("vss", "vss")
+            if isinstance(bottom, int):
+                trim_switches(cell, x, y, tracks[row, f"trim{bottom}"][0], tracks[row, f"trimn{bottom}"][0],
+                              tracks[row, "vss"][0], tracks[row, top_net][0])
+            else:
+                stack(cell, x + size / 2, tracks[row, bottom][0], 3, 5)
             # top plate out to the gap, then down to its track, or for a dummy onto its own bottom plate
-            yt = tracks[row, top_net] if key != "dummy" else y + size / 2
+            yt = tracks[row, top_net][0] if key != "dummy" else y + size / 2
             xc = x + size + 0.6 + 0.3 + 0.31
             rect(cell, "TopMetal1", x + size - 1.0, yt - 0.82, xc + 0.63, yt + 0.82)
             square(cell, "TopVia1", xc, yt, 0.42)
@@ -138,7 +137,7 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, top_slots):
             if key == "dummy":
                 rect(cell, "Metal5", x + size, yt - 0.31, xc, yt + 0.31)
             else:
-                stack(cell, xc, yt, 3, 5)
+                stack(cell, xc, yt, 3, 5, bare=(3,))
 
     # Ring of dummies, both plates on vss, each tied through its own top via outside the MIM
     left, right = -1.8 - DUMMY / 2, columns * pitch_x + DUMMY / 2
@@ -146,39 +145,95 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, top_slots):
     ring = []
     for row in range(rows):
         y = row * pitch_y + size / 2
-        ring += [(left, y, DUMMY, size, -1, 0, tracks[row, "vss"]), (right, y, DUMMY, size, 1, 0, tracks[row, "vss"])]
+        ring += [(left, y, DUMMY, size, -1, 0, tracks[row, "vss"][0]), (right, y, DUMMY, size, 1, 0, tracks[row, "vss"][0])]
     for y, direction in ((bottom, -1), (top_y, 1)):
         for column in range(columns):
             ring.append((column * pitch_x + size / 2, y, size, DUMMY, 0, direction, y))
         ring += [(left, y, DUMMY, DUMMY, -1, 0, y), (right, y, DUMMY, DUMMY, 1, 0, y)]
+        tracks["ring", y] = (y, 3, WIRE)
     for x, y, width, height, dx, dy, yv in ring:
         place(cell, "cmim", {"w": f"{width:g}u", "l": f"{height:g}u"}, x - width / 2, y - height / 2)
         ex, ey = x + dx * (width / 2 + 1.3), y + dy * (height / 2 + 1.3)
         rect(cell, "Metal5", x - 0.31 * (dx == 0), y - 0.31 * (dy == 0), ex + 0.31 * (dx or 1), ey + 0.31 * (dy or 1))
         rect(cell, "TopMetal1", x - 0.82 * (dx == 0), y - 0.82 * (dy == 0), ex + 0.82 * (dx or 1), ey + 0.82 * (dy or 1))
         square(cell, "TopVia1", ex, ey, 0.42)
-        stack(cell, x, yv, 3, 5)
-    for y in (bottom, top_y):
-        tracks["ring", y] = y
+        if dx and dy == 0 and size < CELL:
+            # substrate ties for the switches under the trim cells
+            place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, yv - 1.6)
+            vwire(cell, 1, x, yv - 1.21, yv)
+            stack(cell, x, yv, 1, 5)
+        else:
+            stack(cell, x, yv, 3, 5)
 
-    # Collectors beyond the right ring, one M4 line per net
-    nets = sorted({net for (row, net) in tracks if row != "ring"})
+    # Collectors beyond the right ring, one M4 line per net in the order given, vss shields between
+    # sensitive nets. Each track starts at the first cell that uses it.
+    net_of = lambda row, name: "vss" if row == "ring" else name.split("/")[0]
+    nets = [net for net in order if any(net_of(row, name) == net for row, name in tracks)]
     x0 = right + DUMMY / 2 + 1.3 + 0.82 + 1.0
-    collector = {net: x0 + PITCH * k for k, net in enumerate(nets)}
+    places = [(net, x0 + PITCH * k) for k, net in enumerate(nets)]
+    collector = dict(places)
+    shields = [x for net, x in places if net == "vss"]
     ytop = top_y + DUMMY / 2 + 2.2
-    for (row, net), y in tracks.items():
-        net = "vss" if row == "ring" else net
-        hwire(cell, 3, y, left - DUMMY / 2, collector[net])
-        stack(cell, collector[net], y, 3, 4)
-    for net, x in collector.items():
-        low = min(y for (row, n), y in tracks.items() if (n if row != "ring" else "vss") == net)
+    for (row, name), (y, metal, width) in tracks.items():
+        net = net_of(row, name)
+        start = min([column * pitch_x for column in range(columns) if row != "ring" and name in cells_of(grid[row][column])] or [left - DUMMY / 2])
+        hwire(cell, metal, y, start, collector[net] + 0.15, width)
+        for x in ([collector[net]] if net != "vss" else shields):
+            stack(cell, x, y, metal, 4, bare=(metal, 4))
+    for net, x in places:
+        low = min(y for (row, name), (y, metal, width) in tracks.items() if net_of(row, name) == net)
         vwire(cell, 4, x, low, ytop)
         block.pins.append((net, x, ytop, 4))
-    block.right = x0 + PITCH * len(nets)
+    block.right = x0 + PITCH * len(places)
     block.top = ytop
     block.left = left - DUMMY / 2 - 2.2
     block.bottom = bottom - DUMMY / 2 - 2.2
     return block
+
+
+def trim_switches(cell, x, y, y_trim, y_short, y_vss, y_top):
+    """The switch pair under one trim cell: Mtrim from the bottom plate to vss, Mshort from it to the top plate.
+    Their shared drain rises in one via stack to the cell's bottom plate."""
+    xa, xb, yd = x + 0.3, x + 1.7, y + 1.0
+    for device, gate_y in ((xa, y_trim), (xb, y_short)):
+        place(cell, "nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"}, device, yd)
+        gx = device + 0.435
+        rect(cell, "GatPoly", gx - 0.065, y + 0.65, gx + 0.065, yd - 0.1)
+        rect(cell, "GatPoly", gx - 0.15, y + 0.35, gx + 0.15, y + 0.65)
+        square(cell, "Cont", gx, y + 0.5, 0.16)
+        square(cell, "Metal1", gx, y + 0.5, 0.3)
+        vwire(cell, 1, gx, y + 0.5, gate_y, 0.2)
+        stack(cell, gx, gate_y, 1, 2, bare=(2,))
+    # shared drain up to the bottom plate
+    rect(cell, "Metal1", xa + 0.64, yd + 0.02, xb + 0.23, yd + 0.28)
+    middle = (xa + 0.72 + xb + 0.15) / 2
+    vwire(cell, 1, middle, yd + 0.15, y + 3.0, 0.2)
+    stack(cell, middle, y + 3.0, 1, 5)
+    # sources to vss and to the top plate's track
+    vwire(cell, 1, xa + 0.15, yd + 0.15, y_vss, 0.2)
+    stack(cell, xa + 0.15, y_vss, 1, 3, bare=(3,))
+    vwire(cell, 1, xb + 0.72, yd + 0.15, y_top, 0.2)
+    stack(cell, xb + 0.72, y_top, 1, 3, bare=(3,))
+
+
+def big_tracks(used):
+    """Tracks in a fixed order, from the Csc plates through each integrator's plates, with vss shields between
+    the Csc plates and everything else. Top plate nets land in the slots the top metal tab reaches."""
+    present = {net for pair in used for net in pair}
+    sequence = ["vss", "cscp", "vss/1", "cscn", "vss/2", "vg1p", "out1p", "out2p", "vg2p", "vss/3", "vg2n", "out2n",
+                "out1n", "vg1n", "vss/4"]
+    sequence = [net for net in sequence if net.startswith("vss") or net in present]
+    return {net: (0.6 + PITCH * k, 3, WIRE) for k, net in enumerate(sequence)}
+
+
+def trim_tracks(used):
+    """Gate lines of the row's bit in M2 below the switches. The two Csc plates in narrow M3 lines with a
+    vss shield between them, and vss in M3 above the switches."""
+    found = {"cscp": (1.28, 3, 0.2), "vss/1": (1.72, 3, 0.2), "cscn": (2.16, 3, 0.2), "vss": (3.7, 3, WIRE)}
+    for top, bit in used:
+        if isinstance(bit, int):
+            found[f"trim{bit}"], found[f"trimn{bit}"] = (-0.35, 2, WIRE), (0.25, 2, WIRE)
+    return found
 
 
 def centroid_grid(rows, columns, singles, pairs):
@@ -364,16 +419,18 @@ def build(path):
            "Cfp": ("cscp", "vss"), "Cfn": ("cscn", "vss")}
     grid = centroid_grid(11, 8, [("C1p", "C1n"), ("C2p", "C2n")],
                          {"C1p": 9, "C1n": 9, "C2p": 9, "C2n": 9, "Cfp": 3, "Cfn": 3})
-    caps = capacitor_array("capacitors", CELL, grid, big, CELL + 1.2 + CELL_GAP, CELL + 1.8, [1.2 + PITCH * k for k in range(15)])
+    caps = capacitor_array("capacitors", CELL, grid, big, CELL + 1.2 + CELL_GAP, CELL + 1.8, big_tracks,
+                           ["vg1p", "out1p", "out2p", "vg2p", "vg2n", "out2n", "out1n", "vg1n", "vss", "cscp", "vss", "cscn"])
 
-    # Csc trim array, 3.44 um cells
+    # Csc trim array, 3.44 um cells in rows of one bit, the p side in the outer columns
     trim = {"gp": ("cscp", "vss"), "gn": ("cscn", "vss")}
     for bit in range(5):
-        trim[f"tp{bit}"] = ("cscp", f"botp{bit}")
-        trim[f"tn{bit}"] = ("cscn", f"botn{bit}")
-    counts = {"gp": 2, "gn": 2, "tp1": 1, "tn1": 1, "tp2": 2, "tn2": 2, "tp3": 4, "tn3": 4, "tp4": 8, "tn4": 8}
-    grid = centroid_grid(18, 4, [("tp0", "tn0")], counts)
-    trims = capacitor_array("trim_capacitors", TRIM_CELL, grid, trim, TRIM_CELL + 1.2 + CELL_GAP, TRIM_CELL + 2.4, [1.3, 1.9])
+        trim[f"tp{bit}"], trim[f"tn{bit}"] = ("cscp", bit), ("cscn", bit)
+    half = [["tp4", "tn4", "tn4", "tp4"], ["tp3", "tn3", "tn3", "tp3"], ["tp4", "tn4", "tn4", "tp4"], ["gp", "gn", "gn", "gp"],
+            ["tp4", "tn4", "tn4", "tp4"], ["tp2", "tn2", "tn2", "tp2"], ["tp3", "tn3", "tn3", "tp3"], ["tp4", "tn4", "tn4", "tp4"]]
+    grid = half + [["tp1", "tn1", "tn1", "tp1"], ["dummy", "tp0", "tn0", "dummy"]] + half[::-1]
+    trims = capacitor_array("trim_capacitors", TRIM_CELL, grid, trim, TRIM_CELL + 1.2 + CELL_GAP, TRIM_CELL + 2.4, trim_tracks,
+                            ["cscp", "vss", "cscn"] + [f"trim{side}{bit}" for bit in range(5) for side in ("", "n")])
 
     # Arrays side by side, bottoms aligned
     shifted(caps, -caps.left, -caps.bottom)
@@ -410,9 +467,6 @@ def build(path):
     for side, other in (("p", "n"), ("n", "p")):
         devices += [(f"Msample{side}", f"csc{side}", "phi1r", f"vm{other}", 1, 1),
                     (f"Mdump{side}", f"csc{side}", "phi2r", f"vgm{side}", 1, 1)]
-        for bit in range(5):
-            devices += [(f"Mtrim{side}{bit}", f"bot{side}{bit}", f"trim{bit}", "vss", 0.15 * 2 ** bit, 2 ** bit),
-                        (f"Mshort{side}{bit}", f"bot{side}{bit}", f"trimn{bit}", f"csc{side}", 0.15 * 2 ** bit, 2 ** bit)]
     switches = switch_row("switches", devices, reserved)
     shifted(switches, 0, height + 3.5 - switches.bottom)
 
