@@ -4,7 +4,7 @@ CONFIG := signoff/ellwakefilter.toml
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF ?= signoff
 
-.PHONY: all build filter test check signoff lock cases core layout clean
+.PHONY: all build filter test check signoff lock cases core layout picture clean
 
 # Run the whole filter at the typical corner
 all: filter
@@ -28,6 +28,10 @@ layout: build/core/ellwake_core.gds
 build/core/ellwake_core.gds: layout/core.py
 	mkdir -p build/core
 	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py $@
+
+# Picture of the drawn core for the documents
+picture: build/core/ellwake_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/core.png $(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 # Write the committed core netlist again
 core:
