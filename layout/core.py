@@ -176,7 +176,8 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, orde
     ytop = top_y + DUMMY / 2 + 2.2
     for (row, name), (y, metal, width) in tracks.items():
         net = net_of(row, name)
-        start = min([column * pitch_x for column in range(columns) if row != "ring" and name in cells_of(grid[row][column])] or [left - DUMMY / 2])
+        users = [column * pitch_x for column in range(columns) if row != "ring" and name in cells_of(grid[row][column])]
+        start = left - DUMMY / 2 if net == "vss" or not users else min(users)
         hwire(cell, metal, y, start, collector[net] + 0.15, width)
         for x in ([collector[net]] if net != "vss" else shields):
             stack(cell, x, y, metal, 4, bare=(metal, 4))
@@ -479,7 +480,6 @@ def build(path):
     shifted(branches, 0, above)
     shifted(biases, branches.width + 1.0, above - biases.bottom + branches.bottom)
     track, y1 = spine([caps, trims, switches, branches, biases], y0)
-    print("widths", caps.right - caps.left, trims.right - trims.left, switches.width, branches.width, biases.width, "heights", height, branches.top - branches.bottom)
 
     # Port labels on the spine
     for port in PORTS:
