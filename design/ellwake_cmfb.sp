@@ -51,17 +51,23 @@ XMref foldref ref tail tail sg13_lv_pmos w=12u l=1u ng=2 as=3.06p ad=2.04p ps=19
 * folding sinks and cascodes
 * Scale the sinks, the tail and the diode to a quarter of the opamp's sinks, tail and top sources, so
 * that the two track over corners. Any mismatch of the currents needed at the opamp's first stage
-* appears as an offset of the output common mode, about 10 mV for each 1% of the sink current.
-XMsinksense foldsense vbn vss vss sg13_lv_nmos w=2.9u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 2.9 um, not 3 um, because the opamp's sinks run at lower Vds
-XMsinkref foldref vbn vss vss sg13_lv_nmos w=2.9u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches XMsinksense
+* appears as an offset of the output common mode, about 5 mV for each 1% of the sink current.
+XMsinksensea foldsense vbn sinksensea vss sg13_lv_nmos w=12u l=1u ng=3 as=2.21p ad=2.04p ps=14.1u pd=13.0u $ four in series, a quarter of the opamp's sink
+XMsinksenseb sinksensea vbn sinksenseb vss sg13_lv_nmos w=12u l=1u ng=3 as=2.21p ad=2.04p ps=14.1u pd=13.0u $ stack of XMsinksensea
+XMsinksensec sinksenseb vbn sinksensec vss sg13_lv_nmos w=12u l=1u ng=3 as=2.21p ad=2.04p ps=14.1u pd=13.0u $ stack of XMsinksensea
+XMsinksensed sinksensec vbn vss vss sg13_lv_nmos w=12u l=1u ng=3 as=2.21p ad=2.04p ps=14.1u pd=13.0u $ stack of XMsinksensea
+XMsinkrefa foldref vbn sinkrefa vss sg13_lv_nmos w=12u l=1u ng=3 as=2.21p ad=2.04p ps=14.1u pd=13.0u $ matches XMsinksensea
+XMsinkrefb sinkrefa vbn sinkrefb vss sg13_lv_nmos w=12u l=1u ng=3 as=2.21p ad=2.04p ps=14.1u pd=13.0u $ matches XMsinksenseb
+XMsinkrefc sinkrefb vbn sinkrefc vss sg13_lv_nmos w=12u l=1u ng=3 as=2.21p ad=2.04p ps=14.1u pd=13.0u $ matches XMsinksensec
+XMsinkrefd sinkrefc vbn vss vss sg13_lv_nmos w=12u l=1u ng=3 as=2.21p ad=2.04p ps=14.1u pd=13.0u $ matches XMsinksensed
 XMcassense cmc vbnc foldsense vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opamp cascode density, 2.5 uA
 XMcasref dummy vbnc foldref vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMcassense
 
 * output diodes
 * The diode makes cmc a low-impedance node, so the common-mode loop has only the opamps' Miller pole
 * as its dominant pole. The opamp's top sources mirror it at four times its current.
-XMdiode cmc cmc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half unit, 2.5 uA
-XMdummy dummy dummy vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ balances XMdiode
+XMdiode cmc cmc vdd vdd sg13_lv_pmos w=1.9u l=1.5u ng=1 as=0.65p ad=0.65p ps=4.48u pd=4.48u $ 1.9 um, not 2 um, because the top sources run at lower Vsd
+XMdummy dummy dummy vdd vdd sg13_lv_pmos w=1.9u l=1.5u ng=1 as=0.65p ad=0.65p ps=4.48u pd=4.48u $ balances XMdiode
 
 * power-down clamp
 XMcmcoff cmc pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the top sources off
