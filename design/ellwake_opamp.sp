@@ -40,9 +40,9 @@ XMload2 outn vbp vdd vdd sg13_lv_pmos w=44u l=1u ng=11 as=8.16p ad=7.48p ps=55.4
 
 * Miller compensation
 XCc1 first1 zero1 cap_cmim w=44u l=44u $ 3 pF sets the GBW near 25 MHz
-XRz1 zero1 outp vss rppd w=0.5u l=4u b=0 $ 2.2 kOhm puts the zero past the second pole
+XRz1 zero1 outp vss rppd w=0.5u l=6u b=0 $ 3.3 kOhm puts the zero near 35 MHz, whose lead holds the follower margin
 XCc2 first2 zero2 cap_cmim w=44u l=44u $ matches XCc1
-XRz2 zero2 outn vss rppd w=0.5u l=4u b=0 $ matches XRz1
+XRz2 zero2 outn vss rppd w=0.5u l=6u b=0 $ matches XRz1
 
 * power-down clamps
 XMoff1 first1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the second stage off
