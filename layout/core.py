@@ -98,18 +98,15 @@ class Block:
 # Capacitor arrays
 def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, order):
     """Cells of one size on a grid, a ring of dummies, tracks along each row and M4 collectors on the right.
-    grid[row][column] names a group, groups[group] gives its top plate net and its bottom plate net, or for a
-    switched trim cell the bit whose switch pair sits under it. row_tracks(groups) gives {net: (y, metal, width)}."""
+    grid[row][column] names a group, groups[group] gives its top plate net and its bottom plate net.
+    row_tracks(groups) gives {net: (y, metal, width)}."""
     block = Block(name)
     cell = block.cell
     rows, columns = len(grid), len(grid[0])
     tracks = {}
 
     def cells_of(key):
-        if key == "dummy":
-            return ()
-        top_net, bottom = groups[key]
-        return (top_net, f"trim{bottom}", f"trimn{bottom}") if isinstance(bottom, int) else (top_net, bottom)
+        return () if key == "dummy" else groups[key]
 
     for row in range(rows):
         used = [groups[key] for key in grid[row] if key != "dummy"]
@@ -123,11 +120,7 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, orde
             x, y = column * pitch_x, row * pitch_y
             place(cell, "cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
             top_net, bottom = groups[key] if key != "dummy" else ("vss", "vss")
-            if isinstance(bottom, int):
-                trim_switches(cell, x, y, tracks[row, f"trim{bottom}"][0], tracks[row, f"trimn{bottom}"][0],
-                              tracks[row, "vss"][0], tracks[row, top_net][0])
-            else:
-                stack(cell, x + size / 2, tracks[row, bottom][0], 3, 5)
+            stack(cell, x + size / 2, tracks[row, bottom][0], 3, 5)
             # top plate out to the gap, then down to its track, or for a dummy onto its own bottom plate
             yt = tracks[row, top_net][0] if key != "dummy" else y + size / 2
             xc = x + size + 0.6 + 0.3 + 0.31
@@ -157,13 +150,7 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, orde
         rect(cell, "Metal5", x - 0.31 * (dx == 0), y - 0.31 * (dy == 0), ex + 0.31 * (dx or 1), ey + 0.31 * (dy or 1))
         rect(cell, "TopMetal1", x - 0.82 * (dx == 0), y - 0.82 * (dy == 0), ex + 0.82 * (dx or 1), ey + 0.82 * (dy or 1))
         square(cell, "TopVia1", ex, ey, 0.42)
-        if dx and dy == 0 and size < CELL:
-            # substrate ties for the switches under the trim cells
-            place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, yv - 1.6)
-            vwire(cell, 1, x, yv - 1.21, yv)
-            stack(cell, x, yv, 1, 5)
-        else:
-            stack(cell, x, yv, 3, 5)
+        stack(cell, x, yv, 3, 5)
 
     # Collectors beyond the right ring, one M4 line per net in the order given, vss shields between
     # sensitive nets. Each track starts at the first cell that uses it.
@@ -192,9 +179,52 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, orde
     return block
 
 
-def trim_switches(cell, x, y, y_trim, y_short, y_vss, y_top):
+def big_tracks(used):
+    """Tracks in a fixed order through each integrator's plates, with vss shields between the stages' groups.
+    Top plate nets land in the slots the top metal tab reaches."""
+    present = {net for pair in used for net in pair}
+    sequence = ["vss", "vg1p", "out1p", "out2p", "vg2p", "vss/3", "vg2n", "out2n", "out1n", "vg1n", "vss/4"]
+    sequence = [net for net in sequence if net.startswith("vss") or net in present]
+    return {net: (0.6 + PITCH * k, 3, WIRE) for k, net in enumerate(sequence)}
+
+
+def centroid_grid(rows, columns, singles, pairs):
+    """Point-symmetric map: singles are (group, partner) pairs of lone cells nearest the centre,
+    pairs holds the number of mirrored pairs of each group, handed out evenly from the centre outwards.
+    A cell that is its own mirror, the centre of an odd grid, stays a dummy."""
+    cells = [(r, c) for r in range(rows) for c in range(columns)]
+    mirror = lambda rc: (rows - 1 - rc[0], columns - 1 - rc[1])
+    seen, halves = set(), []
+    for rc in sorted(cells, key=lambda rc: ((rc[0] - (rows - 1) / 2) ** 2 + (rc[1] - (columns - 1) / 2) ** 2, rc)):
+        if rc not in seen and rc != mirror(rc):
+            seen |= {rc, mirror(rc)}
+            halves.append(rc)
+    grid = [[None] * columns for _ in range(rows)]
+    for (first, second), rc in zip(singles, halves):
+        grid[rc[0]][rc[1]], grid[mirror(rc)[0]][mirror(rc)[1]] = first, second
+    for key, rc in zip(spread(pairs), halves[len(singles):]):
+        grid[rc[0]][rc[1]] = grid[mirror(rc)[0]][mirror(rc)[1]] = key
+    return [[key or "dummy" for key in row] for row in grid]
+
+
+# Csc array
+# The fixed cells' bottom plates abut, all on vss. Rows of trim cells sit 1.8 um apart, since the coupling
+# between two bottom plates of different bits changes the step with the code. Where p and n fixed cells face
+# each other, the extra gap cuts their top plates' coupling.
+BIG_PITCH = CELL + 1.2
+SMALL_PITCH_X = BIG_PITCH / 2
+SMALL_PITCH_Y = TRIM_CELL + 3.0
+SIDE_GAP = 1.1
+SMALL_OFFSET = (CELL - SMALL_PITCH_X - TRIM_CELL) / 2
+SIDES = "pnnp"
+STRAP = 1.64
+ISLAND_X, ISLAND_Y = 4.62, 1.28
+
+
+def trim_switches(cell, x, y, y_trim, y_short, y_vss):
     """The switch pair under one trim cell: Mtrim from the bottom plate to vss, Mshort from it to the top plate.
-    Their shared drain rises in one via stack to the cell's bottom plate."""
+    Their shared drain rises in one via stack to the cell's bottom plate, and Mshort's source runs in M1 to
+    the cell's own stack down from the top plate."""
     xa, xb, yd = x + 0.3, x + 1.7, y + 1.0
     for device, gate_y in ((xa, y_trim), (xb, y_short)):
         place(cell, "nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"}, device, yd)
@@ -210,49 +240,143 @@ def trim_switches(cell, x, y, y_trim, y_short, y_vss, y_top):
     middle = (xa + 0.72 + xb + 0.15) / 2
     vwire(cell, 1, middle, yd + 0.15, y + 3.0, 0.2)
     stack(cell, middle, y + 3.0, 1, 5)
-    # sources to vss and to the top plate's track
+    # sources to vss and to the top plate's stack
     vwire(cell, 1, xa + 0.15, yd + 0.15, y_vss, 0.2)
-    stack(cell, xa + 0.15, y_vss, 1, 3, bare=(3,))
-    vwire(cell, 1, xb + 0.72, yd + 0.15, y_top, 0.2)
-    stack(cell, xb + 0.72, y_top, 1, 3, bare=(3,))
+    hwire(cell, 1, yd + 0.15, xb + 0.72, x + ISLAND_X, 0.2)
 
 
-def big_tracks(used):
-    """Tracks in a fixed order, from the Csc plates through each integrator's plates, with vss shields between
-    the Csc plates and everything else. Top plate nets land in the slots the top metal tab reaches."""
-    present = {net for pair in used for net in pair}
-    sequence = ["vss", "cscp", "vss/1", "cscn", "vss/2", "vg1p", "out1p", "out2p", "vg2p", "vss/3", "vg2n", "out2n",
-                "out1n", "vg1n", "vss/4"]
-    sequence = [net for net in sequence if net.startswith("vss") or net in present]
-    return {net: (0.6 + PITCH * k, 3, WIRE) for k, net in enumerate(sequence)}
+def plate_drop(cell, x, y, low):
+    """Top plate of the cell at x, y down from its strap: a TopMetal1 tab over a top via beside the cell,
+    then vias to the given metal."""
+    xi, yi = x + ISLAND_X, y + ISLAND_Y
+    rect(cell, "TopMetal1", x + 1.72, y + 0.46, xi + 0.63, y + 0.46 + STRAP)
+    square(cell, "TopVia1", xi, yi, 0.42)
+    square(cell, "Metal5", xi, yi, 0.62)
+    if low < 5:
+        stack(cell, xi, yi, low, 5)
 
 
-def trim_tracks(used):
-    """Gate lines of the row's bit in M2 below the switches. The two Csc plates in narrow M3 lines with a
-    vss shield between them, and vss in M3 above the switches."""
-    found = {"cscp": (1.28, 3, 0.2), "vss/1": (1.72, 3, 0.2), "cscn": (2.16, 3, 0.2), "vss": (3.7, 3, WIRE)}
-    for top, bit in used:
-        if isinstance(bit, int):
-            found[f"trim{bit}"], found[f"trimn{bit}"] = (-0.35, 2, WIRE), (0.25, 2, WIRE)
-    return found
+def csc_array(name):
+    """Both sides' Csc in one array apart from C. Four big columns on the sides p n n p hold the fixed cells,
+    and under each big column two columns of trim-size cells sit in rows of one bit (bits 0 and 1 share
+    the bottom row), so each row is common-centroid by itself. Every column's top plates share a TopMetal1 strap, the two n big columns
+    join in the middle and the p columns along the bottom, and the phase switches sit above the array.
+    Each trim cell drops from its strap to its own switch pair in one short via stack beside the cell."""
+    block = Block(name)
+    cell = block.cell
+    # Keep the bit 4 rows together. A lower bit's cell beside a bit 4 cell takes twice their coupling
+    # from the span above code 16.
+    bits = [2, 3, 3, 4, 4, 4, 4]
+    small = [[1, 0, 0, 1, 1, None, None, 1]] + [[bit] * 8 for bit in bits] + [["fixed"] * 8]
+    rows = len(small)
+    big_x = [column * BIG_PITCH + (column + 1) // 2 * SIDE_GAP for column in range(4)]
+    column_x = [big_x[k // 2] + SMALL_OFFSET + k % 2 * SMALL_PITCH_X for k in range(8)]
+    wide = 2 * SIDE_GAP
+    side = lambda k: SIDES[k // 2]
+    big_y = [(rows - 1) * SMALL_PITCH_Y + TRIM_CELL + 2.24 + BIG_PITCH * row for row in range(3)]
+    top_mim = big_y[-1] + CELL
+    lines = {0: (-0.35, 0.25), 1: (-0.95, -1.55)}
+    collectors = {net: 53.4 + wide + PITCH * k for k, net in enumerate(f"{name}{bit}" for bit in range(5) for name in ("trim", "trimn"))}
+    left_x, right_x = -3.3, 56.1 + wide
+    bar = (-2.9, -2.9 + STRAP)
 
+    # Trim-size cells, their switches, gate lines and vss tracks
+    for row, keys in enumerate(small):
+        y = row * SMALL_PITCH_Y
+        y_vss = y + 3.7
+        users = {}
+        for k, key in enumerate(keys):
+            x = column_x[k]
+            place(cell, "cmim", {"w": f"{TRIM_CELL}u", "l": f"{TRIM_CELL}u"}, x, y)
+            if isinstance(key, int):
+                y_trim, y_short = (y + offset for offset in lines.get(key, lines[0]))
+                trim_switches(cell, x, y, y_trim, y_short, y_vss)
+                plate_drop(cell, x, y, 1)
+                users.setdefault(key, []).append(x)
+            else:
+                stack(cell, x + 1.72, y_vss, 1, 5, bare=(1,))
+            if key is None:
+                # dummy, top plate onto its own bottom plate
+                plate_drop(cell, x, y, 5)
+                rect(cell, "Metal5", x + TRIM_CELL, y + ISLAND_Y - 0.31, x + ISLAND_X, y + ISLAND_Y + 0.31)
+        for bit, xs in users.items():
+            for net, offset in zip((f"trim{bit}", f"trimn{bit}"), lines.get(bit, lines[0])):
+                hwire(cell, 2, y + offset, min(xs) + 0.3, collectors[net] + 0.15)
+                stack(cell, collectors[net], y + offset, 2, 4, bare=(2, 4))
+        # vss in M1, whose fringe to the bottom plates above is less than M3's
+        hwire(cell, 1, y_vss, left_x, right_x)
+        stack(cell, left_x, y_vss, 1, 5, bare=(1,))
+        # substrate ties under both side dummies and in the middle gap
+        for x in (left_x, column_x[3] + ISLAND_X, right_x):
+            place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y_vss - 1.4)
+            vwire(cell, 1, x, y_vss - 1.01, y_vss)
 
-def centroid_grid(rows, columns, singles, pairs):
-    """Point-symmetric map: singles are (group, partner) pairs of lone cells nearest the centre,
-    pairs holds the number of mirrored pairs of each group, handed out evenly from the centre outwards."""
-    cells = [(r, c) for r in range(rows) for c in range(columns)]
-    mirror = lambda rc: (rows - 1 - rc[0], columns - 1 - rc[1])
-    seen, halves = set(), []
-    for rc in sorted(cells, key=lambda rc: ((rc[0] - (rows - 1) / 2) ** 2 + (rc[1] - (columns - 1) / 2) ** 2, rc)):
-        if rc not in seen:
-            seen |= {rc, mirror(rc)}
-            halves.append(rc)
-    grid = [[None] * columns for _ in range(rows)]
-    for (first, second), rc in zip(singles, halves):
-        grid[rc[0]][rc[1]], grid[mirror(rc)[0]][mirror(rc)[1]] = first, second
-    for key, rc in zip(spread(pairs), halves[len(singles):]):
-        grid[rc[0]][rc[1]] = grid[mirror(rc)[0]][mirror(rc)[1]] = key
-    return [[key or "dummy" for key in row] for row in grid]
+    # Straps over each trim-size column, up to a bar under its big column
+    for k in range(8):
+        active = [row for row in range(rows) if small[row][k] is not None]
+        low = bar[0] if side(k) == "p" and small[0][k] is not None else active[0] * SMALL_PITCH_Y + 0.46
+        rect(cell, "TopMetal1", column_x[k] + 1.72 - STRAP / 2, low, column_x[k] + 1.72 + STRAP / 2, big_y[0] + 0.5)
+    for column in range(4):
+        rect(cell, "TopMetal1", column_x[2 * column] + 1.72 - STRAP / 2, big_y[0] - 1.06,
+             column_x[2 * column + 1] + 1.72 + STRAP / 2, big_y[0] - 1.06 + STRAP)
+    rect(cell, "TopMetal1", column_x[0] + 1.72 - STRAP / 2, bar[0], column_x[7] + 1.72 + STRAP / 2, bar[1])
+
+    # Fixed cells, their bottom plates one vss sheet with the side dummies
+    for column in range(4):
+        x = big_x[column]
+        for y in big_y:
+            place(cell, "cmim", {"w": f"{CELL}u", "l": f"{CELL}u"}, x, y)
+        rect(cell, "TopMetal1", x + CELL / 2 - STRAP / 2, big_y[0] + 1.0, x + CELL / 2 + STRAP / 2, big_y[-1] + CELL - 1.0)
+    for y in big_y:
+        rect(cell, "TopMetal1", big_x[1] + CELL - 0.5, y + CELL / 2 - STRAP / 2, big_x[2] + 0.5, y + CELL / 2 + STRAP / 2)
+    rect(cell, "Metal5", -1.8, big_y[0] - 0.6, 53.2 + wide, top_mim + 0.6)
+
+    # Phase switches above the fixed cells, each side's drains on a TopMetal1 run from its exit column
+    y_switch = top_mim + 0.8
+    for offset, side_name, other, exit_x in ((0.0, "p", "n", CELL / 2), (big_x[1], "n", "p", big_x[1] + CELL / 2)):
+        devices = [(f"Msample{side_name}", f"csc{side_name}", "phi1r", f"vm{other}", 1, 1),
+                   (f"Mdump{side_name}", f"csc{side_name}", "phi2r", f"vgm{side_name}", 1, 1)]
+        row = switch_row(f"csc_switches_{side_name}", devices, [])
+        cell.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(db.Point(nm(offset), nm(y_switch)))))
+        drains = [x + offset for net, x, y, metal in row.pins if net == f"csc{side_name}"]
+        y_drain = y_switch + [y for net, x, y, metal in row.pins if net == f"csc{side_name}"][0]
+        for x in drains:
+            stack(cell, x, y_drain, 4, 5, bare=(4,))
+            square(cell, "Metal5", x, y_drain, 0.62)
+            square(cell, "TopVia1", x, y_drain, 0.42)
+        rect(cell, "TopMetal1", min(drains + [exit_x]) - 0.82, y_drain - 0.82, max(drains + [exit_x]) + 0.82, y_drain + 0.82)
+        rect(cell, "TopMetal1", exit_x - STRAP / 2, top_mim - 1.0, exit_x + STRAP / 2, y_drain)
+        block.pins += [(net, x + offset, y + y_switch, metal) for net, x, y, metal in row.pins if not net.startswith("csc")]
+    top_ring = y_drain + 0.82 + 2.0
+
+    # Ring of dummies, both plates on vss: long strips, each tied through one top via outside its MIM
+    bottom_ring = bar[0] - 4.6 - 3.0
+    strips = [(-4.8, bottom_ring, -1.8, top_ring + 3.0, -1), (53.2 + wide, bottom_ring, 59.0 + wide, top_ring + 3.0, -1),
+              (0.3, bottom_ring, 51.7 + wide, bottom_ring + 3.0, -1), (0.3, top_ring, 51.7 + wide, top_ring + 3.0, 1)]
+    for x0, y0, x1, y1, dy in strips:
+        place(cell, "cmim", {"w": f"{x1 - x0:.2f}u", "l": f"{y1 - y0:.2f}u"}, x0, y0)
+        x, y = (x0 + x1) / 2, (y0 if dy < 0 else y1) + dy * 1.3
+        edge = y0 if dy < 0 else y1
+        rect(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, edge)
+        rect(cell, "TopMetal1", x - 0.82, y + 0.82 * dy, x + 0.82, edge - dy * 1.0)
+        square(cell, "TopVia1", x, y, 0.42)
+    for x0, x1 in ((-1.2, 0.9), (51.1 + wide, 53.8 + wide)):
+        for y0 in (bottom_ring, top_ring):
+            rect(cell, "Metal5", x0, y0 - 0.6, x1, y0 + 3.6)
+
+    # Collectors under the right dummy, vss from the left one, pins above the top dummy
+    y_top = top_ring + 3.0 + 2.4
+    for net, x in collectors.items():
+        low = min(row * SMALL_PITCH_Y + offset for row, keys in enumerate(small) for bit in keys
+                  if isinstance(bit, int) and f"{bit}" == net[-1] for offset in lines.get(bit, lines[0]))
+        vwire(cell, 4, x, low, y_top)
+        block.pins.append((net, x, y_top, 4))
+    stack(cell, left_x, top_ring + 1.5, 4, 5)
+    vwire(cell, 4, left_x, top_ring + 1.5, y_top)
+    block.pins.append(("vss", left_x, y_top, 4))
+    block.left, block.right = -5.6, 59.8 + wide
+    block.bottom, block.top = bottom_ring - 2.4, y_top
+    return block
 
 
 # Resistor arrays
@@ -356,8 +480,9 @@ def switch_row(name, devices, reserved):
     # substrate ties under the row on one M1 rail, taken to the spine once
     rail = -1.6
     hwire(cell, 1, rail, 0, x, 0.5)
-    for tx in range(0, int(x), 25):
-        place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, tx, rail - 0.39)
+    count = int(x // 20) + 1
+    for k in range(count + 1):
+        place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, k * (x - 0.78) / count, rail - 0.39)
     lane = 0.39
     stack(cell, lane, rail, 1, 4)
     block.pins.append(("vss", lane, rail, 4))
@@ -415,29 +540,17 @@ PORTS = ("inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n vmp vmn vgmp vgmn 
 
 
 def build(path):
-    # Integrating capacitors and the fixed part of Csc, 11.8 um cells
-    big = {"C1p": ("vg1p", "out1p"), "C1n": ("vg1n", "out1n"), "C2p": ("vg2p", "out2p"), "C2n": ("vg2n", "out2n"),
-           "Cfp": ("cscp", "vss"), "Cfn": ("cscn", "vss")}
-    grid = centroid_grid(11, 8, [("C1p", "C1n"), ("C2p", "C2n")],
-                         {"C1p": 9, "C1n": 9, "C2p": 9, "C2n": 9, "Cfp": 3, "Cfn": 3})
-    caps = capacitor_array("capacitors", CELL, grid, big, CELL + 1.2 + CELL_GAP, CELL + 1.8, big_tracks,
-                           ["vg1p", "out1p", "out2p", "vg2p", "vg2n", "out2n", "out1n", "vg1n", "vss", "cscp", "vss", "cscn"])
+    # Integrating capacitors, 11.8 um cells, the centre of the odd grid a dummy
+    big = {"C1p": ("vg1p", "out1p"), "C1n": ("vg1n", "out1n"), "C2p": ("vg2p", "out2p"), "C2n": ("vg2n", "out2n")}
+    grid = centroid_grid(11, 7, [("C1p", "C1n"), ("C2p", "C2n")], {"C1p": 9, "C1n": 9, "C2p": 9, "C2n": 9})
+    caps = capacitor_array("capacitors", CELL, grid, big, CELL + 1.2 + CELL_GAP, CELL + 1.5, big_tracks,
+                           ["vg1p", "out1p", "out2p", "vg2p", "vg2n", "out2n", "out1n", "vg1n", "vss"])
 
-    # Csc trim array, 3.44 um cells in rows of one bit, the p side in the outer columns
-    trim = {"gp": ("cscp", "vss"), "gn": ("cscn", "vss")}
-    for bit in range(5):
-        trim[f"tp{bit}"], trim[f"tn{bit}"] = ("cscp", bit), ("cscn", bit)
-    half = [["tp4", "tn4", "tn4", "tp4"], ["tp3", "tn3", "tn3", "tp3"], ["tp4", "tn4", "tn4", "tp4"], ["gp", "gn", "gn", "gp"],
-            ["tp4", "tn4", "tn4", "tp4"], ["tp2", "tn2", "tn2", "tp2"], ["tp3", "tn3", "tn3", "tp3"], ["tp4", "tn4", "tn4", "tp4"]]
-    grid = half + [["tp1", "tn1", "tn1", "tp1"], ["dummy", "tp0", "tn0", "dummy"]] + half[::-1]
-    trims = capacitor_array("trim_capacitors", TRIM_CELL, grid, trim, TRIM_CELL + 1.2 + CELL_GAP, TRIM_CELL + 2.4, trim_tracks,
-                            ["cscp", "vss", "cscn"] + [f"trim{side}{bit}" for bit in range(5) for side in ("", "n")])
-
-    # Arrays side by side, bottoms aligned
+    # Csc array beside them, tops aligned
+    cscs = csc_array("csc_capacitors")
     shifted(caps, -caps.left, -caps.bottom)
-    trim_x = caps.right - caps.left + 1.0 - trims.left
-    shifted(trims, trim_x, -trims.bottom)
-    height = max(caps.top - caps.bottom, trims.top - trims.bottom)
+    height = caps.top - caps.bottom
+    shifted(cscs, caps.right - caps.left + 1.0 - cscs.left, height - cscs.top)
 
     # Branch and master resistors, interleaved and mirrored about the array's centre
     matched = {}
@@ -455,7 +568,7 @@ def build(path):
     biases = resistor_array("bias_resistors", bias, spread({key: count for key, (a, b, count) in bias.items()}))
 
     # Switches above the arrays, clear of the collectors
-    reserved = [(x - 0.5, x + 0.5) for block in (caps, trims) for net, x, y, metal in block.pins]
+    reserved = [(x - 0.5, x + 0.5) for net, x, y, metal in caps.pins]
     reserved += [(x + branches.width + 0.5, x + branches.width + 1.5) for net, x, y, metal in biases.pins if metal == 4]
     devices = []
     for side, other in (("p", "n"), ("n", "p")):
@@ -465,25 +578,22 @@ def build(path):
                     (f"M2x2{side}", f"x2{side}", "phib", "vss", 4, 2),
                     (f"M1xm{side}", f"vgm{side}", "phi", f"xm{side}", 8, 4),
                     (f"M2xm{side}", f"xm{side}", "phib", "vss", 4, 2)]
-    for side, other in (("p", "n"), ("n", "p")):
-        devices += [(f"Msample{side}", f"csc{side}", "phi1r", f"vm{other}", 1, 1),
-                    (f"Mdump{side}", f"csc{side}", "phi2r", f"vgm{side}", 1, 1)]
     switches = switch_row("switches", devices, reserved)
     shifted(switches, 0, height + 3.5 - switches.bottom)
 
     # Spine, then the resistor arrays above it
     y0 = height + 3.5 - switches.bottom + switches.top + 1.0
     biases.pins = [(net, x + branches.width + 1.0, y, metal) for net, x, y, metal in biases.pins]
-    track, y1 = spine([caps, trims, switches, branches, biases], y0, draw=False)
+    track, y1 = spine([caps, cscs, switches, branches, biases], y0, draw=False)
     biases.pins = [(net, x - branches.width - 1.0, y, metal) for net, x, y, metal in biases.pins]
     above = y1 + 1.0 - branches.bottom
     shifted(branches, 0, above)
     shifted(biases, branches.width + 1.0, above - biases.bottom + branches.bottom)
-    track, y1 = spine([caps, trims, switches, branches, biases], y0)
+    track, y1 = spine([caps, cscs, switches, branches, biases], y0)
 
     # Port labels on the spine
     for port in PORTS:
-        pins = [x for block in (caps, trims, switches, branches, biases) for net, x, y, metal in block.pins if net == port]
+        pins = [x for block in (caps, cscs, switches, branches, biases) for net, x, y, metal in block.pins if net == port]
         top.shapes(layout.layer(LAYERS["Metal3"][0], LABEL)).insert(db.Text(port, db.Trans(db.Point(nm(min(pins)), nm(track[port])))))
     print(f"spine tracks {round((y1 - y0) / PITCH)}, box {top.dbbox()}")
     layout.write(path)
