@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 all: filter
 
 filter:
-	$(SIGNOFF) sim $(CONFIG) filter --corner typical
+	$(SIGNOFF) sim $(CONFIG) filter --corner typical --samples 0
 
 # Build the generated views from source
 build: build/core/ellwake_core.sp layout

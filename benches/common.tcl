@@ -48,10 +48,20 @@ proc kit_cells {netlist cells target} {
     close $out
 }
 
+# CPU seconds of the finished child processes, from their user and system clock ticks (Linux)
+proc child_cpu {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
 # Run ngspice on a deck in the run folder and fail on any sign of a failed simulation.
 proc run_ngspice {deck log} {
     puts "running ngspice on [file tail $deck]"
     set start [clock milliseconds]
+    set cpuStart [child_cpu]
     set status [catch {exec ngspice -b $deck > $log 2>@1} message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set channel [open $log r]
@@ -71,7 +81,8 @@ proc run_ngspice {deck log} {
     if {$status} {
         error "ngspice failed on [file tail $deck]: $message"
     }
-    puts [format "ngspice finished in %.1f s" $seconds]
+    set ::cpuSeconds [expr {[child_cpu] - $cpuStart}]
+    puts [format "ngspice finished in %.1f s, %.1f s of CPU" $seconds $::cpuSeconds]
     return $seconds
 }
 

@@ -16,7 +16,7 @@ Xclkblock clkn clk pd vdd 0 sg13g2_nor2_1
 Xclkgate clkg clkn run vdd 0 sg13g2_lgcp_1
 
 * vctrl steps, common mode 0.4 V
-* Each level is held 1.5 us. The first is standby, the rest run.
+* Each level is held 1.5 us. Standby lasts until 1 us, run follows.
 Vctrlp ctrlpsrc 0 pwl(0 0.4 1.5u 0.4 1.51u 0.1 3u 0.1 3.01u 0.25 4.5u 0.25 4.51u 0.4 6u 0.4 6.01u 0.55 7.5u 0.55 7.51u 0.7)
 Vctrln ctrlnsrc 0 pwl(0 0.4 1.5u 0.4 1.51u 0.7 3u 0.7 3.01u 0.55 4.5u 0.55 4.51u 0.4 6u 0.4 6.01u 0.25 7.5u 0.25 7.51u 0.1)
 Rctrlp ctrlpsrc vctrlp 10k
@@ -33,16 +33,14 @@ Cwirephib phib 0 100f
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save v(phi) v(phib) v(xdut.ramp) v(xdut.below) v(vdd)
-tran 1n 9u 0 1n
+save v(phi) v(phib) v(vdd)
+tran 2n 9u 0 2n
 meas tran supply avg v(vdd) from=0 to=9u
 * standby level
-meas tran phi_standby avg v(phi) from=1.2u to=1.45u
-meas tran phib_standby avg v(phib) from=1.2u to=1.45u
-let phi_standby_v = phi_standby
-let phib_standby_v = phib_standby
-echo "phi_standby_v = $&phi_standby_v"
-echo "phib_standby_v = $&phib_standby_v"
+meas tran phi_standby avg v(phi) from=0.7u to=0.95u
+meas tran phib_standby avg v(phib) from=0.7u to=0.95u
+echo "phi_standby_v = $&phi_standby"
+echo "phib_standby_v = $&phib_standby"
 * duty cycle at each vctrl level, over the last 16 periods of each
 let level = 0
 while level < 5

@@ -21,14 +21,15 @@ set vcm [signoff_env VCM]
 
 # Timing
 set refPeriod 250e-9
+set clockPeriod 31.25e-9
 set tPd 0.5e-6
 set tEnable [expr {$variant eq "standby" ? $tPd + 100e-6 : $tPd}]
-set tStep [expr {$tEnable + 12e-6}]
-set fitWindow 6e-6
+set tStep [expr {$tEnable + 8e-6}]
+set fitWindow 4e-6
 set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow + 50e-9 : $tStep}]
-set segment 8e-6
+set segment 6e-6
 if {$variant eq "ends"} {
-    set tStep [expr {$tEnable + 10e-6}]
+    set tStep [expr {$tEnable + 8e-6}]
     set tStop [expr {$tStep + 2 * $segment}]
 }
 set stepAmplitude 0.2
@@ -192,12 +193,11 @@ figure cmfb_tail_mv [expr {1e3 * [tcl::mathfunc::min {*}$tails]}]
 figure output_cm_mv [expr {1e3 * $cmSettled}]
 figure duty [expr {$duty}]
 
-# Step fit on 10 ns bin means
-lassign [::record::bin_means $times $diff [expr {$tStep - 1e-6 - 20e-9}] [expr {$tStop - 1e-9}] 10e-9] binTimes binValues
-set fit [::stepfit::fit $binTimes $binValues $tStep $stepAmplitude $fitWindow]
+# Step fit on whole-period means
+set fit [::stepfit::fit_periods $times $diff $tStep $stepAmplitude $fitWindow $clockPeriod]
 puts [format "step fit: f0 %.2f kHz, gain %.4f, rms residual %.2f mV" \
     [expr {[dict get $fit f0] / 1e3}] [dict get $fit gain] [expr {1e3 * [dict get $fit rms]}]]
 figure f3db_khz [expr {[dict get $fit f3db] / 1e3}]
 figure q [dict get $fit q]
 figure dc_gain [dict get $fit gain]
-puts [format "trim code %d, transistor netlist %s, ngspice %.0f s" $code [file tail $netlist] $seconds]
+puts [format "trim code %d, transistor netlist %s, ngspice %.0f s, %.0f s of CPU" $code [file tail $netlist] $seconds $::cpuSeconds]

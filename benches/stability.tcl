@@ -216,15 +216,6 @@ Vtrim0 trim0 0 0
     return $deck
 }
 
-# CPU seconds of the finished child processes, from their user and system clock ticks (Linux)
-proc child_cpu {} {
-    set channel [open /proc/self/stat r]
-    set text [read $channel]
-    close $channel
-    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
-
 # Run ngspice on a deck and print its CPU seconds
 proc run_pass {case pass} {
     global folder

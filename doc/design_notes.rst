@@ -24,16 +24,13 @@ because integrator 1's 42 uS of branches and Rb load sit against an omega_t C of
 Whole-circuit operating point failed
 ------------------------------------
 Newton, gmin stepping and source stepping all failed on the whole filter, even in power-down,
-and the default transient operating point stopped on 'timestep too small'. Each bench now reaches
-its operating point by a 5 us supply ramp (``optran`` with a ramp time). A second analysis after
-``optran 1 ...`` silently started from all nodes at zero, so every bench uses ``optran 0 ...``,
-which repeats the ramp. A 1 GH bench inductor cannot build up its DC current within the ramp, so
-the released case of the stability bench bridges the master's capacitors with 20 mH. The stability
-bench ramps once per case and passes the result on as nodesets. Newton converges from them in the
-on case, while in the released case each AC analysis falls back to its own ramp. The ramp needs
-1 ns steps at the fast corner. In the off-phase a 20 mH bridge
-around each integrator closes a second integrating loop that oscillates, so the off-phase case is
-not measured yet and stands in ``signoff/pending``.
+and the default transient operating point stopped on 'timestep too small'. Each whole-circuit
+transient bench therefore reaches its operating point by a supply ramp (``optran 0 0 0 1n 10u 5u``,
+about 47 s of CPU at typical). A second analysis after ``optran 1 ...`` silently started from all
+nodes at zero, so the benches use ``optran 0 ...``. That form also skipped Newton in every AC
+analysis of the stability bench, so each of its 13 analyses repeated its own ramp. The stability
+bench now ramps once per case and starts each measurement by Newton from that ramp's nodesets, and
+it fails if any analysis falls back to a transient operating point.
 
 Master integrator latched in reset
 ----------------------------------
@@ -104,3 +101,85 @@ sample that fell on a window boundary, where (t - start)/period rounded just bel
 gave a zero-length piece and the loop never advanced. The window index now steps on past such a
 boundary (tcltest duty-boundary). The same variant also iterated over its code names one word at a
 time, which is fixed.
+
+Off-phase margins measured
+--------------------------
+In the off-phase each integrator has no DC feedback, so the stability bench bridges every
+integrating capacitor with a 1 GH inductor in series with a source that holds the input where the
+on-phase leaves it. A supply ramp cannot build up a 1 GH bridge's DC current, and Newton started
+from the on case's nodesets failed, then gmin stepping, and the fallback transient stopped on outp.
+Each case now ramps once with 100 Ohm bridges, and its measurement starts Newton from those
+nodesets with the 1 GH bridges in place, where an inductor is a short. The bench went from about
+850 s to about 105 s of CPU per corner.
+
+Flicker noise of the opamps set the noise figure
+------------------------------------------------
+The first opamp had a 24u/0.5u input pair (12 um2) and 12u/1u folding sinks whose gm was 1.22
+times the pair's. Flicker noise was 67% of the held-phase output variance, and the noise bench read
+309 uV with the amplifiers at 287 uV. The pair is now 192u/1u (gm/Id 23 instead of 15.6). Each sink
+is a stack of four 48u/1u devices with 0.9 times the pair's gm, the top sources are 1.5 um long, and
+Cc rose to 3 pF to hold the GBW. The noise bench reads 156.6 uV at typical (branches 82.3 uV,
+Rb 80.6 uV, amplifiers 106.1 uV).
+
+Master offset over its budget
+-----------------------------
+Thirty fixed-seed mismatch samples of the opamp bench gave the first cell an input offset sigma of
+2.6 mV, or 7.9 mV at 3 sigma against the 2 mV budget, mostly from the 12 um2 sinks. The larger pair
+and sinks bring it to 0.44 mV sigma (opamp bench, typical, 30 samples).
+
+Long folding sinks lost their mirror ratio
+------------------------------------------
+A single 48u/4u sink on vbn carried 43 uA instead of 30 uA at typical and latched the opamp bench
+with its outputs at vdd, because a 4 um device's threshold differs from the 1 um unit's. Each sink
+is now four 1 um devices in series, which carries 1.07 to 1.19 times a 12u/1u device over the
+corners, and the CMFB's quarter-width stacks track it.
+
+Follower margin fell with the new compensation
+----------------------------------------------
+With Cc at 3 pF and Rz left at 2.2 kOhm the master's margin in reset fell from 90.7 to 71.1 deg at
+typical. Rz of 3.3 kOhm puts the zero near 35 MHz, and the master reads 85.3 to 92.2 deg over the
+three corners.
+
+Output common mode sat off vcm
+------------------------------
+With the sinks and tails quarter-scaled, the CMFB still gave the top sources 5% less current than
+the first stage needed, because the tops run at 0.44 V under their cascodes and the CMFB diode at
+0.56 V. The diode is now 1.9 um wide. The opamp bench reads 400.4, 404.0 and 397.4 mV at typical,
+slow and fast, and the standby outputs sit 0.4 mV above the vcm pin at typical. The rest of the gap
+to 0.4 V is the bench's 200 Ohm source.
+
+Nodes with no DC path
+---------------------
+A deselected trim cell's bottom plate hung on an off switch, and both Csc top plates floated while
+phi1r and phi2r were both low in standby and power-down. A power-down operating point at fast went
+NaN on such a node. A deselected cell is now shorted plate to plate by a switch on the trim
+complement, so it adds only its switch junctions to Csc (the trim step moved from 1.10% to 1.08%
+at typical), and the reference phases hold phi1r high while run is low, so the Csc top plates sit
+on the master drive. The complements come from five kit inverters in the top, and the core has five
+more ports, trimn0 to trimn4.
+
+Trim steps after extraction
+---------------------------
+Each bit's shared bottom-plate net first ran through array rows and a switch lane. Its tens of fF
+to ground joined Csc whenever the bit was deselected and did not scale with the bit weight, so the
+extracted steps ranged from -1.33% to 3.51%. Each trim cell now has its own switch pair beneath it,
+and the extracted steps came to 0.63% to 0.91%.
+
+Csc plate couplings
+-------------------
+Adjacent M3 tracks through every row coupled cscp to cscn by 284 fF and each Csc plate to the
+virtual grounds by 43 to 79 fF. vss shields between the Csc tracks and everything else brought these
+to a few fF, at the cost of about 400 fF from each plate to vss, which is listed as open.
+
+Floating dummies
+----------------
+One row's vss track started at its first fixed Csc cell, which left several ring dummies with both
+plates on one floating net. LVS drops such dummies, but the csc bench's operating point needed gmin
+stepping. Every vss track now starts at the ring.
+
+Step fit kept the switching staircase
+-------------------------------------
+The filter bench fitted 10 ns bin means, which do not divide the 31.25 ns period and keep the
+staircase of the integrators, so the fit's rms residual was 13.1 mV on a 200 mV step at typical. The
+fit now runs on means over whole clock periods counted from the step (``::stepfit::fit_periods``,
+tcltest stepfit-8 on a staircase record of known step).

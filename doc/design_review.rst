@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the
-plan, and again later from the plan and the specification alone. Each finding below was worked
+plan, and again later from the plan and the specification alone. The first circuit was then
+reviewed from its netlists, benches and runs at typical (F1 to F9). Each finding below was worked
 through with numbers. None of the fixes eases a requirement. The last column names the check
 that covers the case; where that check is not built yet, the case stands in ``signoff/pending``.
 
@@ -29,8 +30,8 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Standby holds phi high and phib low with both clocks blocked and the master reset.
        The off-phase is measured with a 1 GH bench inductor across each integrating capacitor.
      - Stability and noise benches, which fail unless phi is within 50 mV of its rail and
-       every opamp output is in its linear range. The off-phase case is not built yet and is
-       listed.
+       every opamp output is in its linear range. The stability bench's off case holds phi low
+       at the core and bridges each integrating capacitor with 1 GH.
    * - R3
      - A master drive taken straight from vcm leaves the Csc switches 80 mV below threshold at
        ss, 1.08 V, -20 C, so Csc takes 87% of its charge and the master locks d 13% low.
@@ -98,9 +99,8 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Margin
      - A DC source in series with each bench inductor holds the inputs at their run level
        (0.2 V biquad, 0.15 V master), and the master is measured with its reset open as well.
-     - Stability bench, released case, with 20 mH bridges because a 1 GH inductor cannot carry
-       its DC current after the supply ramp that sets the operating point. The off-phase case is
-       not built yet and is listed.
+     - Stability bench, released and off cases, with 1 GH bridges whose operating point is
+       reached by Newton from the nodesets of a ramp with 100 Ohm bridges.
    * - C4
      - The filter bench sees d of 0.40 to 0.61 only, so a duty-cycle generator that saturates at
        d = 0.65 at slow passes every row while code 31 cannot be reached.
@@ -115,3 +115,57 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - ellwake_ctrl is to reset every flop asynchronously from pd and from a power-on reset.
        The present top has no trim register, and the trim pins drive the Csc switches directly.
      - Not built yet (ellwake_ctrl), listed.
+   * - F1
+     - One filter run cost about 20 min of CPU and CI took 93 min. Five of fourteen whole-circuit
+       runs stopped with 'timestep too small' where the duty-cycle ramp reaches the detector's
+       threshold. Trim cells and idle Csc plates had no DC path.
+     - Blocks
+     - Every node has a DC path (trim complements short deselected cells, phi1r is held high while
+       run is low). The filter bench steps 8 us after enable and fits 4 us. The stops are not
+       removed: two latched generators stopped more often than the first (design notes).
+     - Whole-circuit rows at every corner and sample; the stops and the CPU target stand in
+       ``signoff/pending``.
+   * - F2
+     - Flicker noise of opamp 1's pair and sinks gave 287 uV of amplifier noise, 309 uV in all.
+     - Blocks
+     - Pair 192u/1u, sinks stacks of four 48u/1u, 1.5 um top sources, Cc 3 pF, Rz 3.3 kOhm.
+     - Row noise, 156.6 uV at typical (noise bench).
+   * - F3
+     - The off-phase margins were not measured.
+     - Margin
+     - Off case with 1 GH bridges, Newton from ramped nodesets.
+     - pm rows at three corners, off case 64.9 deg or more.
+   * - F4
+     - vmp and vmn ripple about 5 mV with phi, and vcm sits 6.7 mV low on its 33 uA load.
+     - Margin
+     - Not changed yet.
+     - Listed in ``signoff/pending`` (master_drive_ripple).
+   * - F5
+     - Kit cells were defined twice in every whole-circuit deck.
+     - Noise in logs
+     - The benches copy only kit cells that the netlist lacks. The warnings left come from the
+       sign-off netlist, which repeats a kit cell for each listed block that uses it.
+     - Whole-circuit logs.
+   * - F6
+     - ``make`` started nine transients.
+     - Usability
+     - The main job runs with ``--samples 0``.
+     - ``make`` as the README gives it.
+   * - F7
+     - The step fit on 10 ns bins kept the switching staircase, 13.1 mV rms residual.
+     - Margin
+     - Fit on whole-period means.
+     - tcltest stepfit-8 and stepfit-9; corner, corner_mismatch and function rows.
+   * - F8
+     - The output common mode sat 13 mV low.
+     - Margin
+     - CMFB diode resized to the opamp's new top sources; 0.4 mV CMFB offset in standby.
+     - Filter bench figure output_cm_mv.
+   * - F9
+     - The detector, its sharpening inverter and the steering pair formed a negative-feedback loop
+       that parked the ramp 50 mV past the threshold.
+     - Hazard
+     - A latch set by the clock edge and reset by the detector was built twice. The first left
+       the latch metastable because its reset of Ct ended the detector's pulse, and the second
+       still stopped the simulator, so the first generator stays.
+     - Listed in ``signoff/pending`` (detector_decision).

@@ -163,3 +163,14 @@ proc ::stepfit::fit {times values t0 amplitude window {before 1e-6}} {
 proc ::stepfit::cost_of {times values t0 baseline amplitude parameters} {
     cost $parameters $times $values $t0 $baseline $amplitude
 }
+
+# Fit a step on means over whole clock periods, counted from t0.
+# A switched-R filter's output steps once per period, so shorter bins keep that staircase.
+proc ::stepfit::fit_periods {times values t0 amplitude window period {before 1e-6}} {
+    set periodsBefore [expr {int(ceil($before / $period - 1e-9))}]
+    set periodsAfter [expr {int(floor($window / $period + 1e-9))}]
+    set start [expr {$t0 - $periodsBefore * $period}]
+    set end [expr {$t0 + $periodsAfter * $period}]
+    lassign [::record::bin_means $times $values $start $end $period] centres means
+    return [fit $centres $means $t0 $amplitude [expr {$end - $t0 - 0.5 * $period}] [expr {$t0 - [lindex $centres 0]}]]
+}

@@ -57,6 +57,22 @@ test stepfit-7 {f3db equals f0 at Q of 0.7071 and falls below it at lower Q} -bo
     list [near [::stepfit::f3db 250e3 [expr {sqrt(0.5)}]] 250e3 1] [expr {[::stepfit::f3db 250e3 0.6] < 250e3}]
 } -result {1 1}
 
+test stepfit-8 {whole-period means remove the switching staircase} -body {
+    set record [load_case step_staircase.txt]
+    set times [::record::column $record time]
+    set values [::record::column $record vdiff]
+    set fit [::stepfit::fit_periods $times $values 2e-6 0.2 6e-6 [expr {1 / 32e6}]]
+    lassign [::record::bin_means $times $values 1e-6 8e-6 10e-9] binTimes binValues
+    set rough [::stepfit::fit $binTimes $binValues 2e-6 0.2 5.9e-6 0.99e-6]
+    list [near [dict get $fit f3db] 250e3 1.5e3] [near [dict get $fit q] 0.7071 0.01] \
+        [expr {[dict get $fit rms] < 0.5e-3}] [expr {[dict get $rough rms] > 2e-3}]
+} -result {1 1 1 1}
+
+test stepfit-9 {whole-period means fail on a record that ends inside the window} -body {
+    set record [load_case step_staircase.txt]
+    ::stepfit::fit_periods [::record::column $record time] [::record::column $record vdiff] 2e-6 0.2 8e-6 [expr {1 / 32e6}]
+} -returnCodes error -match glob -result {bin means: record spans*}
+
 # Operating point
 test record-1 {an operating point reads as one row} -body {
     set record [::record::read [file join $cases op_point.txt] 1]

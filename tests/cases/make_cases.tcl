@@ -57,9 +57,33 @@ proc clock_rows {d1 d2 split stop invert} {
     return $rows
 }
 
+# Write a step record that holds each 32 MHz period at the response of its midpoint, with a zero-mean
+# triangle of 10 mV on each period, sampled 1 ps inside each period's ends and at its quarters
+proc staircase_rows {f0 q amplitude t0 stop} {
+    global pi
+    set period [expr {1 / 32e6}]
+    set times {}
+    for {set periods 0} {($periods + 1) * $period <= $stop + 1e-12} {incr periods} {
+        set begin [expr {$periods * $period}]
+        lappend times [expr {$begin + 1e-12}] [expr {$begin + 0.25 * $period}] [expr {$begin + 0.5 * $period}] \
+            [expr {$begin + 0.75 * $period}] [expr {$begin + $period - 1e-12}]
+    }
+    set rows {}
+    foreach t $times {
+        set periods [expr {floor($t / $period + 1e-9)}]
+        set middle [expr {($periods + 0.5) * $period}]
+        set phase [expr {($t - $periods * $period) / $period}]
+        set triangle [expr {0.01 * (4 * abs($phase - 0.5) - 1)}]
+        set v [expr {$triangle + $amplitude * [::stepfit::unit_response [expr {$middle - $t0}] [expr {2 * $pi * $f0}] $q]}]
+        lappend rows [format "%.6e %.6e" $t $v]
+    }
+    return $rows
+}
+
 write_record step_250k.txt "time vdiff" [step_rows 250e3 0.7071 1.0 0.2 2e-6 0.003 10e-6]
 write_record step_125k_q09.txt "time vdiff" [step_rows 125e3 0.9 1.0 0.2 2e-6 -0.004 18e-6]
 write_record step_inverted.txt "time vdiff" [step_rows 250e3 0.7071 -1.0 0.2 2e-6 0.0 10e-6]
+write_record step_staircase.txt "time vdiff" [staircase_rows 250e3 0.7071 0.2 2e-6 9e-6]
 write_record step_truncated.txt "time vdiff" [lrange [step_rows 250e3 0.7071 1.0 0.2 2e-6 0.0 10e-6] 0 499]
 
 # Garble one line of a step record
