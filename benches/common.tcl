@@ -64,12 +64,13 @@ proc run_ngspice {deck log} {
     set cpuStart [child_cpu]
     set status [catch {exec ngspice -b $deck > $log 2>@1} message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set ::cpuSeconds [expr {[child_cpu] - $cpuStart}]
     set channel [open $log r]
     set text [read $channel]
     close $channel
     foreach pattern {
-        {(?i)\merror\M}
         {(?i)timestep too small}
+        {(?i)\merror\M}
         {(?i)simulation\(s\) aborted}
         {(?i)no convergence}
         {(?i)singular matrix}
@@ -81,7 +82,6 @@ proc run_ngspice {deck log} {
     if {$status} {
         error "ngspice failed on [file tail $deck]: $message"
     }
-    set ::cpuSeconds [expr {[child_cpu] - $cpuStart}]
     puts [format "ngspice finished in %.1f s, %.1f s of CPU" $seconds $::cpuSeconds]
     return $seconds
 }
@@ -142,4 +142,42 @@ proc rewire {lines instance changes} {
         error "the top has no instance $instance"
     }
     return $result
+}
+
+# Solver settings for a whole-circuit transient, tried in order
+# ngspice can stop with 'timestep too small' after a Newton iterate turns NaN in the device models,
+# and a different integration method or step usually passes that instant. Each run says which
+# setting made its figures, and a stop on every setting still fails.
+set solvers {
+    {method=gear 2n}
+    {method=trap 2n}
+    {method=gear 1.5n}
+}
+
+# Write a deck from its text with each solver setting in turn until ngspice finishes.
+proc run_with_fallback {deck log text} {
+    global solvers
+    set total 0.0
+    set attempt 0
+    foreach solver $solvers {
+        incr attempt
+        lassign $solver method step
+        set channel [open $deck w]
+        puts $channel [string map [list @SOLVER@ $method @STEP@ $step] $text]
+        close $channel
+        if {[catch {run_ngspice $deck $log} result]} {
+            set total [expr {$total + $::cpuSeconds}]
+            if {![regexp -nocase {timestep too small} $result]} {
+                error $result
+            }
+            file rename -force $log [file rootname $log].attempt$attempt.log
+            puts "solver $method, step $step stopped: $result"
+            continue
+        }
+        set ::cpuSeconds [expr {$total + $::cpuSeconds}]
+        puts "solver $method, step $step, attempt $attempt"
+        figure solver_attempt $attempt
+        return $result
+    }
+    error "ngspice stopped on every solver setting for [file tail $deck]"
 }

@@ -41,8 +41,7 @@ set code 16
 # Write the deck
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 set deck [file join $folder filter.sp]
-set channel [open $deck w]
-puts $channel "* ellwakefilter $variant bench at [signoff_env CORNER]
+set text "* ellwakefilter $variant bench at [signoff_env CORNER]
 .include $header
 .include $netlist
 .include [file join $folder kitcells.spice]
@@ -73,7 +72,7 @@ if {$variant eq "ends"} {
 } else {
     set codes [list $code]
 }
-puts $channel "\n* trim codes $codes, each held for one segment after the first"
+append text "\n* trim codes $codes, each held for one segment after the first"
 for {set bit 0} {$bit < 5} {incr bit} {
     set points {}
     set previous {}
@@ -86,11 +85,11 @@ for {set bit 0} {$bit < 5} {incr bit} {
         lappend points $time $level
         set previous $level
     }
-    puts $channel "Vtrim$bit trimsrc$bit 0 pwl($points)\nRtrim$bit trimsrc$bit trim$bit 1k"
+    append text "\nVtrim$bit trimsrc$bit 0 pwl($points)\nRtrim$bit trimsrc$bit trim$bit 1k"
 }
 set half [expr {$variant eq "ends" ? 0.0 : $stepAmplitude / 2.0}]
 set bias 0.5e-3
-puts $channel "
+append text "
 * differential input step through 500 ohm, 5 ns edge
 * A 1 mV differential input comes first, so that a latched loop rails even in a symmetric netlist.
 Vinp inpsrc 0 pwl(0 [expr {$vcm + $bias}] $tStep [expr {$vcm + $bias}] [expr {$tStep + 5e-9}] [expr {$vcm + $bias + $half}])
@@ -104,7 +103,7 @@ Cloadn outn 0 2p
 
 Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd vss ellwakefilter
 
-.options method=gear reltol=1e-3 itl4=100
+.options @SOLVER@ reltol=1e-3 itl4=100
 .control
 set num_threads=1
 set wr_singlescale
@@ -112,20 +111,19 @@ set wr_vecnames
 option numdgt=7
 * Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
 optran 0 0 0 1n 10u 5u
-save v(outp) v(outn) v(xdut.phi) i(vdd) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail)
-tran 2n $tStop 0 2n
-wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail)
+save v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail)
+tran @STEP@ $tStop 0 @STEP@
+wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail)
 .endc
 .end"
-close $channel
 
-set seconds [run_ngspice $deck [file join $folder filter.log]]
+set seconds [run_with_fallback $deck [file join $folder filter.log] $text]
 
 # Read the record
 puts "reading the record"
 set record [::record::read [file join $folder filter.txt]]
 set columns [dict get $record columns]
-lassign $columns times outp outn phi supply tail1 tail2 tail3
+lassign $columns times outp outn phi supply reference tail1 tail2 tail3
 ::record::require_span $times 0 [expr {$tStop - 1e-9}] "filter record"
 set cm [lmap p $outp n $outn {expr {0.5 * ($p + $n)}}]
 set diff [lmap p $outp n $outn {expr {$p - $n}}]
@@ -191,6 +189,7 @@ figure idd_active_ua [expr {-1e6 * [::record::mean $times $supply $settleStart $
 set tails [lmap column [list $tail1 $tail2 $tail3] {::record::mean $times $column $settleStart $tStep}]
 figure cmfb_tail_mv [expr {1e3 * [tcl::mathfunc::min {*}$tails]}]
 figure output_cm_mv [expr {1e3 * $cmSettled}]
+figure vcm_ua [expr {-1e6 * [::record::mean $times $reference $settleStart $tStep]}]
 figure duty [expr {$duty}]
 
 # Step fit on whole-period means

@@ -15,8 +15,8 @@ Rclk clksrc clk 50
 Vclkref refsrc 0 pulse(0 {vdd} 7n 0.5n 0.5n 124.5n 250n)
 Rclkref refsrc clk_ref 50
 
-* run until 3 us, then power-down with en still high
-Vpd pdsrc 0 pwl(0 0 3u 0 3.001u {vdd})
+* run until 1.5 us, then power-down with en still high
+Vpd pdsrc 0 pwl(0 0 1.5u 0 1.501u {vdd})
 Rpd pdsrc pd 50
 Ven ensrc 0 {vdd}
 Ren ensrc en 50
@@ -45,11 +45,11 @@ set num_threads=1
 save i(vdd) i(vinp) i(vinn) i(vref)
 * Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
 optran 0 0 0 10n 10u 5u
-tran 0.5n 9u 0 0.5n
-meas tran supply avg i(vdd) from=8u to=9u
-meas tran inputp avg i(vinp) from=8u to=9u
-meas tran inputn avg i(vinn) from=8u to=9u
-meas tran reference avg i(vref) from=8u to=9u
+tran 1n 6.5u 0 1n
+meas tran supply avg i(vdd) from=5.5u to=6.5u
+meas tran inputp avg i(vinp) from=5.5u to=6.5u
+meas tran inputn avg i(vinn) from=5.5u to=6.5u
+meas tran reference avg i(vref) from=5.5u to=6.5u
 let idd = -supply * 1e6
 let iin = (abs(inputp) + abs(inputn)) * 1e6
 let iref = abs(reference) * 1e6

@@ -86,13 +86,33 @@ opamps' finite GBW lowers the corner as the design note above predicts. Four tri
 fixed part of each Csc array raise Csc by 4.7%, so code 16 sits near 250 kHz and the trim range
 stays symmetric enough for both spans.
 
-Transients stop in run mode
----------------------------
-Some whole-circuit transients stop with 'timestep too small' and ngspice names vcm: mismatch sample 7
-at 8.5 us, the standby variant 0.9 us after en rises, and the trim_ends variant at the fast corner
-2.4 us after the code steps to 0. The same runs log rppd warnings that a terminal exceeds the
-model's vmax. The cause is not found yet, and the rows these runs feed stand in
-``signoff/pending``.
+Simulator stops at the duty-cycle decision
+------------------------------------------
+Some whole-circuit transients stop with 'timestep too small'. The node that ngspice names (vcm in
+the filter bench, xbias.pd_n or vbn in the generator's bench) is only the first free node of the
+deck: with ``set ngdebug`` ngspice reports it as NaN, so the whole rejected Newton iterate is NaN,
+and each retry at a smaller step starts from it until the step falls below 1e-20 s. The stops fall
+where the ramp crosses the detector's threshold or where a latch decides.
+
+Two latched generators were built to make the decision regenerative, each with a latch set by a
+short pulse from the clock edge and reset by the detector, and Ct held empty through the off-phase
+so the steering pair could go. The first drove the reset of Ct from the latch, so emptying Ct ended
+the detector's reset pulse before the latch had flipped. At typical the latch then stayed near
+0.58 V for 10 ns with the ramp half discharged, and alternate periods ran 18 ns and 3.6 ns high
+(generator bench, 2 ns steps). The second drove the reset from phib, which removed that race. Both
+still stopped the simulator more often than the first generator. On the generator's bench at three
+corners and four clock offsets, 4 of 12 runs of the first latched version stopped at 1 ns steps.
+The stop count stayed at 4 to 7 of 12 with reltol 3e-4 or 1e-4, method=trap, cshunt of 1e-17 or
+1e-15, gmin of 1e-15, nodedamping, KLU or trtol=1, and rose to 9 of 12 with every rppd replaced by
+an ideal resistor (a diagnosis only). A small deck of a current-source ramp into a kit inverter and
+NOR2 ran 640 crossings without a stop. In the whole filter the first latched version stopped at all
+three corners (2.85, 6.63 and 10.66 us) and the second at typical and slow (3.72 and 7.85 us), so the
+first generator stays and the detector's decision is listed as open.
+
+The cause inside the device models is not found. Each whole-circuit transient bench therefore
+tries gear with 2 ns steps, then trap with 2 ns steps, then gear with 1.5 ns steps, each from the
+start, and prints solver_attempt, the number of the setting that finished. A run that stops on all
+three fails.
 
 Duty-cycle windows stalled on a rounded boundary
 ------------------------------------------------
