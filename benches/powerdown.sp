@@ -44,7 +44,7 @@ Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd 0
 set num_threads=1
 save i(vdd) i(vinp) i(vinn) i(vref)
 * Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
-optran 0 0 0 10n 10u 5u
+optran 0 0 0 1n 10u 5u
 tran 1n 6.5u 0 1n
 meas tran supply avg i(vdd) from=5.5u to=6.5u
 meas tran inputp avg i(vinp) from=5.5u to=6.5u

@@ -29,7 +29,7 @@ period, and a 5-bit Csc array trims what is left.
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | inp, inn | input | differential input, common mode 0.4 V |
 | outp, outn | output | differential output, common mode 0.4 V, 2 pF load each |
-| vcm | input | 0.4 V common-mode reference |
+| vcm | input | 0.4 V common-mode reference; it feeds the master drive divider and three CMFB reference dividers, and the filter bench reads its load as vcm_ua |
 | clk | input | 32 MHz switch clock, 50% duty |
 | clk_ref | input | 4 MHz reference clock |
 | pd | input | power-down, active high, overrides en |
@@ -38,38 +38,50 @@ period, and a 5-bit Csc array trims what is left.
 
 | Mode | pd | en | State |
 |---|---|---|---|
-| Power-down | 1 | x | bias, start-up and every switch off, both clocks blocked at their first gate |
+| Power-down | 1 | x | bias, start-up and every switch of the biquad off, both clocks blocked at their first gate |
 | Standby | 0 | 0 | bias, opamps and CMFB on, phi held high and phib low, master reset, outputs at vcm |
 | Run | 0 | 1 | clocks running, master released, d locked |
 
+In power-down and standby phi1r is held high, so the Csc top plates sit on the master drive. A
+deselected trim cell is shorted plate to plate, so no node of the core floats in any mode.
+
 ## Results
 
-Every figure below comes from the schematic netlists in `design/` (no layout is extracted yet),
-simulated in ngspice 45 by the clean-clone CI run (`.ci/run`, `signoff run signoff/ellwakefilter.toml`)
-of commit 59cf0f2 on 2026-12-22, at trim code 16, because the trim search is not built yet. Typical
-is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists
-what is not met or not built.
+Every figure below comes from the schematic netlists in `design/` simulated in ngspice 45 with
+`signoff sim signoff/ellwakefilter.toml BENCH --corner C --samples 0` on 2026-12-23, at trim code
+16, because the trim search is not built yet. The drawn core is extracted and judged on its own
+(`signoff/ellwake_core.toml`), but the whole-circuit benches do not simulate it yet. Typical is tt,
+1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists what is
+not met or not built. Figures of the slow and fast filter runs and of the mismatch samples come from
+the CI run and are in `build/signoff/ellwakefilter/` after `make check`.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Corner, fitted step (kHz) | 251.3 | 253.5 | 247.0 | 235 to 265 | filter |
-| Pole Q | 0.724 | 0.733 | 0.712 | 0.665 to 0.750 | filter |
-| Wake-up from enable (us) | 3.25 | 2.25 | 5.0 | 12 | filter |
-| Active supply current (uA) | 632 | 406 | 991 | 1000 at typical | filter |
-| Least CMFB tail voltage (mV) | 575 | 413 | 742 | 100 | filter |
-| Locked duty cycle | 0.529 | 0.640 | 0.435 | | filter |
-| Corner in mismatch samples 1, 5, 6, 7, 8 (kHz) | 254.4, 250.1, 254.9, 260.7, 248.9 | | | 235 to 265 | filter |
-| Phase margin, integrators and master (deg) | 74.9 to 94.9 | 75.3 to 93.6 | 73.1 to 95.1 | 55 | stability |
-| Phase margin, CMFB loops (deg) | 67.3 to 72.3 | 68.2 to 72.9 | 65.5 to 70.9 | 55 | stability |
-| Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 309 | | | 200 | noise |
-| Power-down current (uA) | 0.017 | 0.000 | 0.616 | 2 | powerdown |
+| Corner, fitted step (kHz) | 254.8 | | | 235 to 265 | filter |
+| Pole Q | 0.736 | | | 0.665 to 0.750 | filter |
+| Wake-up from enable (us) | 1.75 | | | 12 | filter |
+| Active supply current (uA) | 650 | | | 1000 at typical | filter |
+| Least CMFB tail voltage (mV) | 573 | | | 100 | filter |
+| Output common mode (mV) | 392.7 | | | | filter |
+| Locked duty cycle | 0.528 | | | | filter |
+| Phase margin, integrators and master, on, released and off cases (deg) | 77.6 to 98.7 | 76.3 to 97.5 | 75.9 to 97.3 | 55 | stability |
+| Phase margin, CMFB loops, same cases (deg) | 69.3 to 73.8 | 72.2 to 76.6 | 65.8 to 70.5 | 55 | stability |
+| Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 156.6 | | | 200 | noise |
+POWERDOWN_ROW
 | Bias current 5 us after pd falls (uA) | 6.66 | 4.42 | 9.78 | 2 minimum | startup |
-| Trim step (% of Csc at code 16) | 1.10 | 1.10 | 1.09 | 0.5 to 1.5 | csc |
-| Trim span below and above code 16 (%) | 17.6, 16.5 | 17.6, 16.5 | 17.5, 16.4 | 15 | csc |
+| Trim step, schematic (% of Csc at code 16) | 1.08 | 1.09 | 1.08 | 0.5 to 1.5 | csc |
+| Trim span below and above code 16, schematic (%) | 17.3, 16.3 | 17.4, 16.3 | 17.3, 16.2 | 15 | csc |
+| Trim step, extracted core (%) | 1.00 to 1.11 | 1.01 to 1.11 | 0.99 to 1.11 | 0.5 to 1.5 | csc, core configuration |
+| Trim span below and above code 16, extracted core (%) | 16.5, 15.4 | 16.6, 15.5 | 16.4, 15.3 | | csc, core configuration |
 
 The noise is a `.noise` estimate in the held on-phase, mapped to the switched circuit as Section V of
 Kurahashi et al., "Design of Low-Voltage Highly Linear Switched-R-MOSFET-C Filters" (IEEE JSSC,
-2007), describes. Its amplifier part (287 uV) is twice its budget and is not met.
+2007), describes; doc/design_notes.rst gives each factor of the mapping.
+
+The drawn core (`doc/core.png`) measures 39,508 um2 (`ellwake_core.area_um2`, core configuration),
+against a budget of 40,000 um2. It passes the kit's DRC and matches its schematic in LVS.
+
+![drawn core](doc/core.png)
 
 ## Running it
 
@@ -81,10 +93,12 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | the whole filter at the typical corner; prints the corner, Q, wake-up and current with the netlist used |
+| `make` | one whole-filter transient at the typical corner, without mismatch samples; prints the corner, Q, wake-up, current and CPU time |
 | `make test` | the tcltest cases of the measurement procedures |
 | `make check` | tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make core` | writes `design/ellwake_core.sp` again from `design/make_core.tcl` |
+| `make layout` | draws the core into `build/core/ellwake_core.gds` from `layout/core.py` |
+| `make picture` | writes `doc/core.png` from the drawn core |
 | `make cases` | writes the synthetic test records in `tests/cases/` again |
 | `make lock` | copies the locked limits from the shared lock folder beside the configuration |
 
@@ -93,8 +107,9 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit per block, and the top `ellwakefilter.sp` |
-| `benches/` | the filter, stability, noise, powerdown, startup and csc benches |
+| `benches/` | the filter, stability, noise, powerdown, startup, csc, opamp and dutygen benches |
 | `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain |
-| `tests/` | tcltest cases and the synthetic records they read |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
+| `signoff/` | the filter's and the core's sign-off configurations, the locked limits and the pending list |
+| `layout/` | the KLayout scripts that draw the core and its picture |
 | `doc/` | design review and design notes |
