@@ -4,7 +4,7 @@ CONFIG := signoff/ellwakefilter.toml
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF ?= signoff
 
-.PHONY: all build filter test check signoff lock cases core layout picture clean
+.PHONY: all build filter test check signoff crossings lock cases core layout picture clean
 
 # Run the whole filter at the typical corner
 all: filter
@@ -51,6 +51,10 @@ signoff:
 	done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# Run the blocks' shortest benches at the crossings, one simulation at a time
+crossings:
+	$(SIGNOFF) run crossings/crossings.toml -j 1
 
 # Copy the locked limits beside the configuration
 lock:

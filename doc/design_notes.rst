@@ -183,3 +183,68 @@ The filter bench fitted 10 ns bin means, which do not divide the 31.25 ns period
 staircase of the integrators, so the fit's rms residual was 13.1 mV on a 200 mV step at typical. The
 fit now runs on means over whole clock periods counted from the step (``::stepfit::fit_periods``,
 tcltest stepfit-8 on a staircase record of known step).
+
+Crossings
+---------
+The blocks' shortest benches and the stability bench were run once at five crossings of the
+specification's ranges that the sign-off corners leave out, from the schematic netlists, by
+``make crossings`` (``signoff run crossings/crossings.toml -j 1``) on 2026-12-23. CI does not run
+this configuration. Passives and hbt are typical where the table gives none.
+
+=======================  =======  ======  =====  ===============  ===============
+Crossing                 Process  Supply  Temp   res, cap, hbt    Name
+=======================  =======  ======  =====  ===============  ===============
+slow, hot                ss       1.08 V  85 C   typical          slow_hot
+fast, cold, low supply   ff       1.08 V  -20 C  typical          fast_cold_low
+fast, hot, low supply    ff       1.08 V  85 C   typical          fast_hot_low
+slow MOS, fast passives  ss       1.08 V  -20 C  bcs              slow_fast_passives
+fast MOS, slow passives  ff       1.32 V  85 C   wcs              fast_slow_passives
+=======================  =======  ======  =====  ===============  ===============
+
+Each phase margin is the least of the bench's cases, and each trim step is the same for all 31
+codes because the array is simulated without mismatch.
+
+=============================  =========  =========  =========  =========  =========  ==============
+Figure                         slow_hot   fast_cold  fast_hot   slow_fast  fast_slow  Limit
+                                          _low       _low       _passives  _passives
+=============================  =========  =========  =========  =========  =========  ==============
+Start-up current (uA)          6.82       5.64       7.63       5.52       7.87       at least 2
+Opamp DC gain (dB)             72.9       74.4       64.4       76.5       64.7       at least 60
+Opamp GBW (MHz)                25.8       28.5       29.0       30.0       28.4       at least 15
+Opamp output common mode (mV)  401.2      402.2      399.5      403.7      397.6      390 to 410
+Opamp supply current (uA)      188.8      139.6      205.1      144.7      201.5      180 at typical
+phi in standby (V)             stop       1.080      stop       1.080      1.320      vdd - 0.05
+phib in standby (mV)           stop       0.0        stop       0.0        0.0        at most 50
+d at vctrl levels 0 to 2       stop       0.207      stop       0.216      0.230      level 0 at most
+                                          0.269                 0.273      0.298      0.30
+                                          0.512                 0.496      0.459
+d at vctrl levels 3 and 4      stop       1.000      stop       1.000      1.000      level 4 at least
+                                                                                      0.75
+Trim step (%)                  1.084      1.085      1.084      1.082      1.086      0.5 to 1.5
+Trim span below, above (%)     17.34      17.35      17.35      17.32      17.37      at least 15
+                               16.26      16.27      16.26      16.24      16.28
+Margin, integrator 1 (deg)     87.6       86.0       90.6       79.5       96.6       at least 55
+Margin, integrator 2 (deg)     74.7       76.7       77.3       70.1       83.2       at least 55
+Margin, master (deg)           88.0       88.7       88.0       86.4       95.0       at least 55
+Margin, CMFB 1 (deg)           72.8       72.0       72.8       69.6       75.8       at least 55
+Margin, CMFB 2 (deg)           69.1       69.0       68.9       66.2       72.2       at least 55
+Margin, CMFB master (deg)      72.4       72.9       72.6       70.2       76.0       at least 55
+=============================  =========  =========  =========  =========  =========  ==============
+
+The start-up, opamp, csc and stability benches meet their rows at every crossing. The following
+stay open.
+
+- The dutygen bench stopped in ngspice with 'timestep too small' at both hot, low-supply crossings,
+  at 2.27 us (slow_hot, node vctrlp) and 2.40 us (fast_hot_low, node xbias.pd_n), in the first
+  vctrl level after run rises. This is the simulator stop seen in the whole-circuit transients,
+  and the cause inside the device models is not found. Neither crossing has a duty-cycle figure.
+- Where the dutygen bench ran, its two highest vctrl levels give d = 1.000, so phi stays high and
+  the generator makes no edges. The row on level 4 is met only in that way. The bench shows d up
+  to 0.51 with edges, not the 0.75 that the architecture's duty-cycle range (Architecture, Budgets)
+  asks for at every corner. The typical corner reads the same (0.206, 0.266, 0.461, 1, 1).
+- The opamp draws 189 to 205 uA at 85 C against its 180 uA budget, which the architecture gives at
+  typical, so the row is printed only. It is noted here because three opamps at 85 C take 26 to
+  75 uA more than the budget's sum.
+- In the opamp bench at slow_hot, fast_cold_low and slow_fast_passives, Newton, gmin and source
+  stepping failed from the nodesets, and the operating point came from ngspice's transient
+  fallback. The figures there lie near those of the other crossings.
