@@ -99,15 +99,17 @@ short pulse from the clock edge and reset by the detector, and Ct held empty thr
 so the steering pair could go. The first drove the reset of Ct from the latch, so emptying Ct ended
 the detector's reset pulse before the latch had flipped. At typical the latch then stayed near
 0.58 V for 10 ns with the ramp half discharged, and alternate periods ran 18 ns and 3.6 ns high
-(generator bench, 2 ns steps). The second drove the reset from phib, which removed that race. Both
-still stopped the simulator more often than the first generator. On the generator's bench at three
-corners and four clock offsets, 4 of 12 runs of the first latched version stopped at 1 ns steps.
-The stop count stayed at 4 to 7 of 12 with reltol 3e-4 or 1e-4, method=trap, cshunt of 1e-17 or
-1e-15, gmin of 1e-15, nodedamping, KLU or trtol=1, and rose to 9 of 12 with every rppd replaced by
-an ideal resistor (a diagnosis only). A small deck of a current-source ramp into a kit inverter and
-NOR2 ran 640 crossings without a stop. In the whole filter the first latched version stopped at all
-three corners (2.85, 6.63 and 10.66 us) and the second at typical and slow (3.72 and 7.85 us), so the
-first generator stays and the detector's decision is listed as open.
+(generator bench, 2 ns steps). The second drove the reset from phib, which removed that race.
+On the generator's bench, run at three corners and four clock offsets with 1 ns steps, the first
+latched version stopped in 4 of 12 runs and the second in 3 of 12. Options changed the count but
+never removed the stops: on the first latched version gmin of 1e-15 gave 5 of 12, nodedamping 5,
+KLU 4, cshunt of 1e-15 4, trtol=1 7 (more points, more stops), and every rppd replaced by an ideal
+resistor 9 (a diagnosis only); with the detector feeding an inverter instead of a NOR2, reltol of
+3e-4 and 1e-4 and method=trap each still stopped. A small deck of a current-source ramp into a kit
+inverter and NOR2 ran 640 crossings without a stop. In the whole filter the first latched version
+stopped at all three corners (2.85, 6.63 and 10.66 us) and the second at typical and slow (3.72 and
+7.85 us). The first generator also stopped, at slow (4.07 us) and fast (6.18 us), while typical
+finished, so the first generator stays and the detector's decision is listed as open.
 
 The cause inside the device models is not found. Each whole-circuit transient bench therefore
 tries gear with 2 ns steps, then trap with 2 ns steps, then gear with 1.5 ns steps, each from the
@@ -268,3 +270,18 @@ stay open.
 - In the opamp bench at slow_hot, fast_cold_low and slow_fast_passives, Newton, gmin and source
   stepping failed from the nodesets, and the operating point came from ngspice's transient
   fallback. The figures there lie near those of the other crossings.
+
+CPU time
+--------
+One filter run at typical took 1220 s of CPU for 12.55 us of transient (``signoff sim
+signoff/ellwakefilter.toml filter --corner typical --samples 0``, 2026-12-23), against the 300 s
+target. It has 58,032 time points, 148 in each 32 MHz period while the clocks run, the same as the
+first circuit, at about 21 ms each. The first circuit took 1219 s for 18.5 us. The filter bench now
+steps 8 us after enable (wake-up is 1.75 us at typical) and fits 4 us after the step, which saves a
+third of the time points, but the core's per-cell trim switches (50 more MOS), the stacked folding
+sinks (36 more) and the trim complements (10 more) raised the cost of each point by half. The
+supply-ramp operating point costs about 47 s of it. The power-down bench went from 1330 s to 521 s
+of CPU at fast by entering power-down at 1.5 us and stepping at 1 ns. The stability bench takes
+about 105 s a corner instead of about 850 s. The cost of a whole-circuit run is still listed in
+``signoff/pending`` (filter_cpu), and a machine of two cores would need several times the CI time
+measured here.

@@ -74,9 +74,27 @@ POWERDOWN_ROW
 | Trim step, extracted core (%) | 1.00 to 1.11 | 1.01 to 1.11 | 0.99 to 1.11 | 0.5 to 1.5 | csc, core configuration |
 | Trim span below and above code 16, extracted core (%) | 16.5, 15.4 | 16.6, 15.5 | 16.4, 15.3 | | csc, core configuration |
 
-The noise is a `.noise` estimate in the held on-phase, mapped to the switched circuit as Section V of
-Kurahashi et al., "Design of Low-Voltage Highly Linear Switched-R-MOSFET-C Filters" (IEEE JSSC,
-2007), describes; doc/design_notes.rst gives each factor of the mapping.
+## Noise estimate
+
+ngspice has no periodic noise analysis, so the noise bench runs `.noise` with phi held high, where
+each branch is a plain resistor R and the held filter's corner lies at f0/d. Each class of sources
+is integrated over the mapped band, 1 kHz/d to 250 kHz/d, and weighted as Section V of Kurahashi et
+al., "Design of Low-Voltage Highly Linear Switched-R-MOSFET-C Filters" (IEEE JSSC, 2007), gives.
+The figure is an estimate, and is stated as such.
+
+| Sources | Weight | Reason |
+|---|---|---|
+| Branch resistors and switches, white | 1 | Switching folds their noise from the clock harmonics with weights that sum to 1/d, and the switched transfer at f is the held one at f/d. Substituting f = d u in the band integral brings out d, which cancels the 1/d. |
+| Branch resistors, flicker | 1 | Flicker noise does not fold. A 1/f density keeps its integral when the band is scaled by d. |
+| Rb | 1/d | Rb is never switched, and it reaches the output through a transimpedance that is 1/d times the held one at f/d. The density rises by 1/d^2, and the band scaling returns d. |
+| Amplifiers | 1.25/d | The amplifiers see Rb's 1/d, and their white noise folds through the switched branches by (1/d + 3)/4 against the continuous filter, which is 1.25 at d = 0.5. |
+
+A continuous-time copy of the noise deck at d = 0.5 (every branch doubled, run once outside the
+benches on 2026-12-23, not committed) agrees with the mapping for the
+branches and Rb, and reads the amplifiers lower than the mapping does (62 uV of flicker against
+75 uV, and at most 49 uV of white noise against 75 uV). Amplifier flicker that reaches the output
+through Rb has an exact weight of 1/d^2, above the mapping's 1.25/d, so the mapping reads high on the
+whole filter but is not a bound for every single source.
 
 The drawn core (`doc/core.png`) measures 39,508 um2 (`ellwake_core.area_um2`, core configuration),
 against a budget of 40,000 um2. It passes the kit's DRC and matches its schematic in LVS.
