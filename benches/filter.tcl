@@ -24,12 +24,12 @@ set refPeriod 250e-9
 set clockPeriod 31.25e-9
 set tPd 0.5e-6
 set tEnable [expr {$variant eq "standby" ? $tPd + 100e-6 : $tPd}]
-set tStep [expr {$tEnable + 8e-6}]
-set fitWindow 4e-6
+set tStep [expr {$tEnable + 12e-6}]
+set fitWindow 6e-6
 set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow + 50e-9 : $tStep}]
 set segment 6e-6
 if {$variant eq "ends"} {
-    set tStep [expr {$tEnable + 8e-6}]
+    set tStep [expr {$tEnable + 10e-6}]
     set tStop [expr {$tStep + 2 * $segment}]
 }
 set stepAmplitude 0.2

@@ -112,9 +112,11 @@ stopped at all three corners (2.85, 6.63 and 10.66 us) and the second at typical
 finished, so the first generator stays and the detector's decision is listed as open.
 
 The cause inside the device models is not found. Each whole-circuit transient bench therefore
-tries gear with 2 ns steps, then trap with 2 ns steps, then gear with 1.5 ns steps, each from the
-start, and prints solver_attempt, the number of the setting that finished. A run that stops on all
-three fails.
+tries trap with 2 ns steps, then gear with 2 ns steps, each from the start, and prints
+solver_attempt, the number of the setting that finished. A run that stops on both fails. A third
+attempt with 1.5 ns steps was dropped because it made the trim_ends runs, which stop most, the
+longest part of CI. In the CI run of 2026-12-23, which tried gear first, gear stopped at slow, at fast and
+in mismatch samples 2 and 4, and trap finished each of them with about a third less CPU.
 
 Duty-cycle windows stalled on a rounded boundary
 ------------------------------------------------
@@ -276,9 +278,13 @@ CPU time
 One filter run at typical took 1220 s of CPU for 12.55 us of transient (``signoff sim
 signoff/ellwakefilter.toml filter --corner typical --samples 0``, 2026-12-23), against the 300 s
 target. It has 58,032 time points, 148 in each 32 MHz period while the clocks run, the same as the
-first circuit, at about 21 ms each. The first circuit took 1219 s for 18.5 us. The filter bench now
-steps 8 us after enable (wake-up is 1.75 us at typical) and fits 4 us after the step, which saves a
-third of the time points, but the core's per-cell trim switches (50 more MOS), the stacked folding
+first circuit, at about 21 ms each. The first circuit took 1219 s for 18.5 us. That run stepped 8 us
+after enable and fitted 4 us, which saved a third of the time points, but at fast the locked duty
+cycle still moved 3.6% over the 2 us before the step (CI run of 2026-12-23), so the bench again
+steps 12 us after enable. That run also read Q 0.736 at typical with a 4 us fit on whole-period means, where
+a 6 us fit on 10 ns bins of the same circuit had read 0.719, and slow read 0.746 against the 0.750
+limit. Which of the two changes moved Q was not separated, so the fit is back to 6 us and the run to
+18.55 us. Meanwhile the core's per-cell trim switches (50 more MOS), the stacked folding
 sinks (36 more) and the trim complements (10 more) raised the cost of each point by half. The
 supply-ramp operating point costs about 47 s of it. The power-down bench went from 1330 s to 521 s
 of CPU at fast by entering power-down at 1.5 us and stepping at 1 ns. The stability bench takes

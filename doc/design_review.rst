@@ -121,10 +121,9 @@ that covers the case; where that check is not built yet, the case stands in ``si
        threshold. Trim cells and idle Csc plates had no DC path.
      - Blocks
      - Every node has a DC path (trim complements short deselected cells, phi1r is held high while
-       run is low). The filter bench steps 8 us after enable and fits 4 us. The stops are not
-       removed, since two latched generators stopped more often than the first. A stopped
-       whole-circuit transient is run again with trap, then with 1.5 ns steps, and prints which
-       setting finished (design notes).
+       run is low). The stops are not removed, since two
+       latched generators stopped more often than the first. Whole-circuit transients try trap,
+       then gear, and print which setting finished (design notes).
      - Whole-circuit rows at every corner and sample; the stops and the CPU target stand in
        ``signoff/pending``.
    * - F2

@@ -47,27 +47,32 @@ deselected trim cell is shorted plate to plate, so no node of the core floats in
 
 ## Results
 
-Every figure below comes from the schematic netlists in `design/` simulated in ngspice 45 with
-`signoff sim signoff/ellwakefilter.toml BENCH --corner C --samples 0` on 2026-12-23, at trim code
-16, because the trim search is not built yet. The drawn core is extracted and judged on its own
+Every figure below comes from the schematic netlists in `design/` simulated in ngspice 45 on
+2026-12-23, at trim code 16, because the trim search is not built yet. The filter figures come from
+the clean-clone CI run of commit 1892af8 (`.ci/run`), whose filter bench stepped 8 us after enable
+and fitted 4 us. At fast that was too early for the locked duty cycle to settle, so the bench now
+steps 12 us after enable and fits 6 us, and the fast column of the filter rows is still empty. The
+other figures come from `signoff sim signoff/ellwakefilter.toml BENCH --corner C --samples 0` at
+commit 8b6d3d7 or from that CI run. The drawn core is extracted and judged on its own
 (`signoff/ellwake_core.toml`), but the whole-circuit benches do not simulate it yet. Typical is tt,
 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists what is
-not met or not built. Figures of the slow and fast filter runs and of the mismatch samples come from
-the CI run and are in `build/signoff/ellwakefilter/` after `make check`.
+not met or not built.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Corner, fitted step (kHz) | 254.8 | | | 235 to 265 | filter |
-| Pole Q | 0.736 | | | 0.665 to 0.750 | filter |
-| Wake-up from enable (us) | 1.75 | | | 12 | filter |
-| Active supply current (uA) | 650 | | | 1000 at typical | filter |
-| Least CMFB tail voltage (mV) | 573 | | | 100 | filter |
-| Output common mode (mV) | 392.7 | | | | filter |
-| Locked duty cycle | 0.528 | | | | filter |
+| Corner, fitted step (kHz) | 254.8 | 257.7 | | 235 to 265 | filter |
+| Pole Q | 0.736 | 0.746 | | 0.665 to 0.750 | filter |
+| Wake-up from enable (us) | 1.75 | 3.5 | | 12 | filter |
+| Active supply current (uA) | 650 | 426 | | 1000 at typical | filter |
+| Least CMFB tail voltage (mV) | 573 | 409 | | 100 | filter |
+| Output common mode (mV) | 392.7 | 397.1 | | | filter |
+| Locked duty cycle | 0.528 | 0.634 | | | filter |
+| vcm pin load in run (uA) | 33.6 | 30.7 | | | filter |
+| Corner in mismatch samples 1 to 8 (kHz) | 255.2, 254.8, 253.7, 254.7, 258.4, 256.4, 254.1, 255.0 | | | 235 to 265 | filter |
 | Phase margin, integrators and master, on, released and off cases (deg) | 77.6 to 98.7 | 76.3 to 97.5 | 75.9 to 97.3 | 55 | stability |
 | Phase margin, CMFB loops, same cases (deg) | 69.3 to 73.8 | 72.2 to 76.6 | 65.8 to 70.5 | 55 | stability |
 | Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 156.6 | | | 200 | noise |
-POWERDOWN_ROW
+| Power-down current (uA) | 0.017 | 0.000 | 0.564 | 2 at fast | powerdown |
 | Bias current 5 us after pd falls (uA) | 6.66 | 4.42 | 9.78 | 2 minimum | startup |
 | Trim step, schematic (% of Csc at code 16) | 1.08 | 1.09 | 1.08 | 0.5 to 1.5 | csc |
 | Trim span below and above code 16, schematic (%) | 17.3, 16.3 | 17.4, 16.3 | 17.3, 16.2 | 15 | csc |
