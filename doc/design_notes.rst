@@ -291,3 +291,15 @@ of CPU at fast by entering power-down at 1.5 us and stepping at 1 ns. The stabil
 about 105 s a corner instead of about 850 s. The cost of a whole-circuit run is still listed in
 ``signoff/pending`` (filter_cpu), and a machine of two cores would need several times the CI time
 measured here.
+
+Duty cycle wanders at fast
+--------------------------
+At fast the filter bench fails its own check that the locked duty cycle has settled before the
+step. Its per-reference-period duty wanders between about 0.430 and 0.445, a spread of 3.0 to 3.7%
+over the 2 us before the step against the bench's 3%. This was seen with trap 8 us after enable
+(3.64%, CI run of 2026-12-23), with trap 12 us after enable (3.01%), and with trap 12 us after
+enable and the first opamp and CMFB put back (3.74%), all at fast on 2026-12-23. Gear, which
+finished the first circuit's fast run, now stops there with 'timestep too small' and falls back to
+trap. So the low-noise opamp is not the cause. Whether trap itself or a change to the core or the
+reference phases moves the master loop at fast is not found yet, and the rows that the fast filter
+run feeds have no figure until it is.
