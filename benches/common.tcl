@@ -147,8 +147,9 @@ proc rewire {lines instance changes} {
 # Solver settings for a whole-circuit transient, tried in order
 # ngspice can stop with 'timestep too small' after a Newton iterate turns NaN in the device models,
 # and a different integration method or step usually passes that instant. Trap comes first because
-# it passed every run that gear stopped in the CI run of 2026-12-23 and took a third less CPU. Each
-# run says which setting made its figures, and a stop on every setting still fails.
+# in the CI run of 2026-12-23 it finished the slow, fast and two mismatch runs that gear stopped,
+# with about a third less CPU. Each run says which setting made its figures, and a stop on every
+# setting still fails.
 set solvers {
     {method=trap 2n}
     {method=gear 2n}

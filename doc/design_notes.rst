@@ -290,7 +290,9 @@ supply-ramp operating point costs about 47 s of it. The power-down bench went fr
 of CPU at fast by entering power-down at 1.5 us and stepping at 1 ns. The stability bench takes
 about 105 s a corner instead of about 850 s. The cost of a whole-circuit run is still listed in
 ``signoff/pending`` (filter_cpu), and a machine of two cores would need several times the CI time
-measured here.
+measured here. The clean-clone CI run of commit 1892af8 (empty HOME) was stopped after about
+80 min of wall time, with the standby and trim_ends variants still running, so its whole wall time
+is not known. It had already failed at fast (see Duty cycle wanders at fast).
 
 Duty cycle wanders at fast
 --------------------------
