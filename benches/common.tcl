@@ -145,14 +145,15 @@ proc rewire {lines instance changes} {
 }
 
 # Solver settings for a whole-circuit transient, tried in order
-# ngspice can stop with 'timestep too small' after a Newton iterate turns NaN in the device models,
-# and a different integration method or step usually passes that instant. Trap comes first because
-# in the CI run of 2026-12-23 it finished the slow, fast and two mismatch runs that gear stopped,
-# with about a third less CPU. Each run says which setting made its figures, and a stop on every
-# setting still fails.
+# ngspice can stop with 'timestep too small' once a Newton iterate turns NaN in the device models, and a
+# different method or maximum step passes that instant. Steps of 1 ns keep the duty cycle per reference
+# period within about 1% at fast, where 2 ns steps let trap's error in placing the ramp's crossing reach
+# several per cent (design notes, Duty cycle wanders at fast). Each run says which setting made its
+# figures, and a stop on every setting still fails.
 set solvers {
-    {method=trap 2n}
-    {method=gear 2n}
+    {method=trap 1n}
+    {method=gear 1n}
+    {method=trap 0.9n}
 }
 
 # Write a deck from its text with each solver setting in turn until ngspice finishes.

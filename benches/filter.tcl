@@ -5,7 +5,9 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Select the variant
 # wake: pd falls and en rises together, then a differential step is fitted.
-# standby: pd falls, en rises after 100 us of standby, and only wake-up is taken.
+# standby: the operating point is taken in standby (pd low, en low), which is where 100 us of standby
+#   ends, since no time constant of the standby circuit exceeds about 1 us; en rises alone 0.5 us into the
+#   run, and only wake-up is taken.
 # ends: as wake, then the trim code steps from 16 to 0 and on to 31, and the locked duty cycle is
 #   read at each code.
 set variant [expr {[llength $argv] > 0 ? [lindex $argv 0] : "wake"}]
@@ -23,7 +25,7 @@ set vcm [signoff_env VCM]
 set refPeriod 250e-9
 set clockPeriod 31.25e-9
 set tPd 0.5e-6
-set tEnable [expr {$variant eq "standby" ? $tPd + 100e-6 : $tPd}]
+set tEnable $tPd
 set tStep [expr {$tEnable + 12e-6}]
 set fitWindow 6e-6
 set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow + 50e-9 : $tStep}]
@@ -37,6 +39,13 @@ set settleWindow 2e-6
 
 # Trim code until the trim search exists
 set code 16
+
+# pd source
+if {$variant eq "standby"} {
+    set pdSource "* pd low throughout, en rises at $tEnable s\nVpd pdsrc 0 0"
+} else {
+    set pdSource "* pd falls at $tPd s, en rises at $tEnable s\nVpd pdsrc 0 pwl(0 $vdd $tPd $vdd [expr {$tPd + 1e-9}] 0)"
+}
 
 # Write the deck
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
@@ -62,8 +71,7 @@ Rclk clksrc clk 50
 Vref4 refsrc 0 pulse(0 $vdd 7n 0.5n 0.5n 124.5n 250n)
 Rref4 refsrc clk_ref 50
 
-* pd falls at $tPd s, en rises at $tEnable s
-Vpd pdsrc 0 pwl(0 $vdd $tPd $vdd [expr {$tPd + 1e-9}] 0)
+$pdSource
 Rpd pdsrc pd 50
 Ven ensrc 0 pwl(0 0 $tEnable 0 [expr {$tEnable + 1e-9}] $vdd)
 Ren ensrc en 50"

@@ -111,12 +111,70 @@ stopped at all three corners (2.85, 6.63 and 10.66 us) and the second at typical
 7.85 us). The first generator also stopped, at slow (4.07 us) and fast (6.18 us), while typical
 finished, so the first generator stays and the detector's decision is listed as open.
 
+A third attempt on 2026-12-23 compared four generators on the same generator-alone deck as the
+table in Duty cycle wanders at fast, vctrl held, 5 us, at three corners with trap and gear and
+1.9, 2 and 2.1 ns steps, 18 runs each:
+
+===============================================================  ===========
+Generator                                                        Runs that stopped
+===============================================================  ===========
+first generator, steering pair parks the ramp                    4 of 18
+kit flop (dfrbp) set by clk, reset by the detector, Ct held
+empty by phib through the off phase                              14 of 18
+the same with three inverters from the ramp to the flop          18 of 18
+ramp charging on through the threshold until the reset pulse     1 of 18
+===============================================================  ===========
+
+A Schmitt trigger in place of the detector inverter (rising threshold 0.62 to 0.65 V, hysteresis
+150 to 230 mV over the corners) stopped with trap and gear at 2 ns and with rshunt=1e12, and ran
+only with 0.2 ns steps. Every stop came where a latch flips between two time points of a step that
+the ramp's smooth approach had let grow to the maximum. The regenerative versions are therefore
+dropped again, and the generator now lets the ramp charge on through the detector's threshold until
+the next reset pulse, without the steering pair. The detector then never rests near its threshold.
+With vctrl held at 0.4 V on both sides (gear, 0.5 ns steps, 3 to 5 us), the kit inverter's
+switching point from a DC sweep, the ramp's lowest peak before reset, the detector output's highest
+low level and its longest time between 25% and 75% of vdd in one period are:
+
+====================  =========  =========  ===========  ==========  =====
+Corner or crossing    Switching  Ramp peak  Detector     Mid-rail    d
+                      point (V)  (V)        low (V)      (ns)
+====================  =========  =========  ===========  ==========  =====
+typical               0.606      1.076      -0.009       1.20        0.435
+slow                  0.542      0.813      -0.018       1.66        0.701
+fast                  0.662      1.176      -0.007       0.52        0.281
+slow_hot              0.544      1.036      -0.013       0.83        0.389
+fast_cold_low         0.551      0.967      -0.011       1.20        0.492
+fast_hot_low          0.549      1.018      -0.008       0.79        0.333
+slow_fast_passives    0.542      1.029      -0.017       1.53        0.467
+fast_slow_passives    0.662      1.088      0.000        1.18        0.438
+====================  =========  =========  ===========  ==========  =====
+
+The mid-rail time holds both of the detector's edges in the period, the crossing and the reset.
+The ramp ends at least 270 mV past the switching point, and the detector output reaches its rail in
+every period, where the first generator parked the ramp about 50 mV past it with the detector
+output at 0.10 V. Without steering, the pair's drain follows the ramp up to about 1 V, so a few fC
+on the pair's source node reach Ct at each reset. That charge is the same in each period at a given
+d, and the master loop takes it up with the rest of d against vctrl. The decision is still not
+latched, so a disturbance larger than the ramp's lead can still flip the detector back; the row
+stays listed as detector_decision.
+
 The cause inside the device models is not found. Each whole-circuit transient bench therefore
-tries trap with 2 ns steps, then gear with 2 ns steps, each from the start, and prints
-solver_attempt, the number of the setting that finished. A run that stops on both fails. A third
-attempt with 1.5 ns steps was dropped because it made the trim_ends runs, which stop most, the
-longest part of CI. In the CI run of 2026-12-23, which tried gear first, gear stopped at slow, at fast and
-in mismatch samples 2 and 4, and trap finished each of them with about a third less CPU.
+tries gear with 1 ns steps, then gear with 0.9 ns steps, then trap with 0.5 ns steps, each from the
+start, and prints solver_attempt, the number of the setting that finished. A run that stops on all
+three fails. Gear comes first for the duty cycle's accuracy (Duty cycle wanders at fast). Earlier
+orders were trap then gear at 2 ns (CI run of 2026-12-23, which finished the slow, fast and two
+mismatch runs that gear had stopped) and gear then trap at 2 ns (first circuit).
+
+Standby variant from its operating point
+----------------------------------------
+The wake_standby bench ran pd low for 100 us before en rose, 108.5 us of transient in all. Its
+bench clocks toggle throughout, so the standby part cost about as many time points as the running
+part, and in the CI run of 2026-12-23 it had not finished after 80 min. The bench now takes its
+operating point by the supply ramp with pd low and en low, which is the state that standby settles
+to, and en rises 0.5 us into a 12.5 us run. No time constant of the standby circuit is near
+100 us: the master is held in reset, the vctrl smoothing pole is at 0.72 us, the biquad is an active
+RC filter near 250 kHz/d, and the bias and CMFB loops settle within a few microseconds. That list is
+from the design, not from a 100 us run of the present circuit.
 
 Duty-cycle windows stalled on a rounded boundary
 ------------------------------------------------
@@ -296,12 +354,25 @@ is not known. It had already failed at fast (see Duty cycle wanders at fast).
 
 Duty cycle wanders at fast
 --------------------------
-At fast the filter bench fails its own check that the locked duty cycle has settled before the
-step. Its per-reference-period duty wanders between about 0.430 and 0.445, a spread of 3.0 to 3.7%
-over the 2 us before the step against the bench's 3%. This was seen with trap 8 us after enable
-(3.64%, CI run of 2026-12-23), with trap 12 us after enable (3.01%), and with trap 12 us after
-enable and the first opamp and CMFB put back (3.74%), all at fast on 2026-12-23. Gear, which
-finished the first circuit's fast run, now stops there with 'timestep too small' and falls back to
-trap. So the low-noise opamp is not the cause. Whether trap itself or a change to the core or the
-reference phases moves the master loop at fast is not found yet, and the rows that the fast filter
-run feeds have no figure until it is.
+At fast the filter bench failed its own check that the locked duty cycle has settled before the
+step: its duty cycle per reference period wandered between about 0.430 and 0.445, a spread of 3.0
+to 3.7% over the 2 us before the step against the bench's 3% (trap, CI run of 2026-12-23 and three
+runs at fast on 2026-12-23). The wander is numerical. The duty-cycle generator alone at fast, with
+vctrl held by ideal sources and its bias and clock entry as in the top, gives these spreads of the
+duty cycle per reference period over 3.5 us (decks outside the benches, 2026-12-23, not committed):
+
+=========================================  ==========  ==========  ==========  ==========
+Generator, setting                         0.2 ns      0.5 ns      1 ns        2 ns
+=========================================  ==========  ==========  ==========  ==========
+first generator, trap                      0.0%        2.1%        3.7%        6.0%
+first generator, gear                                                          0.5 to 1.9%
+ramp through the threshold, trap                       0.0 to 1.5% 0.1 to 3.2% 1.2 to 2.6%
+ramp through the threshold, gear                       0.0 to 0.3% 0.4 to 0.6% 0.6 to 3.8%
+=========================================  ==========  ==========  ==========  ==========
+
+The first row is at fast only; a range runs over typical, slow and fast (gear with 2 ns steps
+stopped at typical).
+Trap's error in locating the crossing within a 1 to 2 ns step reaches several per cent of a 31 ns
+period, and the first generator's parked detector (next note) made the crossing time depend on the
+path of the parked state. The whole-circuit benches now try gear with 1 ns steps first.
+

@@ -51,7 +51,7 @@ that covers the case; where that check is not built yet, the case stands in ``si
        0.1 ms, and each wake-up starts from a clipped state.
      - Margin
      - Standby holds phi high, so the biquad keeps its DC feedback.
-     - Project row wake_from_standby (wake-up after 100 us of standby, typical).
+     - Project row wake_from_standby (wake-up from standby's steady state, typical).
    * - R6
      - Finite GBW and Rb loading raise Q to 0.745 to 0.754 against the 0.750 limit, and trim
        cannot move Q.
@@ -121,9 +121,11 @@ that covers the case; where that check is not built yet, the case stands in ``si
        threshold. Trim cells and idle Csc plates had no DC path.
      - Blocks
      - Every node has a DC path (trim complements short deselected cells, phi1r is held high while
-       run is low). The stops are not removed, since two
-       latched generators stopped more often than the first. Whole-circuit transients try trap,
-       then gear, and print which setting finished (design notes).
+       run is low). The ramp charges on through the threshold without a steering pair, which
+       stopped the generator's own deck in 1 of 18 settings against 4 of 18; latched and Schmitt
+       versions stopped more and were dropped. Whole-circuit transients try trap at 1 ns, then gear
+       at 1 ns, then trap at 0.9 ns, and print which setting finished. The standby variant starts
+       from standby's operating point instead of 100 us of transient (design notes).
      - Whole-circuit rows at every corner and sample; the stops and the CPU target stand in
        ``signoff/pending``.
    * - F2
@@ -166,7 +168,9 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - The detector, its sharpening inverter and the steering pair formed a negative-feedback loop
        that parked the ramp 50 mV past the threshold.
      - Hazard
-     - A latch set by the clock edge and reset by the detector was built twice. The first left
-       the latch metastable because its reset of Ct ended the detector's pulse, and the second
-       still stopped the simulator, so the first generator stays.
-     - Listed in ``signoff/pending`` (detector_decision).
+     - The steering pair is gone, so the ramp runs on at least 270 mV past the switching point and
+       the detector output reaches its rail in every period at three corners and five crossings. A
+       kit flop, a flop with a sharpened input and a Schmitt trigger were built and stopped the
+       simulator far more often, so the decision is not latched.
+     - Generator deck in the design notes (Simulator stops at the duty-cycle decision); the latch
+       stays listed in ``signoff/pending`` (detector_decision).

@@ -48,26 +48,27 @@ deselected trim cell is shorted plate to plate, so no node of the core floats in
 ## Results
 
 Every figure below comes from the schematic netlists in `design/` simulated in ngspice 45 on
-2026-12-23, at trim code 16, because the trim search is not built yet. The filter figures come from
-the clean-clone CI run of commit 1892af8 (`.ci/run`), whose filter bench stepped 8 us after enable
-and fitted 4 us. At fast that was too early for the locked duty cycle to settle, so the bench now
-steps 12 us after enable and fits 6 us, and the fast column of the filter rows is still empty. The
-other figures come from `signoff sim signoff/ellwakefilter.toml BENCH --corner C --samples 0` at
-commit 8b6d3d7 or from that CI run. The drawn core is extracted and judged on its own
-(`signoff/ellwake_core.toml`), but the whole-circuit benches do not simulate it yet. Typical is tt,
-1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists what is
-not met or not built.
+2026-12-23, at trim code 16, because the trim search is not built yet. The filter and standby
+figures come from `signoff sim signoff/ellwakefilter.toml BENCH --corner C --samples 0` with the
+present duty-cycle generator, each finished by the first solver setting (trap, 1 ns steps); the
+mismatch samples from `signoff sim signoff/ellwakefilter.toml filter --corner typical --samples 8`.
+The other figures come from `signoff sim` at commit 8b6d3d7 or from the clean-clone CI run of
+commit 1892af8, whose generator still steered the ramp current away at the crossing. The drawn core
+is extracted and judged on its own (`signoff/ellwake_core.toml`), but the whole-circuit benches do
+not simulate it yet. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V,
+85 C. `signoff/pending` lists what is not met or not built.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Corner, fitted step (kHz) | 254.8 | 257.7 | | 235 to 265 | filter |
-| Pole Q | 0.736 | 0.746 | | 0.665 to 0.750 | filter |
-| Wake-up from enable (us) | 1.75 | 3.5 | | 12 | filter |
-| Active supply current (uA) | 650 | 426 | | 1000 at typical | filter |
-| Least CMFB tail voltage (mV) | 573 | 409 | | 100 | filter |
-| Output common mode (mV) | 392.7 | 397.1 | | | filter |
-| Locked duty cycle | 0.528 | 0.634 | | | filter |
-| vcm pin load in run (uA) | 33.6 | 30.7 | | | filter |
+| Corner, fitted step (kHz) | 251.0 | 253.4 | 250.9 | 235 to 265 | filter |
+| Pole Q | 0.719 | 0.726 | 0.712 | 0.665 to 0.750 | filter |
+| Wake-up from enable (us) | 2.0 | 4.0 | 4.0 | 12 | filter |
+| Active supply current (uA) | 645 | 426 | 979 | 1000 at typical | filter |
+| Least CMFB tail voltage (mV) | 573 | 409 | 744 | 100 | filter |
+| Output common mode (mV) | 392.7 | 397.1 | 389.1 | | filter |
+| Locked duty cycle | 0.526 | 0.640 | 0.433 | | filter |
+| Wake-up from standby's steady state, en alone (us) | 1.75 | | | 12 | wake_standby |
+| vcm pin load in run (uA) | 33.6 | 30.7 | 36.8 | | filter |
 | Corner in mismatch samples 1 to 8 (kHz) | 255.2, 254.8, 253.7, 254.7, 258.4, 256.4, 254.1, 255.0 | | | 235 to 265 | filter |
 | Phase margin, integrators and master, on, released and off cases (deg) | 77.6 to 98.7 | 76.3 to 97.5 | 75.9 to 97.3 | 55 | stability |
 | Phase margin, CMFB loops, same cases (deg) | 69.3 to 73.8 | 72.2 to 76.6 | 65.8 to 70.5 | 55 | stability |
