@@ -144,16 +144,14 @@ proc rewire {lines instance changes} {
     return $result
 }
 
-# Solver settings for a whole-circuit transient, tried in order
-# ngspice can stop with 'timestep too small' once a Newton iterate turns NaN in the device models, and a
-# different method or maximum step passes that instant. Steps of 1 ns keep the duty cycle per reference
-# period within about 1% at fast, where 2 ns steps let trap's error in placing the ramp's crossing reach
-# several per cent (design notes, Duty cycle wanders at fast). Each run says which setting made its
-# figures, and a stop on every setting still fails.
+# Solver setting for a whole-circuit transient
+# Steps of 1 ns keep the duty cycle per reference period within about 2% at every corner, where 2 ns
+# steps let trap's error in placing the ramp's crossing reach several per cent (design notes, Duty
+# cycle wanders at fast). ngspice can stop with 'timestep too small' once a Newton iterate turns NaN
+# in the device models. A retry with another setting used to follow, but the sign-off voids any run
+# whose output carries an ngspice error, so a retry only cost CPU and there is one setting.
 set solvers {
     {method=trap 1n}
-    {method=gear 1n}
-    {method=trap 0.9n}
 }
 
 # Write a deck from its text with each solver setting in turn until ngspice finishes.

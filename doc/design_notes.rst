@@ -158,12 +158,21 @@ d, and the master loop takes it up with the rest of d against vctrl. The decisio
 latched, so a disturbance larger than the ramp's lead can still flip the detector back; the row
 stays listed as detector_decision.
 
-The cause inside the device models is not found. Each whole-circuit transient bench therefore
-tries gear with 1 ns steps, then gear with 0.9 ns steps, then trap with 0.5 ns steps, each from the
-start, and prints solver_attempt, the number of the setting that finished. A run that stops on all
-three fails. Gear comes first for the duty cycle's accuracy (Duty cycle wanders at fast). Earlier
-orders were trap then gear at 2 ns (CI run of 2026-12-23, which finished the slow, fast and two
-mismatch runs that gear had stopped) and gear then trap at 2 ns (first circuit).
+The cause inside the device models is not found. Each whole-circuit transient bench runs trap with
+1 ns steps once. Earlier benches retried a stopped run from the start with other settings (trap then
+gear at 2 ns in the CI run of 2026-12-23, gear then trap at 2 ns in the first circuit). The sign-off
+voids a run whose output carries an ngspice error, so the retries only added CPU: in the mismatch
+run of 2026-12-23 samples 1 and 3 stopped with trap at 1 ns (0.996 and 4.41 us), and gear at 1 ns
+(sample 1, 252.9 kHz) and trap at 0.9 ns after gear stopped again (sample 3, 250.9 kHz) finished
+them, but the sign-off judged both runs void. Those two samples stand in ``signoff/pending``.
+
+Corner spread over mismatch samples
+-----------------------------------
+At code 16, without trim, the eight mismatch samples at typical read 250.1 to 252.9 kHz (mismatch
+run of 2026-12-23, samples 1 and 3 from retries), a standard deviation of 1.1 kHz, 0.44% of their
+mean. Kurahashi et al. measured a standard deviation within 5% over five chips (Section VI). The
+samples here hold the typical process and vary only device mismatch, while the chips also carry
+process spread between them, so the two figures are not alike in kind.
 
 Standby variant from its operating point
 ----------------------------------------
@@ -175,6 +184,15 @@ to, and en rises 0.5 us into a 12.5 us run. No time constant of the standby circ
 100 us: the master is held in reset, the vctrl smoothing pole is at 0.72 us, the biquad is an active
 RC filter near 250 kHz/d, and the bias and CMFB loops settle within a few microseconds. That list is
 from the design, not from a 100 us run of the present circuit.
+
+Trim ends at slow not settled
+-----------------------------
+The trim_ends run at slow (trap, 1 ns steps, 2026-12-23) finished but failed its own check at code
+31. After the code steps from 0 to 31, the duty cycle per reference period rises from 0.515 to
+0.784 within about 3 us, holds there for three periods, drops to 0.759 in one period and sits at
+0.752 to 0.760 for the rest of the 6 us segment. The last 2 us therefore spread 4.0% against the
+bench's 3%. Whether the drop is the master loop's own settling near d = 0.78 or the duty-cycle
+generator changing behaviour there is not found yet. At fast both rows are met (18.33% and 17.46%).
 
 Duty-cycle windows stalled on a rounded boundary
 ------------------------------------------------
@@ -333,24 +351,21 @@ stay open.
 
 CPU time
 --------
-One filter run at typical took 1220 s of CPU for 12.55 us of transient (``signoff sim
-signoff/ellwakefilter.toml filter --corner typical --samples 0``, 2026-12-23), against the 300 s
-target. It has 58,032 time points, 148 in each 32 MHz period while the clocks run, the same as the
-first circuit, at about 21 ms each. The first circuit took 1219 s for 18.5 us. That run stepped 8 us
-after enable and fitted 4 us, which saved a third of the time points, but at fast the locked duty
-cycle still moved 3.6% over the 2 us before the step (CI run of 2026-12-23), so the bench again
-steps 12 us after enable. That run also read Q 0.736 at typical with a 4 us fit on whole-period means, where
-a 6 us fit on 10 ns bins of the same circuit had read 0.719, and slow read 0.746 against the 0.750
-limit. Which of the two changes moved Q was not separated, so the fit is back to 6 us and the run to
-18.55 us. Meanwhile the core's per-cell trim switches (50 more MOS), the stacked folding
-sinks (36 more) and the trim complements (10 more) raised the cost of each point by half. The
-supply-ramp operating point costs about 47 s of it. The power-down bench went from 1330 s to 521 s
-of CPU at fast by entering power-down at 1.5 us and stepping at 1 ns. The stability bench takes
-about 105 s a corner instead of about 850 s. The cost of a whole-circuit run is still listed in
-``signoff/pending`` (filter_cpu), and a machine of two cores would need several times the CI time
-measured here. The clean-clone CI run of commit 1892af8 (empty HOME) was stopped after about
-80 min of wall time, with the standby and trim_ends variants still running, so its whole wall time
-is not known. It had already failed at fast (see Duty cycle wanders at fast).
+One filter run at typical took 1267 s of CPU for 18.55 us of transient (``signoff sim
+signoff/ellwakefilter.toml filter --corner typical --samples 0``, trap with 1 ns steps, 2026-12-23),
+against the 300 s target. It has 61,072 time points, 105 in each 32 MHz period while the clocks run,
+at about 21 ms each. Counted in 1 ns bins of the fast run's period (100 points), about 39 fall in
+the 3 ns after the gated clock rises (the reset pulse's delay chain and phi's rise), about 26 in the
+3 ns after the bench clock rises (the clock entry and the chain's return), about 5 at the 4 MHz
+reference edges averaged over periods, and one in most other nanoseconds, set by the maximum step.
+The same run took 1310 s at slow and 1718 s at fast; gear with 1 ns steps took 2731 s at fast. The
+supply-ramp operating point costs about 47 s of each. The wake_standby run, now 12.5 us from
+standby's operating point, took 861 s at typical. The power-down bench took 521 s of CPU at fast
+(entering power-down at 1.5 us, 1 ns steps), and the stability bench about 105 s a corner. The
+cost of a whole-circuit run is still listed in ``signoff/pending`` (filter_cpu); a machine of two
+cores would need several times the CI time measured here. The clean-clone CI run of commit 1892af8
+(empty HOME) was stopped after about 80 min of wall time, with the 108.5 us standby run and the
+trim_ends runs still going.
 
 Duty cycle wanders at fast
 --------------------------

@@ -123,9 +123,9 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Every node has a DC path (trim complements short deselected cells, phi1r is held high while
        run is low). The ramp charges on through the threshold without a steering pair, which
        stopped the generator's own deck in 1 of 18 settings against 4 of 18; latched and Schmitt
-       versions stopped more and were dropped. Whole-circuit transients try trap at 1 ns, then gear
-       at 1 ns, then trap at 0.9 ns, and print which setting finished. The standby variant starts
-       from standby's operating point instead of 100 us of transient (design notes).
+       versions stopped more and were dropped. Whole-circuit transients run trap at 1 ns once, since
+       the sign-off voids a run that stopped and was retried. The standby variant starts from
+       standby's operating point instead of 100 us of transient (design notes).
      - Whole-circuit rows at every corner and sample; the stops and the CPU target stand in
        ``signoff/pending``.
    * - F2
