@@ -66,8 +66,8 @@ Filter bench timed out
 ----------------------
 The first filter bench (reltol 1e-4, 0.5 ns steps, 22.5 us) ran past the 30 minute time-out. The
 transient costs about 60 s of CPU per microsecond with the clocks running, because the clock path
-makes about 115 time points per 32 MHz period. The bench now runs at reltol 1e-3 with 2 ns steps,
-and takes 18.5 us: 12 us to wake up and 6 us to fit the step. KLU saved about 15% but left a
+makes about 115 time points per 32 MHz period. The bench then ran at reltol 1e-3 with 2 ns steps
+(1 ns since, see Duty cycle wanders at fast), and takes 18.5 us: 12 us to wake up and 6 us to fit the step. KLU saved about 15% but left a
 singular matrix at an rppd internal node in one mismatch sample, so the bench keeps the default
 solver. One filter run at typical took 1219 s of CPU for its 18.5 us (ngspice 45, one thread,
 2026-12-22, with KLU and 10 ns ramp steps), so the eleven filter runs of a sign-off dominate CI,
