@@ -351,21 +351,22 @@ stay open.
 
 CPU time
 --------
-One filter run at typical took 1267 s of CPU for 18.55 us of transient (``signoff sim
-signoff/ellwakefilter.toml filter --corner typical --samples 0``, trap with 1 ns steps, 2026-12-23),
-against the 300 s target. It has 61,072 time points, 105 in each 32 MHz period while the clocks run,
-at about 21 ms each. Counted in 1 ns bins of the fast run's period (100 points), about 39 fall in
-the 3 ns after the gated clock rises (the reset pulse's delay chain and phi's rise), about 26 in the
-3 ns after the bench clock rises (the clock entry and the chain's return), about 5 at the 4 MHz
-reference edges averaged over periods, and one in most other nanoseconds, set by the maximum step.
-The same run took 1310 s at slow and 1718 s at fast; gear with 1 ns steps took 2731 s at fast. The
-supply-ramp operating point costs about 47 s of each. The wake_standby run, now 12.5 us from
-standby's operating point, took 861 s at typical. The power-down bench took 521 s of CPU at fast
-(entering power-down at 1.5 us, 1 ns steps), and the stability bench about 105 s a corner. The
-cost of a whole-circuit run is still listed in ``signoff/pending`` (filter_cpu); a machine of two
-cores would need several times the CI time measured here. The clean-clone CI run of commit 1892af8
-(empty HOME) was stopped after about 80 min of wall time, with the 108.5 us standby run and the
-trim_ends runs still going.
+In the clean-clone CI run of commit 80c03c5 (``.ci/run``, empty HOME, 8 cores, 2026-12-23), the
+whole of CI took 48 min of wall time and 264 min of CPU. Its longest bench was trim_ends at fast,
+1481 s of CPU for 22.5 us of transient. One filter run took 1086 s at typical, 1165 s at slow and
+1241 s at fast for 18.55 us (trap, 1 ns steps), against the 300 s target, and the six mismatch
+samples that finished 1046 to 1084 s each; wake_standby took 752 s for 12.5 us. The typical run has
+61,072 time points, 105 in each 32 MHz period while the clocks run, at about 18 ms each. Counted in
+1 ns bins of the fast run's period (100 points), about 39 fall in the 3 ns after the gated clock
+rises (the reset pulse's delay chain and phi's rise), about 26 in the 3 ns after the bench clock
+rises (the clock entry and the chain's return), about 5 at the 4 MHz reference edges averaged over
+periods, and one in most other nanoseconds, set by the maximum step. The supply-ramp operating
+point costs about 47 s of each run. The power-down bench took 521 s of CPU at fast in an earlier
+run (entering power-down at 1.5 us, 1 ns steps), and the stability bench about 105 s a corner. Runs
+made with ``signoff sim`` while other simulations shared the machine read 15 to 40% more CPU for
+the same transient. The cost of a whole-circuit run is still listed in ``signoff/pending``
+(filter_cpu); a machine of two cores would need about 132 min for the same 264 min of CPU, past the
+120 min limit.
 
 Duty cycle wanders at fast
 --------------------------
