@@ -30,7 +30,7 @@ set tStep [expr {$tEnable + 12e-6}]
 set fitWindow 6e-6
 set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow + 50e-9 : $tStep}]
 # Each trim code is held 8 us. At slow, after the code steps from 0 to 31, d rose to 0.784 and held
-# there for three reference periods before it fell towards 0.755, which 6 us did not cover.
+# there for three reference periods before it fell back to 0.733, which 6 us did not cover.
 set segment 8e-6
 if {$variant eq "ends"} {
     set tStep [expr {$tEnable + 10e-6}]

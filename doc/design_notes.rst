@@ -187,12 +187,13 @@ from the design, not from a 100 us run of the present circuit.
 
 Trim ends at slow not settled
 -----------------------------
-The trim_ends run at slow (trap, 1 ns steps, 2026-12-23) finished but failed its own check at code
-31. After the code steps from 0 to 31, the duty cycle per reference period rises from 0.515 to
-0.784 within about 3 us, holds there for three periods, drops to 0.759 in one period and sits at
-0.752 to 0.760 for the rest of the 6 us segment. The last 2 us therefore spread 4.0% against the
-bench's 3%. Whether the drop is the master loop's own settling near d = 0.78 or the duty-cycle
-generator changing behaviour there is not found yet. At fast both rows are met (18.33% and 17.46%).
+The trim_ends run at slow (trap, 1 ns steps, 2026-12-23, and the CI run of commit 80c03c5) finished
+but failed its own check at code 31. After the code steps from 0 to 31, the duty cycle per reference
+period rises from 0.515 to 0.784 within about 3 us, holds there for three periods and then falls,
+so the last 2 us of the 6 us segment spread 4.0% against the bench's 3%. Each code is now held
+8 us, and the run settles at 0.733: the rows read 18.94% and 15.19% at slow and 18.37% and 16.22% at
+fast (``signoff sim``, 2026-12-23). At fast the 6 us segment had read 17.46% above code 16, so it had
+not quite settled there either. Why d holds at 0.784 for three periods is not found.
 
 Duty-cycle windows stalled on a rounded boundary
 ------------------------------------------------

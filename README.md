@@ -54,8 +54,8 @@ present duty-cycle generator, each finished by the first solver setting (trap, 1
 mismatch samples from `signoff sim signoff/ellwakefilter.toml filter --corner typical --samples 8`,
 where samples 1 and 3 stopped in ngspice on that setting and were finished by a retry (gear at
 1 ns; trap at 0.9 ns), which the sign-off does not accept (`signoff/pending`). The clean-clone CI
-run of commit 80c03c5 (`.ci/run`, 48 min on 8 cores, SIGNOFF OPEN) gave the same filter, standby
-and trim-end figures.
+run of commit 80c03c5 (`.ci/run`, 48 min on 8 cores, SIGNOFF OPEN) gave the same filter and
+standby figures. The trim-end figures come from `signoff sim` with each code held 8 us.
 The other figures come from `signoff sim` at commit 8b6d3d7 or from the clean-clone CI run of
 commit 1892af8, whose generator still steered the ramp current away at the crossing. The drawn core
 is extracted and judged on its own (`signoff/ellwake_core.toml`), but the whole-circuit benches do
@@ -72,7 +72,7 @@ not simulate it yet. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast
 | Output common mode (mV) | 392.7 | 397.1 | 389.1 | | filter |
 | Locked duty cycle | 0.526 | 0.640 | 0.433 | | filter |
 | Wake-up from standby's steady state, en alone (us) | 1.75 | | | 12 | wake_standby |
-| Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | not settled at code 31 | 18.33, 17.46 | 15 | trim_ends |
+| Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | 18.94, 15.19 | 18.37, 16.22 | 15 | trim_ends |
 | vcm pin load in run (uA) | 33.6 | 30.7 | 36.8 | | filter |
 | Corner in mismatch samples 1 to 8, code 16 (kHz) | 252.9 (retry), 252.0, 250.9 (retry), 250.8, 250.8, 252.8, 250.1, 250.3 | | | 235 to 265 | filter |
 | Phase margin, integrators and master, on, released and off cases (deg) | 77.6 to 98.7 | 76.3 to 97.5 | 75.9 to 97.3 | 55 | stability |
