@@ -352,9 +352,11 @@ stay open.
 
 CPU time
 --------
-In the clean-clone CI run of commit 80c03c5 (``.ci/run``, empty HOME, 8 cores, 2026-12-23), the
-whole of CI took 48 min of wall time and 264 min of CPU. Its longest bench was trim_ends at fast,
-1481 s of CPU for 22.5 us of transient. One filter run took 1086 s at typical, 1165 s at slow and
+In the clean-clone CI run of commit 49a15f1 (``.ci/run``, empty HOME, 8 cores, 2026-12-23), the
+whole of CI took 56 min of wall time and 302 min of CPU, and ended SIGNOFF OPEN. Its longest bench
+was trim_ends at fast, 1741 s of CPU for 26.5 us of transient (each code held 8 us). The figures
+below come from the run of commit 80c03c5 (48 min, 264 min of CPU), whose filter benches were the
+same. One filter run took 1086 s at typical, 1165 s at slow and
 1241 s at fast for 18.55 us (trap, 1 ns steps), against the 300 s target, and the six mismatch
 samples that finished 1046 to 1084 s each; wake_standby took 752 s for 12.5 us. The typical run has
 61,072 time points, 105 in each 32 MHz period while the clocks run, at about 18 ms each. Counted in
@@ -366,7 +368,7 @@ point costs about 47 s of each run. The power-down bench took 521 s of CPU at fa
 run (entering power-down at 1.5 us, 1 ns steps), and the stability bench about 105 s a corner. Runs
 made with ``signoff sim`` while other simulations shared the machine read 15 to 40% more CPU for
 the same transient. The cost of a whole-circuit run is still listed in ``signoff/pending``
-(filter_cpu); a machine of two cores would need about 132 min for the same 264 min of CPU, past the
+(filter_cpu); a machine of two cores would need about 151 min for the 302 min of CPU, past the
 120 min limit.
 
 Duty cycle wanders at fast

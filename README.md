@@ -55,7 +55,8 @@ mismatch samples from `signoff sim signoff/ellwakefilter.toml filter --corner ty
 where samples 1 and 3 stopped in ngspice on that setting and were finished by a retry (gear at
 1 ns; trap at 0.9 ns), which the sign-off does not accept (`signoff/pending`). The clean-clone CI
 run of commit 80c03c5 (`.ci/run`, 48 min on 8 cores, SIGNOFF OPEN) gave the same filter and
-standby figures. The trim-end figures come from `signoff sim` with each code held 8 us.
+standby figures, and the run of commit 49a15f1 (56 min, SIGNOFF OPEN) the trim-end figures with
+each code held 8 us.
 The other figures come from `signoff sim` at commit 8b6d3d7 or from the clean-clone CI run of
 commit 1892af8, whose generator still steered the ramp current away at the crossing. The drawn core
 is extracted and judged on its own (`signoff/ellwake_core.toml`), but the whole-circuit benches do
