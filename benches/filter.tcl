@@ -5,9 +5,9 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Select the variant
 # wake: pd falls and en rises together, then a differential step is fitted.
-# standby: the operating point is taken in standby (pd low, en low), which is where 100 us of standby
-#   ends, since no time constant of the standby circuit exceeds about 1 us; en rises alone 0.5 us into the
-#   run, and only wake-up is taken.
+# standby: the operating point is taken in standby (pd low, en low), the state that 100 us of standby
+#   reaches if, as the design's time constants suggest, none exceeds a few microseconds (design notes);
+#   en rises alone 0.5 us into the run, and only wake-up is taken.
 # ends: as wake, then the trim code steps from 16 to 0 and on to 31, and the locked duty cycle is
 #   read at each code.
 set variant [expr {[llength $argv] > 0 ? [lindex $argv 0] : "wake"}]
@@ -50,6 +50,11 @@ if {$variant eq "standby"} {
 }
 
 # Write the deck
+# Trap with 1 ns steps keeps the duty cycle per reference period within about 2% at every corner,
+# where 2 ns steps let trap's error in placing the ramp's crossing reach several per cent (design
+# notes, Duty cycle wanders at fast). ngspice can stop with 'timestep too small' once a Newton
+# iterate turns NaN in the device models; the sign-off voids any run whose output carries an ngspice
+# error, so a stopped run is not retried with other settings.
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 set deck [file join $folder filter.sp]
 set text "* ellwakefilter $variant bench at [signoff_env CORNER]
@@ -113,7 +118,7 @@ Cloadn outn 0 2p
 
 Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd vss ellwakefilter
 
-.options @SOLVER@ reltol=1e-3 itl4=100
+.options method=trap reltol=1e-3 itl4=100
 .control
 set num_threads=1
 set wr_singlescale
@@ -122,12 +127,15 @@ option numdgt=7
 * Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
 optran 0 0 0 1n 10u 5u
 save v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail)
-tran @STEP@ $tStop 0 @STEP@
+tran 1n $tStop 0 1n
 wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail)
 .endc
 .end"
 
-set seconds [run_with_fallback $deck [file join $folder filter.log] $text]
+set channel [open $deck w]
+puts $channel $text
+close $channel
+set seconds [run_ngspice $deck [file join $folder filter.log]]
 
 # Read the record
 puts "reading the record"
