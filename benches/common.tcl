@@ -1,7 +1,7 @@
 # Bench support
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {record stepfit duty wakeup noisemap loopgain} {
+foreach name {record stepfit duty wakeup noisemap loopgain settle} {
     source [file join $root measure $name.tcl]
 }
 

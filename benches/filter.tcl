@@ -126,9 +126,9 @@ set wr_vecnames
 option numdgt=7
 * Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
 optran 0 0 0 1n 10u 5u
-save v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail)
+save v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)
 tran 1n $tStop 0 1n
-wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail)
+wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)
 .endc
 .end"
 
@@ -141,7 +141,7 @@ set seconds [run_ngspice $deck [file join $folder filter.log]]
 puts "reading the record"
 set record [::record::read [file join $folder filter.txt]]
 set columns [dict get $record columns]
-lassign $columns times outp outn phi supply reference tail1 tail2 tail3
+lassign $columns times outp outn phi supply reference tail1 tail2 tail3 cscp cscn vmp vmn vgmp vgmn phi1r phi2r
 ::record::require_span $times 0 [expr {$tStop - 1e-9}] "filter record"
 set cm [lmap p $outp n $outn {expr {0.5 * ($p + $n)}}]
 set diff [lmap p $outp n $outn {expr {$p - $n}}]
@@ -209,6 +209,16 @@ figure cmfb_tail_mv [expr {1e3 * [tcl::mathfunc::min {*}$tails]}]
 figure output_cm_mv [expr {1e3 * $cmSettled}]
 figure vcm_ua [expr {-1e6 * [::record::mean $times $reference $settleStart $tStep]}]
 figure duty [expr {$duty}]
+
+# Csc settling within each reference phase
+# Each top plate is read 3 ns before its phase falls at vdd/2, and its distance from the node that
+# the phase connects is taken against the step between the two nodes.
+set lead 3e-9
+lassign [::settle::residual_pct $times $cscp $vmn $vgmp $phi1r $phi2r [expr {$vdd / 2}] $settleStart $tStep $lead] settleP countP1 countP2
+lassign [::settle::residual_pct $times $cscn $vmp $vgmn $phi1r $phi2r [expr {$vdd / 2}] $settleStart $tStep $lead] settleN countN1 countN2
+puts [format "Csc settling: p side %.4f%%, n side %.4f%% over %d and %d phases" $settleP $settleN \
+    [expr {$countP1 + $countP2}] [expr {$countN1 + $countN2}]]
+figure csc_settle_pct [expr {max($settleP, $settleN)}]
 
 # Step fit on whole-period means
 set fit [::stepfit::fit_periods $times $diff $tStep $stepAmplitude $fitWindow $clockPeriod]

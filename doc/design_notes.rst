@@ -395,3 +395,15 @@ Trap's error in locating the crossing within a 1 to 2 ns step reaches several pe
 period, and the first generator's parked detector (next note) made the crossing time depend on the
 path of the parked state. The whole-circuit benches now try gear with 1 ns steps first.
 
+
+Csc top plate short of its target at slow
+-----------------------------------------
+The filter bench now reads each Csc top plate 3 ns before phi1r or phi2r falls, over the 2 us
+before the step, against the node that the phase connects it to. At slow the n-side plate ends
+phi1r 0.43% of the 0.1 V step away from vmp, and the p side 0.10%, against the 0.1% of the row
+csc_settling (signoff sim, slow, 2026-12-23). The residual is nearly the same in all 8 phases, and
+it shrinks towards the end of the phase (0.55% 10 ns before the fall, 0.37% 1 ns before). That
+points to the plate lagging the ripple that phi puts on vmp and vmn, more than to an unfinished
+exponential. The bench's 1 ns steps also do not resolve the switches' 1.6 ns settling (Csc branch
+current read 2% low), so part of the figure may be numerical. Nothing is changed yet, and the row
+stands in ``signoff/pending``.

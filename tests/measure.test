@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {record stepfit duty wakeup noisemap loopgain} {
+foreach name {record stepfit duty wakeup noisemap loopgain settle} {
     source [file join $root measure $name.tcl]
 }
 set cases [file join $root tests cases]
@@ -72,6 +72,34 @@ test stepfit-9 {whole-period means fail on a record that ends inside the window}
     set record [load_case step_staircase.txt]
     ::stepfit::fit_periods [::record::column $record time] [::record::column $record vdiff] 2e-6 0.2 8e-6 [expr {1 / 32e6}]
 } -returnCodes error -match glob -result {bin means: record spans*}
+
+# Switched-capacitor settling
+proc settle_case {name {lead 3e-9}} {
+    set record [load_case $name]
+    set columns [lmap column {time plate target_one target_two phase_one phase_two} {::record::column $record $column}]
+    ::settle::residual_pct {*}$columns 0.6 250e-9 750e-9 $lead
+}
+
+test settle-1 {a plate that settles in 2 ns reads no residual} -body {
+    lassign [settle_case plate_settled.txt] worst ones twos
+    list [expr {$worst < 1e-6}] $ones $twos
+} -result {1 2 2}
+
+test settle-2 {a plate that settles in 25 ns reads its known residual} -body {
+    # Each phase falls through 0.6 V at 122.25 ns of its period, and 3 ns earlier the plate has
+    # settled for 117.25 ns from the other target.
+    set expected [expr {100 * exp(-117.25 / 25)}]
+    lassign [settle_case plate_unsettled.txt] worst
+    list [near $worst $expected 0.002] [format %.3f $expected]
+} -result {1 0.919}
+
+test settle-3 {a record with no phase edge fails} -body {
+    settle_case plate_no_phase.txt
+} -returnCodes error -match glob -result {settling: phase one does not fall*}
+
+test settle-4 {a lead longer than the phase fails} -body {
+    settle_case plate_settled.txt 130e-9
+} -returnCodes error -match glob -result {settling: phase one is not high*}
 
 # Operating point
 test record-1 {an operating point reads as one row} -body {

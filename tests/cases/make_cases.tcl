@@ -99,6 +99,55 @@ write_record step_cut_line.txt "time vdiff" $rows
 write_record phi_30_60.txt "time phi" [clock_rows 0.30 0.60 250e-9 500e-9 0]
 write_record phi_60_30_inverted.txt "time phi" [clock_rows 0.60 0.30 250e-9 500e-9 1]
 
+# Write a switched plate on two 4 MHz phases, 0.5 ns edges, sampled every 0.5 ns
+# Phase one is high from 2 to 122 ns of each period and pulls the plate towards 0.45 V, phase two from
+# 127 to 247 ns towards 0.35 V, each with time constant tau from the other target. Phase one is held
+# high throughout, and the plate rests on its target, when switching is 0.
+proc plate_rows {tau switching stop} {
+    set period 250e-9
+    set edge 0.5e-9
+    set phases {{2e-9 122e-9 0.45 0.35} {127e-9 247e-9 0.35 0.45}}
+    set rows {}
+    for {set index 0} {$index * 0.5e-9 <= $stop + 1e-15} {incr index} {
+        set t [expr {$index * 0.5e-9}]
+        set ph [expr {$t - $period * floor($t / $period + 1e-9)}]
+        set levels {}
+        foreach phase $phases {
+            lassign $phase rise fall
+            if {$ph < $rise || $ph >= $fall + $edge} {
+                set v 0.0
+            } elseif {$ph < $rise + $edge} {
+                set v [expr {($ph - $rise) / $edge}]
+            } elseif {$ph < $fall} {
+                set v 1.0
+            } else {
+                set v [expr {1.0 - ($ph - $fall) / $edge}]
+            }
+            lappend levels [expr {1.2 * $v}]
+        }
+        # The plate follows the phase that last rose and holds after it falls
+        if {$ph >= 2e-9 && $ph < 127e-9} {
+            lassign [lindex $phases 0] rise fall target other
+        } else {
+            lassign [lindex $phases 1] rise fall target other
+            if {$ph < 2e-9} {
+                set ph [expr {$ph + $period}]
+            }
+        }
+        set plate [expr {$target + ($other - $target) * exp(-(min($ph, $fall) - $rise) / $tau)}]
+        if {!$switching} {
+            set levels {1.2 0.0}
+            set plate 0.45
+        }
+        lappend rows [format "%.6e %.8e %.6e %.6e %.6e %.6e" $t $plate 0.45 0.35 {*}$levels]
+    }
+    return $rows
+}
+
+write_record plate_settled.txt "time plate target_one target_two phase_one phase_two" [plate_rows 2e-9 1 750e-9]
+write_record plate_unsettled.txt "time plate target_one target_two phase_one phase_two" [plate_rows 25e-9 1 750e-9]
+write_record plate_no_phase.txt "time plate target_one target_two phase_one phase_two" [plate_rows 2e-9 0 750e-9]
+
 # White densities: branch 4e-14, bias 1e-14, amplifier 2e-14 V^2/Hz, to 2 MHz
 set rows {}
 foreach exponent [lsort -real [list 2 2.5 3 3.5 4 4.5 5 5.5 6 6.3010299956639813]] {

@@ -57,6 +57,10 @@ where samples 1 and 3 stopped in ngspice on that setting and were finished by a 
 run of commit 80c03c5 (`.ci/run`, 48 min on 8 cores, SIGNOFF OPEN) gave the same filter and
 standby figures, and the run of commit 49a15f1 (56 min, SIGNOFF OPEN) the trim-end figures with
 each code held 8 us.
+The duty-cycle range with edges comes from `signoff sim signoff/ellwakefilter.toml dutygen --corner C
+--samples 0` on 2026-12-23 (41 vctrl levels, gear with 0.5 ns steps), and the Csc residual from
+one `signoff sim` filter run at slow on the same day. At fast the highest level with edges leaves phi
+low for only about 0.5 ns of each period, and the next level below it reads 0.833.
 The other figures come from `signoff sim` at commit 8b6d3d7 or from the clean-clone CI run of
 commit 1892af8, whose generator still steered the ramp current away at the crossing. The drawn core
 is extracted and judged on its own (`signoff/ellwake_core.toml`), but the whole-circuit benches do
@@ -76,6 +80,8 @@ not simulate it yet. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast
 | Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | 18.94, 15.19 | 18.37, 16.22 | 15 | trim_ends |
 | vcm pin load in run (uA) | 33.6 | 30.7 | 36.8 | | filter |
 | Corner in mismatch samples 1 to 8, code 16 (kHz) | 252.9 (retry), 252.0, 250.9 (retry), 250.8, 250.8, 252.8, 250.1, 250.3 | | | 235 to 265 | filter |
+| Duty cycle with a phi edge in every period, lowest and highest | 0.184, 0.923 | 0.268, 0.889 | 0.142, 0.984 | at most 0.30, at least 0.75 | dutygen |
+| Csc top plate residual at the end of each reference phase (% of the step) | | 0.433 | | 0.1 at slow | filter |
 | Phase margin, integrators and master, on, released and off cases (deg) | 77.6 to 98.7 | 76.3 to 97.5 | 75.9 to 97.3 | 55 | stability |
 | Phase margin, CMFB loops, same cases (deg) | 69.3 to 73.8 | 72.2 to 76.6 | 65.8 to 70.5 | 55 | stability |
 | Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 156.6 | | | 200 | noise |
@@ -138,7 +144,7 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 |---|---|
 | `design/` | one SPICE subcircuit per block, and the top `ellwakefilter.sp` |
 | `benches/` | the filter, stability, noise, powerdown, startup, csc, opamp and dutygen benches |
-| `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain |
+| `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain, switched-capacitor settling |
 | `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
 | `signoff/` | the filter's and the core's sign-off configurations, the locked limits and the pending list |
 | `layout/` | the KLayout scripts that draw the core and its picture |
