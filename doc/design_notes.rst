@@ -407,3 +407,115 @@ points to the plate lagging the ripple that phi puts on vmp and vmn, more than t
 exponential. The bench's 1 ns steps also do not resolve the switches' 1.6 ns settling (Csc branch
 current read 2% low), so part of the figure may be numerical. Nothing is changed yet, and the row
 stands in ``signoff/pending``.
+
+Master drive ripple
+-------------------
+The first master drive took vmp and vmn from eight 2 kOhm units on vcm, with 3 pF on each node.
+That divider recovered from each Csc sample within about 20 ns, so the R-MOSFET branches saw the
+dip that follows phi1r's rise while the sample, taken at phi1r's fall, did not. The branches also
+pull vmp and vmn towards vss through M2 while phi is low, so both moved by a few millivolts in
+every 32 MHz period. Over phi's on-phases vmp - vmn read 1.04% below its value at phi1r's fall,
+which raises the locked duty cycle and the corner by about as much. The vcm pin carried 33.6 uA,
+about 26 uA of it for the divider, and so sat 6.7 mV low behind the bench's 200 Ohm.
+
+The new divider is 11 units of 20.6 kOhm, two above vmp, eight between vmp and vmn and one below
+vmn, with the split set for the 2.7 uA that the branches and Csc draw from vmp. It draws about
+3.9 uA and recovers over about 0.3 us, so each sample's charge stays on the hold capacitors. An
+8 pF capacitor across vmp and vmn holds the difference that the lock reads. Across the pair it
+does four times the work of the same area split into one capacitor on each side, and the two 3 pF
+capacitors stay for the common mode. A switch at the divider's top opens it in power-down, so the
+hold capacitors drain to vss instead of charging from vcm.
+
+Both columns below come from whole-circuit decks written from the filter bench's typical deck,
+cut to 6 us, and run outside the benches on 2026-12-23 (not committed). Each figure is taken over
+the seven whole reference periods from 4.0 to 5.76 us.
+
+==========================================================  ============  ============
+Figure                                                      First drive   Present
+==========================================================  ============  ============
+vmp - vmn over phi's on-phases against phi1r's fall (%)     -1.04         -0.12
+Whole lock error, with the virtual grounds (%)              -2.63         -1.72
+vmp and vmn movement in a 32 MHz period, median (mV)        4.5, 3.2      5.1, 4.2
+vmp and vmn movement in a period with a sample (mV)         25.7, 24.1    10.8, 8.7
+Highest vmp (mV)                                            241.2         245.5
+vcm pin current in run (uA)                                 33.6          11.1
+vcm pin voltage (mV)                                        393.3         397.8
+Locked duty cycle                                           0.533         0.527
+==========================================================  ============  ============
+
+The rest of the lock error comes from the master's virtual grounds, which sit 2.1 mV apart on
+average over phi's on-phases and 1.1 mV apart at the end of the dump. It belongs to the master
+integrator, not the drive, and did not change. Taken one side at a time, each drive node's branch
+mean against the Csc sample of the same node reads -6.4% and +1.2% before and -5.4% and +2.1%
+after. Those figures carry the virtual grounds' common mode, which the fully differential integrator
+rejects, so they are not the lock's error.
+
+On the new drive the filter bench reads a corner of 248.1 kHz, Q 0.719, wake-up 1.75 us,
+d = 0.520, 645.3 uA of supply current, an output common mode of 397.2 mV and a vcm load of
+11.13 uA (signoff sim, typical, 2026-12-23). With the first drive it read 251.0 kHz and 33.6 uA,
+so the corner fell by 1.2%, close to the drive error removed. The power-down bench reads 0.017 uA
+on the vcm pin and 0.565 uA of supply current at fast (signoff sim, fast, 2026-12-23).
+
+The new drive is not in the circuit yet. With it, and the filter bench's step 8 us after enable,
+the filter runs read 248.1, 249.6 and 249.6 kHz and Q 0.719, 0.728 and 0.711 at typical, slow and
+fast, with vcm loads of 11.1, 10.1 and 12.2 uA, and the standby variant woke in 1.25 us
+(``signoff sim``, 2026-12-23), but the trim_ends run at slow stopped in ngspice at 26.13 us of its
+26.5 us, so trim_reach_low and trim_reach_high would have had no figure at slow. The drive stays
+listed as master_drive_ripple until its whole-circuit runs all finish.
+
+Solver and clock-path trials on 2026-12-23
+------------------------------------------
+Several changes aimed at the filter run's CPU time and at the simulator stops were built and run
+with ``signoff sim`` on 2026-12-23. None of them is in the present circuit or benches, because
+each one that saved CPU also changed which runs stopped or failed their own checks. Stepping the
+input 8 us after enable instead of 12 us saves 4 us of each filter run, and waits for the new
+master drive (Master drive ripple), with which it was run.
+
+=================================================================  =========  ====================
+Change, against the benches of the CI run of commit 80c03c5         CPU (s)    Result
+=================================================================  =========  ====================
+none, typical, 18.55 us                                             1086       251.0 kHz, Q 0.719
+reset pulse from an RC delay, non-overlap fed back from the         840        250.5 kHz, Q 0.721
+drivers (three gate delays), typical
+and a charge tolerance of 0.1 pC (chgtol), typical                  641        250.7 kHz, Q 0.719
+and the step at 8 us (14.55 us), slow and fast                      564, 544   254.0 and 253.6 kHz
+the same, mismatch samples 1 to 8                                   533 to     sample 1 stopped at
+                                                                    539        3.81 us, the others
+                                                                               247.7 to 254.4 kHz
+charge tolerance of 1 pC, typical                                              stopped at 13.16 us
+=================================================================  =========  ====================
+
+About 64 time points fell in each 32 MHz period with these changes, against 105. The RC delay's
+slow edge let trap place the end of the reset pulse as loosely as the ramp's crossing: with vctrl
+held near d = 0.35 at fast, phi's high time took 10.24 to 10.95 ns from period to period (trap,
+1 ns), and the trim_ends run at fast failed its own settling check at code 0 (6.0% over 2 us). With
+the delay cells back and only the non-overlap changed, the high time spread 10.12 to 10.53 ns.
+Gear placed it within 0.06 ns, but stopped a whole-circuit run at typical (1.19 us) and the
+trim_ends run at slow (7.35 us), and took about half as long again per microsecond.
+
+Mismatch sample 1 stopped at the same instant (3.81 us, at phi's falling edge) with ngspice's
+default iteration limit per time point as with the benches' 100, so the stop is not Newton running
+out of iterations. With ``rshunt=1e9``, a 1 GOhm resistor from every node to ground, it ran to its
+end (533 s, 250.3 kHz, Q 0.718), but with the drawn core in place (next note) the same settings
+stopped the wake_standby run at 2.19 us and the trim_ends run at fast, and the fast filter run
+failed its settling check (3.2% over 2 us). The shunt would draw about 0.4 nA from a node at 0.4 V.
+
+Extracted core in the whole circuit
+-----------------------------------
+The filter configuration was also run with the drawn core in place of its schematic. The
+extracted Csc at code 16 reads 3.8 to 4.6% above the schematic's, so the four trim-sized cells of
+each array's fixed part were dropped for that trial, which left the extracted Csc 0.5, 0.8 and
+0.1% below the former schematic's at typical, slow and fast (csc bench). Magic's netlist holds
+3,780 coupling capacitors, and a 1 us transient of the core alone took 241 s of analysis against
+3.7 s for the schematic, so a filter run passed 46 min of CPU unfinished. Moving the 2,977
+couplings under 1 fF (0.41 of 3.81 pF) to ground at both of their nets brought a 2 us
+whole-circuit transient to 134 s against 108 s with the schematic core. The noise bench classed
+the core's sources by device names that the extraction replaces, and had to class them by their
+nets.
+
+With that reduced extraction, the non-overlap change, trap, the charge tolerance and the shunt,
+the filter bench read 239.9 kHz at typical and 237.0 kHz at slow (715 and 677 s of CPU), 3.3%
+below the schematic run of the same day, and the fast run failed its settling check. The cause of
+the lower corner is not found yet; capacitance that the extraction adds across each integrating
+capacitor would lower it in this way. The whole-circuit benches therefore still simulate the
+schematic core, with its four trim-sized cells, and the row stays listed as core_in_filter.
