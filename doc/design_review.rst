@@ -38,8 +38,9 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Blocks
      - vmp and vmn come from a divider on vcm (0.25 V and 0.05 V), so no master switch terminal
        exceeds 0.25 V.
-     - Row corner at the slow corner. The check that Csc settles within each phase at slow is
-       not built yet and is listed.
+     - Row corner at the slow corner, and the project row csc_settling (filter bench at slow,
+       each Csc top plate against its target 3 ns before its reference phase ends), which is not
+       met yet and is listed.
    * - R4
      - With 1% steps the span above code 16 is exactly 15%, and 1% of wiring on the array
        brings it to 14.85%.
@@ -141,8 +142,11 @@ that covers the case; where that check is not built yet, the case stands in ``si
    * - F4
      - vmp and vmn ripple about 5 mV with phi, and vcm sits 6.7 mV low on its 33 uA load.
      - Margin
-     - Not changed yet.
-     - Listed in ``signoff/pending`` (master_drive_ripple).
+     - Measured: the drive's share of the lock error is -1.04% at typical. A slow 11-unit divider
+       with 8 pF across vmp and vmn cut it to -0.12% and the pin load to 11.1 uA, but its trim_ends
+       run at slow stopped in ngspice, so it is not in the circuit yet (design notes, Master drive
+       ripple).
+     - Filter bench vcm_ua; listed in ``signoff/pending`` (master_drive_ripple).
    * - F5
      - Kit cells were defined twice in every whole-circuit deck.
      - Noise in logs
