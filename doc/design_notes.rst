@@ -367,7 +367,9 @@ periods, and one in most other nanoseconds, set by the maximum step. The supply-
 point costs about 47 s of each run. The power-down bench took 521 s of CPU at fast in an earlier
 run (entering power-down at 1.5 us, 1 ns steps), and the stability bench about 105 s a corner. Runs
 made with ``signoff sim`` while other simulations shared the machine read 15 to 40% more CPU for
-the same transient. The cost of a whole-circuit run is still listed in ``signoff/pending``
+the same transient. In the clean-clone CI run of commit 21f1b68 (started 2026-12-23 15:27,
+empty HOME, 8 cores, not finished when this note was written), the same filter decks took 1462,
+1591 and 1735 s of CPU at typical, slow and fast, and wake_standby 961 s, with every core busy. The cost of a whole-circuit run is still listed in ``signoff/pending``
 (filter_cpu); a machine of two cores would need about 151 min for the 302 min of CPU, past the
 120 min limit.
 
