@@ -13,7 +13,7 @@ filter:
 	$(SIGNOFF) sim $(CONFIG) filter --corner typical --samples 0
 
 # Build the generated views from source
-build: build/core/ellwake_core.sp layout
+build: build/core/ellwake_core.sp layout build/core/ellwake_core.reduced.spice
 
 build/core/ellwake_core.sp: design/make_core.tcl
 	mkdir -p build/core
@@ -28,6 +28,11 @@ layout: build/core/ellwake_core.gds
 build/core/ellwake_core.gds: layout/core.py
 	mkdir -p build/core
 	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py $@
+
+# Extracted core for the whole-circuit benches, couplings under 1 fF moved to vss
+build/core/ellwake_core.reduced.spice: build/core/ellwake_core.gds layout/reduce.tcl design/ellwake_core.sp
+	$(SIGNOFF) extract signoff/ellwake_core.toml ellwake_core --out build/extract --to build/extracted
+	tclsh layout/reduce.tcl build/extracted/ellwake_core.spice $@
 
 # Picture of the drawn core for the documents
 picture: build/core/ellwake_core.gds

@@ -52,9 +52,10 @@ XMloadphib 0 phib 0 0 sg13_lv_nmos w=44u l=0.13u ng=22 as=7.9p ad=7.9p ps=88u pd
 Cwirephi phi 0 100f
 Cwirephib phib 0 100f
 
-.options method=gear reltol=1e-3
-* Gear with 0.5 ns steps costs about what 1 ns steps cost and keeps d within 0.004 of a run with
-* 0.2 ns steps at typical. Gear with 1 ns steps strays by up to 0.006, trap with 0.5 ns by 0.009.
+.options method=trap xmu=0.45 reltol=1e-3
+* Trap damped by xmu=0.45, as in the whole-circuit benches, at 0.5 ns steps. Gear at 0.5 ns kept d
+* within 0.004 of a run with 0.2 ns steps at typical, but stopped the typical run at 2.52 us once the
+* non-overlap fed back from the drivers; the damped trap reads d within 0.009 of gear at slow and fast.
 .control
 set num_threads=1
 save v(phi) v(phib) v(vdd)

@@ -26,7 +26,8 @@ set refPeriod 250e-9
 set clockPeriod 31.25e-9
 set tPd 0.5e-6
 set tEnable $tPd
-set tStep [expr {$tEnable + 12e-6}]
+# The step comes 8 us after enable, twice the slowest wake-up measured.
+set tStep [expr {$tEnable + 8e-6}]
 set fitWindow 6e-6
 set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow + 50e-9 : $tStep}]
 # Each trim code is held 8 us. At slow, after the code steps from 0 to 31, d rose to 0.784 and held
@@ -54,7 +55,8 @@ if {$variant eq "standby"} {
 # where 2 ns steps let trap's error in placing the ramp's crossing reach several per cent (design
 # notes, Duty cycle wanders at fast). ngspice can stop with 'timestep too small' once a Newton
 # iterate turns NaN in the device models; the sign-off voids any run whose output carries an ngspice
-# error, so a stopped run is not retried with other settings.
+# error, so a stopped run is not retried with other settings. A charge tolerance of 0.1 pC keeps
+# trap from cutting steps for the femtofarad gate nodes of the clock path.
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 set deck [file join $folder filter.sp]
 set text "* ellwakefilter $variant bench at [signoff_env CORNER]
@@ -118,7 +120,7 @@ Cloadn outn 0 2p
 
 Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd vss ellwakefilter
 
-.options method=trap reltol=1e-3 itl4=100
+.options method=trap xmu=0.45 reltol=1e-3 itl4=100 chgtol=1e-13
 .control
 set num_threads=1
 set wr_singlescale

@@ -14,11 +14,92 @@ set bandLow 1e3
 set bandHigh 250e3
 set lockedCorner 250e3
 
-# Source classes by instance path below the top
-# Branch resistors and their switches scale exactly with the clock. Rb is not switched.
-# Everything else counts as amplifier noise.
-set branchPatterns {xcore.xrin* xcore.xrq* xcore.xrfb* xcore.xrr2* xcore.xm1x1* xcore.xm1x2* xcore.xm2x1* xcore.xm2x2*}
-set biasPatterns {xcore.xrb*}
+# Source classes of the core's devices, read from its nets
+# The netlist holds the schematic core or the drawn core's extraction, whose device names and inner
+# nets differ, so each device is classed by what it connects. Branch resistors and their switches
+# scale exactly with the clock: a resistor chain that reaches a switch node (x1p, x1n, x2p, x2n), and
+# a MOS on one of those nodes. Rb is the chain from a virtual ground to vss, and is not switched.
+# Everything else, the master's branch included, counts as amplifier noise.
+proc find {groupName net} {
+    upvar $groupName group
+    while {[dict exists $group $net] && [dict get $group $net] ne $net} {
+        set net [dict get $group $net]
+    }
+    return $net
+}
+
+proc core_classes {netlist} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set text [regsub -all {\n\+} $text " "]
+    set inside 0
+    set resistors {}
+    set transistors {}
+    foreach line [split $text \n] {
+        set fields [regexp -inline -all {\S+} [lindex [split $line \$] 0]]
+        if {[regexp -nocase {^\.subckt$} [lindex $fields 0]]} {
+            set inside [string equal -nocase [lindex $fields 1] ellwake_core]
+            continue
+        }
+        if {!$inside || ![string match -nocase x* [lindex $fields 0]]} {
+            continue
+        }
+        set nets [lmap field [lrange $fields 1 end] {
+            if {[string match *=* $field]} break
+            string tolower $field
+        }]
+        set model [lindex $nets end]
+        set instance [string tolower [lindex $fields 0]]
+        if {$model eq "rppd"} {
+            lappend resistors $instance [lrange $nets 0 1]
+        } elseif {[string match sg13_*mos $model]} {
+            lappend transistors $instance [lrange $nets 0 2]
+        }
+    }
+    if {[llength $resistors] == 0 || [llength $transistors] == 0} {
+        error "no ellwake_core resistors or transistors found in $netlist"
+    }
+
+    # Resistor chains as groups of nets
+    set group [dict create]
+    foreach {instance pair} $resistors {
+        lassign $pair a b
+        foreach net $pair {
+            if {![dict exists $group $net]} {
+                dict set group $net $net
+            }
+        }
+        dict set group [find group $a] [find group $b]
+    }
+    set switchNodes {x1p x1n x2p x2n}
+    set branchRoots [lmap net $switchNodes {
+        if {![dict exists $group $net]} {
+            error "the core has no resistor on $net"
+        }
+        find group $net
+    }]
+    set groundRoot [find group vss]
+
+    set classes [dict create]
+    foreach {instance pair} $resistors {
+        set root [find group [lindex $pair 0]]
+        if {$root in $branchRoots} {
+            dict set classes $instance branch
+        } elseif {$root eq $groundRoot} {
+            dict set classes $instance bias
+        }
+    }
+    foreach {instance nets} $transistors {
+        foreach net $nets {
+            if {$net in $switchNodes} {
+                dict set classes $instance branch
+            }
+        }
+    }
+    return $classes
+}
+set coreClasses [core_classes $netlist]
 
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 set deck [file join $folder noise.sp]
@@ -129,18 +210,12 @@ foreach name $names column $columns {
     }
     incr devices
 
-    # Class by the instance path below the top
+    # Class by the core instance below the top
     regexp {^onoise_[a-z]+\.xdut\.(.*)$} $name -> path
     set class amplifier
-    foreach pattern $branchPatterns {
-        if {[string match $pattern $path]} {
-            set class branch
-        }
-    }
-    foreach pattern $biasPatterns {
-        if {[string match $pattern $path]} {
-            set class bias
-        }
+    set parts [split $path .]
+    if {[lindex $parts 0] eq "xcore" && [dict exists $coreClasses [lindex $parts 1]]} {
+        set class [dict get $coreClasses [lindex $parts 1]]
     }
     dict set sums $class [lmap sum [dict get $sums $class] density $column {expr {$sum + $density * $density}}]
 }

@@ -38,10 +38,10 @@ Xdetect phase ramp vdd vss sg13g2_inv_1
 Xsharpen phase_n phase vdd vss sg13g2_inv_1
 
 * non-overlap and drivers
-Xgatephi phi_pre phase_n phib_late pd vdd vss sg13g2_nor3_1
-Xgatephib phib_pre phase phi_late pd vdd vss sg13g2_nor3_1
-Xphidelay phi_late phi vdd vss sg13g2_dlygate4sd3_1
-Xphibdelay phib_late phib vdd vss sg13g2_dlygate4sd3_1
+* Each gate feeds back from the other driver's output, so the gap is three gate delays. Delay cells
+* in the feedback added edges and time points to every period for no need of the R-MOSFET switches.
+Xgatephi phi_pre phase_n phib pd vdd vss sg13g2_nor3_1
+Xgatephib phib_pre phase phi pd vdd vss sg13g2_nor3_1
 Xphimid phi_mid phi_pre vdd vss sg13g2_inv_2
 Xphidrive phi phi_mid vdd vss sg13g2_inv_8
 Xphibmid phib_mid phib_pre vdd vss sg13g2_inv_2

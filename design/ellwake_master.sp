@@ -16,18 +16,23 @@ XMresetnn vgmn run_n vintn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p 
 XMresetnp vgmn run vintn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as the p side
 
 * drive divider from vcm
-* Units of 2 kOhm give 25 uA, so that the switched branches move vmp and vmn by about 1 mV.
-XRdiv1 vcm div1 vss rppd w=2u l=15u b=0 $ 2 kOhm unit, 3:4:1 split gives 0.25 V and 0.05 V
-XRdiv2 div1 div2 vss rppd w=2u l=15u b=0 $ unit segment
-XRdiv3 div2 vmp vss rppd w=2u l=15u b=0 $ unit segment
-XRdiv4 vmp div3 vss rppd w=2u l=15u b=0 $ unit segment
-XRdiv5 div3 div4 vss rppd w=2u l=15u b=0 $ unit segment
-XRdiv6 div4 div5 vss rppd w=2u l=15u b=0 $ unit segment
-XRdiv7 div5 vmn vss rppd w=2u l=15u b=0 $ unit segment
-XRdiv8 vmn div6 vss rppd w=2u l=15u b=0 $ unit segment
-XMdivoff div6 pd_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 40 Ohm, under 2% of the bottom unit
-XCvmp vmp vss cap_cmim w=44.7u l=44.7u $ 3 pF holds vmp against the 32 MHz branch current
-XCvmn vmn vss cap_cmim w=44.7u l=44.7u $ 3 pF holds vmn against the same
+* Slow on purpose: 20.6 kOhm units recover over about 0.3 us, so each Csc sample's charge stays on
+* the hold capacitors and the branches see the level that Csc samples.
+XMdivon vcm pd_n div1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ about 100 Ohm; opens in power-down so the holds drain to vss
+XRdiv1 div1 div2 vss rppd w=0.5u l=40u b=0 $ 20.6 kOhm unit; 2:8:1 split with 2.7 uA drawn from vmp gives 0.25 V and 0.05 V
+XRdiv2 div2 vmp vss rppd w=0.5u l=40u b=0 $ unit segment
+XRdiv3 vmp div3 vss rppd w=0.5u l=40u b=0 $ unit segment
+XRdiv4 div3 div4 vss rppd w=0.5u l=40u b=0 $ unit segment
+XRdiv5 div4 div5 vss rppd w=0.5u l=40u b=0 $ unit segment
+XRdiv6 div5 div6 vss rppd w=0.5u l=40u b=0 $ unit segment
+XRdiv7 div6 div7 vss rppd w=0.5u l=40u b=0 $ unit segment
+XRdiv8 div7 div8 vss rppd w=0.5u l=40u b=0 $ unit segment
+XRdiv9 div8 div9 vss rppd w=0.5u l=40u b=0 $ unit segment
+XRdiv10 div9 vmn vss rppd w=0.5u l=40u b=0 $ unit segment
+XRdiv11 vmn vss vss rppd w=0.5u l=40u b=0 $ unit segment
+XCvm vmp vmn cap_cmim w=73u l=73u $ 8 pF holds vmp - vmn, which the lock reads
+XCvmp vmp vss cap_cmim w=44.7u l=44.7u $ 3 pF holds the common mode of vmp
+XCvmn vmn vss cap_cmim w=44.7u l=44.7u $ 3 pF holds the common mode of vmn
 
 * vctrl smoothing
 * Place the pole near 220 kHz rather than lower, to keep the loop well damped at slow where Kd is highest.

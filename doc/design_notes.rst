@@ -66,12 +66,12 @@ Filter bench timed out
 ----------------------
 The first filter bench (reltol 1e-4, 0.5 ns steps, 22.5 us) ran past the 30 minute time-out. The
 transient costs about 60 s of CPU per microsecond with the clocks running, because the clock path
-makes about 115 time points per 32 MHz period. The bench then ran at reltol 1e-3 with 2 ns steps
-(1 ns since, see Duty cycle wanders at fast), and takes 18.5 us: 12 us to wake up and 6 us to fit the step. KLU saved about 15% but left a
-singular matrix at an rppd internal node in one mismatch sample, so the bench keeps the default
-solver. One filter run at typical took 1219 s of CPU for its 18.5 us (ngspice 45, one thread,
-2026-12-22, with KLU and 10 ns ramp steps), so the eleven filter runs of a sign-off dominate CI,
-which takes over the 30 minutes it aims at.
+makes about 115 time points per 32 MHz period. The bench then ran at reltol 1e-3 with 2 ns steps (1
+ns since, see Duty cycle wanders at fast), and takes 18.5 us: 12 us to wake up and 6 us to fit the
+step. KLU saved about 15% but left a singular matrix at an rppd internal node in one mismatch
+sample, so the bench keeps the default solver. One filter run at typical took 1219 s of CPU for its
+18.5 us (ngspice 45, one thread, 2026-12-22, with KLU and 10 ns ramp steps), so the eleven filter
+runs of a sign-off dominate CI, which takes over the 30 minutes it aims at.
 
 Mismatch samples lost their operating point
 -------------------------------------------
@@ -158,21 +158,24 @@ d, and the master loop takes it up with the rest of d against vctrl. The decisio
 latched, so a disturbance larger than the ramp's lead can still flip the detector back; the row
 stays listed as detector_decision.
 
-The cause inside the device models is not found. Each whole-circuit transient bench runs trap with
-1 ns steps once. Earlier benches retried a stopped run from the start with other settings (trap then
-gear at 2 ns in the CI run of 2026-12-23, gear then trap at 2 ns in the first circuit). The sign-off
-voids a run whose output carries an ngspice error, so the retries only added CPU: in the mismatch
-run of 2026-12-23 samples 1 and 3 stopped with trap at 1 ns (0.996 and 4.41 us), and gear at 1 ns
-(sample 1, 252.9 kHz) and trap at 0.9 ns after gear stopped again (sample 3, 250.9 kHz) finished
-them, but the sign-off judged both runs void. Those two samples stand in ``signoff/pending``.
+The cause inside the device models is not found. Each whole-circuit transient bench runs trap with 1
+ns steps once, now damped with xmu=0.45 (Trap ringing and damped integration). Earlier benches
+retried a stopped run from the start with other settings (trap then gear at 2 ns in the CI run of
+2026-12-23, gear then trap at 2 ns in the first circuit). The sign-off voids a run whose output
+carries an ngspice error, so the retries only added CPU: in the mismatch run of 2026-12-23 samples 1
+and 3 stopped with trap at 1 ns (0.996 and 4.41 us), and gear at 1 ns (sample 1, 252.9 kHz) and trap
+at 0.9 ns after gear stopped again (sample 3, 250.9 kHz) finished them, but the sign-off judged both
+runs void. Those two samples stood in ``signoff/pending`` until the runs were damped (Trap ringing
+and damped integration).
 
 Corner spread over mismatch samples
 -----------------------------------
-At code 16, without trim, the eight mismatch samples at typical read 250.1 to 252.9 kHz (mismatch
-run of 2026-12-23, samples 1 and 3 from retries), a standard deviation of 1.1 kHz, 0.44% of their
-mean. Kurahashi et al. measured a standard deviation within 5% over five chips (Section VI). The
-samples here hold the typical process and vary only device mismatch, while the chips also carry
-process spread between them, so the two figures are not alike in kind.
+At code 16, without trim, the eight mismatch samples at typical read 243.9 to 249.5 kHz on the
+drawn core with the present drive (``signoff sim``, 2026-12-23, every sample finished), a standard
+deviation of 1.7 kHz, 0.69% of their mean. Kurahashi et al. measured a standard deviation within 5%
+over five chips (Section VI). The samples here hold the typical process and vary only device
+mismatch, while the chips also carry process spread between them, so the two figures are not alike
+in kind.
 
 Standby variant from its operating point
 ----------------------------------------
@@ -189,11 +192,19 @@ Trim ends at slow not settled
 -----------------------------
 The trim_ends run at slow (trap, 1 ns steps, 2026-12-23, and the CI run of commit 80c03c5) finished
 but failed its own check at code 31. After the code steps from 0 to 31, the duty cycle per reference
-period rises from 0.515 to 0.784 within about 3 us, holds there for three periods and then falls,
-so the last 2 us of the 6 us segment spread 4.0% against the bench's 3%. Each code is now held
-8 us, and the run settles at 0.733: the rows read 18.94% and 15.19% at slow and 18.37% and 16.22% at
-fast (``signoff sim``, 2026-12-23). At fast the 6 us segment had read 17.46% above code 16, so it had
-not quite settled there either. Why d holds at 0.784 for three periods is not found.
+period rises from 0.515 to 0.784 within about 3 us, holds there for three periods and then falls, so
+the last 2 us of the 6 us segment spread 4.0% against the bench's 3%. Each code is now held 8 us,
+and the run settles at 0.733: the rows read 18.94% and 15.19% at slow and 18.37% and 16.22% at fast
+(``signoff sim``, 2026-12-23). At fast the 6 us segment had read 17.46% above code 16, so it had not
+quite settled there either. Why d holds at 0.784 for three periods is not found.
+
+On the drawn core, with the new drive and damped trap, the rows read 16.55% and 14.64% at slow and
+16.02% and 15.18% at fast (``signoff sim``, 2026-12-23), so trim_reach_high is missed at slow. The
+drawn core's Csc span above code 16 is 15.5% at slow against the schematic's 16.3%, because the
+extraction adds wiring to Csc that does not scale with the code, and the lock keeps about 0.9
+points less than that span at slow on both netlists. A trim cell about 5% larger would bring each
+step from 1.0% to about 1.05% of Csc at code 16 and the reach above 15.3%; it is not built yet, and
+the row stands in ``signoff/pending``.
 
 Duty-cycle windows stalled on a rounded boundary
 ------------------------------------------------
@@ -287,10 +298,14 @@ tcltest stepfit-8 on a staircase record of known step).
 
 Crossings
 ---------
-The blocks' shortest benches and the stability bench were run once at five crossings of the
-specification's ranges that the sign-off corners leave out, from the schematic netlists, by
-``make crossings`` (``signoff run crossings/crossings.toml -j 1``) on 2026-12-23. CI does not run
-this configuration. Passives and hbt are typical where the table gives none.
+The blocks' shortest benches and the stability bench run at five crossings of the specification's
+ranges that the sign-off corners leave out, by ``make crossings`` (``signoff run
+crossings/crossings.toml -j 1``). CI does not run this configuration. Passives and hbt are typical
+where the table gives none. The figures below come from its run of 2026-12-23 with the present
+duty-cycle generator and the drawn core's reduced extraction (SIGNOFF PASS, spec group 2,093 s of
+wall time), except the two duty-cycle rows, which come from ``signoff sim crossings/crossings.toml
+dutygen`` after the dutygen bench moved from gear to damped trap (Trap ringing and damped
+integration). The start-up, opamp and dutygen benches hold no core and ran on the schematics.
 
 =======================  =======  ======  =====  ===============  ===============
 Crossing                 Process  Supply  Temp   res, cap, hbt    Name
@@ -302,8 +317,7 @@ slow MOS, fast passives  ss       1.08 V  -20 C  bcs              slow_fast_pass
 fast MOS, slow passives  ff       1.32 V  85 C   wcs              fast_slow_passives
 =======================  =======  ======  =====  ===============  ===============
 
-Each phase margin is the least of the bench's cases, and each trim step is the same for all 31
-codes because the array is simulated without mismatch.
+Each phase margin is the least of the bench's cases.
 
 =============================  =========  =========  =========  =========  =========  ==============
 Figure                         slow_hot   fast_cold  fast_hot   slow_fast  fast_slow  Limit
@@ -314,41 +328,31 @@ Opamp DC gain (dB)             72.9       74.4       64.4       76.5       64.7 
 Opamp GBW (MHz)                25.8       28.5       29.0       30.0       28.4       at least 15
 Opamp output common mode (mV)  401.2      402.2      399.5      403.7      397.6      390 to 410
 Opamp supply current (uA)      188.8      139.6      205.1      144.7      201.5      180 at typical
-phi in standby (V)             stop       1.080      stop       1.080      1.320      vdd - 0.05
-phib in standby (mV)           stop       0.0        stop       0.0        0.0        at most 50
-d at vctrl levels 0 to 2       stop       0.207      stop       0.216      0.230      level 0 at most
-                                          0.269                 0.273      0.298      0.30
-                                          0.512                 0.496      0.459
-d at vctrl levels 3 and 4      stop       1.000      stop       1.000      1.000      level 4 at least
-                                                                                      0.75
-Trim step (%)                  1.084      1.085      1.084      1.082      1.086      0.5 to 1.5
-Trim span below, above (%)     17.34      17.35      17.35      17.32      17.37      at least 15
-                               16.26      16.27      16.26      16.24      16.28
-Margin, integrator 1 (deg)     87.6       86.0       90.6       79.5       96.6       at least 55
-Margin, integrator 2 (deg)     74.7       76.7       77.3       70.1       83.2       at least 55
-Margin, master (deg)           88.0       88.7       88.0       86.4       95.0       at least 55
-Margin, CMFB 1 (deg)           72.8       72.0       72.8       69.6       75.8       at least 55
-Margin, CMFB 2 (deg)           69.1       69.0       68.9       66.2       72.2       at least 55
-Margin, CMFB master (deg)      72.4       72.9       72.6       70.2       76.0       at least 55
+phi in standby (V)             1.080      1.080      1.080      1.080      1.320      vdd - 0.05
+Lowest d with edges            0.210      0.188      0.182      0.202      0.216      at most 0.30
+Highest d with edges           0.926      0.916      0.919      0.933      0.964      at least 0.75
+Trim step, drawn core (%)      0.998 to   1.001 to   1.000 to   0.989 to   1.009 to   0.5 to 1.5
+                               1.105      1.108      1.107      1.106      1.106
+Trim span below, above (%)     16.49      16.54      16.52      16.39      16.62      at least 15
+                               15.38      15.43      15.42      15.28      15.51
+Margin, integrator 1 (deg)     82.9       81.1       85.8       74.4       91.7       at least 55
+Margin, integrator 2 (deg)     72.0       73.9       74.5       67.5       80.2       at least 55
+Margin, master (deg)           87.4       88.3       87.4       86.0       94.4       at least 55
+Margin, CMFB 1 (deg)           71.8       70.9       71.9       68.4       74.9       at least 55
+Margin, CMFB 2 (deg)           68.2       68.0       68.0       65.2       71.3       at least 55
+Margin, CMFB master (deg)      72.1       72.7       72.4       69.9       75.8       at least 55
 =============================  =========  =========  =========  =========  =========  ==============
 
-The start-up, opamp, csc and stability benches meet their rows at every crossing. The following
-stay open.
+Every row is met but the stretch row on opamp current. The dutygen bench now runs at every crossing,
+and phib in standby stays within 5 uV of vss. A first reduction of the extraction, which moved the
+Csc cells' couplings to vss, read the span above code 16 at 14.83% at slow_fast_passives (Extracted
+core in the whole circuit). Two points stay worth noting.
 
-- The dutygen bench stopped in ngspice with 'timestep too small' at both hot, low-supply crossings,
-  at 2.27 us (slow_hot, node vctrlp) and 2.40 us (fast_hot_low, node xbias.pd_n), in the first
-  vctrl level after run rises. This is the simulator stop seen in the whole-circuit transients,
-  and the cause inside the device models is not found. Neither crossing has a duty-cycle figure.
-- Where the dutygen bench ran, its two highest vctrl levels give d = 1.000, so phi stays high and
-  the generator makes no edges. The row on level 4 is met only in that way. The bench shows d up
-  to 0.51 with edges, not the 0.75 that the architecture's duty-cycle range (Architecture, Budgets)
-  asks for at every corner. The typical corner reads the same (0.206, 0.266, 0.461, 1, 1).
 - The opamp draws 189 to 205 uA at 85 C against its 180 uA budget, which the architecture gives at
-  typical, so the row is printed only. It is noted here because three opamps at 85 C take 26 to
-  75 uA more than the budget's sum.
-- In the opamp bench at slow_hot, fast_cold_low and slow_fast_passives, Newton, gmin and source
-  stepping failed from the nodesets, and the operating point came from ngspice's transient
-  fallback. The figures there lie near those of the other crossings.
+  typical, so the row is printed only. Three opamps at 85 C take 26 to 75 uA more than the
+  budget's sum.
+- In the opamp bench some operating points came from ngspice's transient fallback, as the run's
+  notes say. The figures there lie near those of the other crossings.
 
 CPU time
 --------
@@ -356,22 +360,25 @@ In the clean-clone CI run of commit 49a15f1 (``.ci/run``, empty HOME, 8 cores, 2
 whole of CI took 56 min of wall time and 302 min of CPU, and ended SIGNOFF OPEN. Its longest bench
 was trim_ends at fast, 1741 s of CPU for 26.5 us of transient (each code held 8 us). The figures
 below come from the run of commit 80c03c5 (48 min, 264 min of CPU), whose filter benches were the
-same. One filter run took 1086 s at typical, 1165 s at slow and
-1241 s at fast for 18.55 us (trap, 1 ns steps), against the 300 s target, and the six mismatch
-samples that finished 1046 to 1084 s each; wake_standby took 752 s for 12.5 us. The typical run has
-61,072 time points, 105 in each 32 MHz period while the clocks run, at about 18 ms each. Counted in
-1 ns bins of the fast run's period (100 points), about 39 fall in the 3 ns after the gated clock
-rises (the reset pulse's delay chain and phi's rise), about 26 in the 3 ns after the bench clock
-rises (the clock entry and the chain's return), about 5 at the 4 MHz reference edges averaged over
-periods, and one in most other nanoseconds, set by the maximum step. The supply-ramp operating
-point costs about 47 s of each run. The power-down bench took 521 s of CPU at fast in an earlier
-run (entering power-down at 1.5 us, 1 ns steps), and the stability bench about 105 s a corner. Runs
-made with ``signoff sim`` while other simulations shared the machine read 15 to 40% more CPU for
-the same transient. In the clean-clone CI run of commit 21f1b68 (started 2026-12-23 15:27,
-empty HOME, 8 cores, not finished when this note was written), the same filter decks took 1462,
-1591 and 1735 s of CPU at typical, slow and fast, and wake_standby 961 s, with every core busy. The cost of a whole-circuit run is still listed in ``signoff/pending``
-(filter_cpu); a machine of two cores would need about 151 min for the 302 min of CPU, past the
-120 min limit.
+same. One filter run took 1086 s at typical, 1165 s at slow and 1241 s at fast for 18.55 us (trap, 1
+ns steps), against the 300 s target, and the six mismatch samples that finished 1046 to 1084 s each;
+wake_standby took 752 s for 12.5 us. The typical run has 61,072 time points, 105 in each 32 MHz
+period while the clocks run, at about 18 ms each. Counted in 1 ns bins of the fast run's period (100
+points), about 39 fall in the 3 ns after the gated clock rises (the reset pulse's delay chain and
+phi's rise), about 26 in the 3 ns after the bench clock rises (the clock entry and the chain's
+return), about 5 at the 4 MHz reference edges averaged over periods, and one in most other
+nanoseconds, set by the maximum step. The supply-ramp operating point costs about 47 s of each run.
+The power-down bench took 521 s of CPU at fast in an earlier run (entering power-down at 1.5 us, 1
+ns steps), and the stability bench about 105 s a corner. Runs made with ``signoff sim`` while other
+simulations shared the machine read 15 to 40% more CPU for the same transient. In the clean-clone CI
+run of commit 21f1b68 (started 2026-12-23 15:27, empty HOME, 8 cores, not finished when this note
+was written), the same filter decks took 1462, 1591 and 1735 s of CPU at typical, slow and fast, and
+wake_standby 961 s, with every core busy. With the drawn core, the new drive, the non-overlap
+without delay cells, the charge tolerance, xmu=0.45 and the step 8 us after enable, a filter run is
+14.55 us long and the typical run has 29,247 time points, 65 in each 32 MHz period, at about 31 ms
+each; the filter runs took 892 to 1016 s of CPU with eight runs sharing the machine (``signoff
+sim``, 2026-12-23). The drawn core costs about 1.7 times the schematic's per time point. The cost of
+a whole-circuit run is still listed in ``signoff/pending`` (filter_cpu).
 
 Duty cycle wanders at fast
 --------------------------
@@ -400,15 +407,18 @@ path of the parked state. The whole-circuit benches now try gear with 1 ns steps
 
 Csc top plate short of its target at slow
 -----------------------------------------
-The filter bench now reads each Csc top plate 3 ns before phi1r or phi2r falls, over the 2 us
-before the step, against the node that the phase connects it to. At slow the n-side plate ends
-phi1r 0.43% of the 0.1 V step away from vmp, and the p side 0.10%, against the 0.1% of the row
-csc_settling (signoff sim, slow, 2026-12-23). The residual is nearly the same in all 8 phases, and
-it shrinks towards the end of the phase (0.55% 10 ns before the fall, 0.37% 1 ns before). That
-points to the plate lagging the ripple that phi puts on vmp and vmn, more than to an unfinished
-exponential. The bench's 1 ns steps also do not resolve the switches' 1.6 ns settling (Csc branch
-current read 2% low), so part of the figure may be numerical. Nothing is changed yet, and the row
-stands in ``signoff/pending``.
+The filter bench now reads each Csc top plate 3 ns before phi1r or phi2r falls, over the 2 us before
+the step, against the node that the phase connects it to. At slow the n-side plate ends phi1r 0.43%
+of the 0.1 V step away from vmp, and the p side 0.10%, against the 0.1% of the row csc_settling
+(signoff sim, slow, 2026-12-23). The residual is nearly the same in all 8 phases, and it shrinks
+towards the end of the phase (0.55% 10 ns before the fall, 0.37% 1 ns before). That points to the
+plate lagging the ripple that phi puts on vmp and vmn, more than to an unfinished exponential. The
+bench's 1 ns steps also do not resolve the switches' 1.6 ns settling (Csc branch current read 2%
+low), so part of the figure may be numerical. With the slow drive divider and the drawn core the
+figure is 0.553% at slow, 0.853% at typical, 0.311% at fast and 0.79 to 0.91% over the mismatch
+samples (``signoff sim``, 2026-12-23). The drawn core adds about 45 fF from each top plate to vss
+(Csc plate couplings, below).
+Nothing in the switches is changed yet, and the row stands in ``signoff/pending``.
 
 Master drive ripple
 -------------------
@@ -458,20 +468,21 @@ d = 0.520, 645.3 uA of supply current, an output common mode of 397.2 mV and a v
 so the corner fell by 1.2%, close to the drive error removed. The power-down bench reads 0.017 uA
 on the vcm pin and 0.565 uA of supply current at fast (signoff sim, fast, 2026-12-23).
 
-The new drive is not in the circuit yet. With it, and the filter bench's step 8 us after enable,
-the filter runs read 248.1, 249.6 and 249.6 kHz and Q 0.719, 0.728 and 0.711 at typical, slow and
-fast, with vcm loads of 11.1, 10.1 and 12.2 uA, and the standby variant woke in 1.25 us
-(``signoff sim``, 2026-12-23), but the trim_ends run at slow stopped in ngspice at 26.13 us of its
-26.5 us, so trim_reach_low and trim_reach_high would have had no figure at slow. The drive stays
-listed as master_drive_ripple until its whole-circuit runs all finish.
+On the schematic core, with the filter bench's step 8 us after enable, the filter runs read 248.1,
+249.6 and 249.6 kHz and Q 0.719, 0.728 and 0.711 at typical, slow and fast, with vcm loads of 11.1,
+10.1 and 12.2 uA, and the standby variant woke in 1.25 us (``signoff sim``, 2026-12-23), but the
+trim_ends run at slow stopped in ngspice at 26.13 us. The drive is now in the circuit, with the
+drawn core and damped trapezoidal integration (Trap ringing and damped integration), and the filter
+bench reads vcm loads of 11.1, 10.2 and 12.3 uA at typical, slow and fast.
 
 Solver and clock-path trials on 2026-12-23
 ------------------------------------------
 Several changes aimed at the filter run's CPU time and at the simulator stops were built and run
-with ``signoff sim`` on 2026-12-23. None of them is in the present circuit or benches, because
-each one that saved CPU also changed which runs stopped or failed their own checks. Stepping the
-input 8 us after enable instead of 12 us saves 4 us of each filter run, and waits for the new
-master drive (Master drive ripple), with which it was run.
+with ``signoff sim`` on 2026-12-23. Each one that saved CPU also changed which runs stopped or
+failed their own checks. The non-overlap fed back from the drivers, the charge tolerance of 0.1 pC
+and the step 8 us after enable are now in the circuit and benches, together with the new master
+drive, the drawn core and xmu=0.45 (Trap ringing and damped integration); the RC reset pulse, gear
+and the shunt are not.
 
 =================================================================  =========  ====================
 Change, against the benches of the CI run of commit 80c03c5         CPU (s)    Result
@@ -504,20 +515,77 @@ failed its settling check (3.2% over 2 us). The shunt would draw about 0.4 nA fr
 
 Extracted core in the whole circuit
 -----------------------------------
-The filter configuration was also run with the drawn core in place of its schematic. The
-extracted Csc at code 16 reads 3.8 to 4.6% above the schematic's, so the four trim-sized cells of
-each array's fixed part were dropped for that trial, which left the extracted Csc 0.5, 0.8 and
-0.1% below the former schematic's at typical, slow and fast (csc bench). Magic's netlist holds
-3,780 coupling capacitors, and a 1 us transient of the core alone took 241 s of analysis against
-3.7 s for the schematic, so a filter run passed 46 min of CPU unfinished. Moving the 2,977
-couplings under 1 fF (0.41 of 3.81 pF) to ground at both of their nets brought a 2 us
-whole-circuit transient to 134 s against 108 s with the schematic core. The noise bench classed
-the core's sources by device names that the extraction replaces, and had to class them by their
-nets.
+The whole-circuit benches now simulate the drawn core. ``make build`` extracts it with ``signoff
+extract`` and ``layout/reduce.tcl`` moves each coupling under 1 fF that touches neither a Csc top
+plate nor a trim cell's bottom plate to vss at both of its nets, summed into one capacitor a net
+(2,585 of 3,780 couplings, over 556 nets). The filter and crossings configurations name the result
+as the core's ``extracted`` netlist. Magic's full netlist made a filter run take over 46 min of CPU
+unfinished. The couplings of the Csc cells stay as drawn, because a deselected cell's bottom plate
+is shorted to its top plate: moved to vss, they counted as Csc at every deselected bit, and a first
+reduction that moved them read the span above code 16 at 15.00% at typical and 14.84% at fast
+against 15.41% and 15.29% with them kept (csc bench, filter configuration, 2026-12-23).
 
-With that reduced extraction, the non-overlap change, trap, the charge tolerance and the shunt,
-the filter bench read 239.9 kHz at typical and 237.0 kHz at slow (715 and 677 s of CPU), 3.3%
-below the schematic run of the same day, and the fast run failed its settling check. The cause of
-the lower corner is not found yet; capacitance that the extraction adds across each integrating
-capacitor would lower it in this way. The whole-circuit benches therefore still simulate the
-schematic core, with its four trim-sized cells, and the row stays listed as core_in_filter.
+An earlier trial dropped the four trim-sized cells of each Csc array's fixed part, because the
+extracted Csc at code 16 read 3.8 to 4.6% above the schematic's, and read a corner 3.3% low. The
+cause is in the same extraction: the wiring adds 158 to 178 fF in parallel with each 4.0 pF
+integrating capacitor (vg1p to out1p 168.9 fF, vg1n to out1n 170.0, vg2p to out2p 178.3, vg2n to
+out2n 157.8), 4.2% on average. The corner follows Csc/C, so the two rises cancel, and dropping the
+cells left only the fall of Csc. The cells stay, and the whole circuit on the drawn core reads
+247.4, 248.4 and 245.2 kHz at typical, slow and fast, against 248.1, 249.6 and 249.6 kHz on the
+schematic core with the same drive (``signoff sim``, 2026-12-23).
+
+The drawn core also adds a differential output offset. The filter bench reads 18.5, 26.0 and
+19.7 mV at typical, slow and fast with the 1 mV input, where the schematic read about 1 mV, so the
+row loop_sign (at most 20 mV, which only a latched loop was meant to pass) fails at slow and stands
+in ``signoff/pending``. The spine's M3 tracks run 0.3 um apart, and its greedy track assignment puts
+different nets beside each switch node on the p and n sides: x1p couples 16.9 fF to out2n and
+16.8 fF to out1p, x1n 18.3 fF to vg1n and 13.1 fF to vgmp, and the master's xmp and xmn couple 14.0
+and 10.2 fF into vg2p and vg2n. A switch node swings between vss and its virtual ground every
+32 MHz period, so its capacitance draws charge from the virtual ground as a switched capacitor, and
+its couplings carry the swing into the other nets. A spine with the p and n tracks in mirrored
+order and vss between each switch node and its neighbours would remove most of it; at 0.6 um a
+track, a vss track beside each of the six switch nodes and the four phases adds about 1,200 um2,
+which the 40,000 um2 budget (39,508 um2 now) cannot take without a smaller array elsewhere.
+
+Trap ringing and damped integration
+-----------------------------------
+With the new master drive, the non-overlap from the drivers, the charge tolerance and the step at
+8 us, four of eleven filter runs stopped early (slow at 0.614 us, samples 2, 5 and 6 at 1.22, 3.38
+and 3.47 us; ``signoff sim``, 2026-12-23, trap at 1 ns, schematic core). The accepted points before
+the slow stop, saved from an interactive run, show plain trapezoidal ringing: phase, phase_n, phib,
+reset, clkg and run change sign from one time point to the next (phase 1.0836, 1.0777, 1.0853 V;
+reset +34, -32, +34 mV), while the ramp crosses the detector's threshold. Trap does not damp a mode
+much faster than its step, and every kit MOS has an inner gate node behind its gate resistance and
+every cap_cmim an inner node behind 55 mOhm, so such modes are everywhere. With ``set ngdebug``
+the stopped iterate is NaN on every node, as before.
+
+Each of the four stops was rerun to just past its instant with one option changed (decks outside
+the benches, not committed):
+
+=============================  ===================================================
+Option                         Result at the four stops
+=============================  ===================================================
+KLU in place of Sparse 1.3     slow stopped at the same instant; samples 2, 5, 6 passed
+pivrel=0.1                     slow and sample 6 stopped at the same instants; 2, 5 passed
+xmu=0.40                       slow, 2 and 5 passed; sample 6 stopped earlier, at 1.132 us,
+                               on a falling edge of clk_ref, with the ringing damped
+xmu=0.45                       all four passed
+=============================  ===================================================
+
+xmu below 0.5 mixes backward Euler into the trapezoidal rule, so a mode far faster than the step
+decays from one point to the next instead of ringing on. On the filter's own 250 kHz poles the
+added damping is of the order of (0.5 - xmu) times the pole frequency times the step, about 1e-4,
+far below the Q row's resolution. The whole-circuit benches now run trap with
+xmu=0.45. That the NaN comes from a device model evaluated on a ringing iterate is a reading of
+these runs, not a proof: the stop under xmu=0.40 shows that damping alone does not remove every
+stop. With xmu=0.45 and the drawn core, every whole-circuit transient of the sign-off finished: the
+eleven filter runs, the standby variant and the trim_ends runs at slow and fast (``signoff sim``,
+2026-12-23). A first reduction of the extraction (Extracted core in the whole circuit) stopped the
+trim_ends run at slow at 14.41 us, so a netlist change can still bring a stop back.
+
+The generator's own bench ran gear with 0.5 ns steps. Once the non-overlap fed back from the
+drivers, its typical run stopped at 2.52 us. It now runs trap with xmu=0.45 at 0.5 ns and reads
+the lowest and highest duty cycle with edges at 0.188 and 0.937, 0.279 and 0.901, and 0.149 and
+0.993 at typical, slow and fast, where gear read 0.288 and 0.907 at slow and 0.153 and 0.984 at
+fast (``signoff sim``, 2026-12-23). At the five crossings it reads 0.182 to 0.216 and 0.916 to
+0.964.

@@ -122,13 +122,14 @@ that covers the case; where that check is not built yet, the case stands in ``si
        threshold. Trim cells and idle Csc plates had no DC path.
      - Blocks
      - Every node has a DC path (trim complements short deselected cells, phi1r is held high while
-       run is low). The ramp charges on through the threshold without a steering pair, which
-       stopped the generator's own deck in 1 of 18 settings against 4 of 18; latched and Schmitt
-       versions stopped more and were dropped. Whole-circuit transients run trap at 1 ns once, since
-       the sign-off voids a run that stopped and was retried. The standby variant starts from
-       standby's operating point instead of 100 us of transient (design notes).
-     - Whole-circuit rows at every corner and sample; the stops and the CPU target stand in
-       ``signoff/pending``.
+       run is low). The ramp charges on through the threshold without a steering pair; latched and
+       Schmitt versions stopped more and were dropped. Whole-circuit transients run once with trap
+       at 1 ns, damped by xmu=0.45 against the ringing of the kit devices' inner nodes, a charge
+       tolerance of 0.1 pC and the step 8 us after enable; the non-overlap feeds back from the
+       drivers without delay cells. The standby variant starts from standby's operating point
+       (design notes).
+     - Whole-circuit rows at every corner and sample; the CPU target and any run that still stops
+       stand in ``signoff/pending``.
    * - F2
      - Flicker noise of opamp 1's pair and sinks gave 287 uV of amplifier noise, 309 uV in all.
      - Blocks
@@ -142,11 +143,10 @@ that covers the case; where that check is not built yet, the case stands in ``si
    * - F4
      - vmp and vmn ripple about 5 mV with phi, and vcm sits 6.7 mV low on its 33 uA load.
      - Margin
-     - Measured: the drive's share of the lock error is -1.04% at typical. A slow 11-unit divider
-       with 8 pF across vmp and vmn cut it to -0.12% and the pin load to 11.1 uA, but its trim_ends
-       run at slow stopped in ngspice, so it is not in the circuit yet (design notes, Master drive
-       ripple).
-     - Filter bench vcm_ua; listed in ``signoff/pending`` (master_drive_ripple).
+     - A slow 11-unit divider of 20.6 kOhm units with 8 pF across vmp and vmn holds each sample's
+       charge: the drive's share of the lock error fell from -1.04% to -0.12% at typical, and the
+       vcm pin's load from 33.6 to 11.1 uA (design notes, Master drive ripple).
+     - Filter bench figures vcm_ua and output_cm_mv at every corner; README pin table.
    * - F5
      - Kit cells were defined twice in every whole-circuit deck.
      - Noise in logs

@@ -29,7 +29,7 @@ period, and a 5-bit Csc array trims what is left.
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | inp, inn | input | differential input, common mode 0.4 V |
 | outp, outn | output | differential output, common mode 0.4 V, 2 pF load each |
-| vcm | input | 0.4 V common-mode reference; it feeds the master drive divider and three CMFB reference dividers, and the filter bench reads its load as vcm_ua |
+| vcm | input | 0.4 V common-mode reference; it feeds the master drive divider and three CMFB reference dividers and draws 10 to 12.5 uA in run (11.1 uA at typical, filter bench figure vcm_ua) and under 0.1 uA in power-down |
 | clk | input | 32 MHz switch clock, 50% duty |
 | clk_ref | input | 4 MHz reference clock |
 | pd | input | power-down, active high, overrides en |
@@ -47,50 +47,42 @@ deselected trim cell is shorted plate to plate, so no node of the core floats in
 
 ## Results
 
-Every figure below comes from the schematic netlists in `design/` simulated in ngspice 45 on
-2026-12-23, at trim code 16, because the trim search is not built yet. The filter and standby
-figures come from `signoff sim signoff/ellwakefilter.toml BENCH --corner C --samples 0` with the
-present duty-cycle generator, each finished by the first solver setting (trap, 1 ns steps); the
-mismatch samples from `signoff sim signoff/ellwakefilter.toml filter --corner typical --samples 8`,
-where samples 1 and 3 stopped in ngspice on that setting and were finished by a retry (gear at
-1 ns; trap at 0.9 ns), which the sign-off does not accept (`signoff/pending`). The clean-clone CI
-run of commit 80c03c5 (`.ci/run`, 48 min on 8 cores, SIGNOFF OPEN) gave the same filter and
-standby figures, and the run of commit 49a15f1 (56 min, SIGNOFF OPEN) the trim-end figures with
-each code held 8 us.
-The duty-cycle range with edges comes from `signoff sim signoff/ellwakefilter.toml dutygen --corner C
---samples 0` on 2026-12-23 (41 vctrl levels, gear with 0.5 ns steps), and the Csc residual from
-one `signoff sim` filter run at slow on the same day. At fast the highest level with edges leaves phi
-low for only about 0.5 ns of each period, and the next level below it reads 0.833.
-The other figures come from `signoff sim` at commit 8b6d3d7 or from the clean-clone CI run of
-commit 1892af8, whose generator still steered the ramp current away at the crossing. The drawn core
-is extracted and judged on its own (`signoff/ellwake_core.toml`), but the whole-circuit benches do
-not simulate it yet. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V,
-85 C. `signoff/pending` lists what is not met or not built.
+The whole-circuit benches simulate the schematic blocks in `design/` around the drawn core's
+extraction (`make build`), in ngspice 45, at trim code 16, because the trim search is not built
+yet. Every figure below comes from `signoff sim signoff/ellwakefilter.toml BENCH` runs on
+2026-12-23 on the tree of the commit that brought in the drawn core: one of filter, wake_standby,
+trim_ends, powerdown, noise and stability together (`-j 8`), and one each of csc, startup and
+dutygen (41 vctrl levels, trap damped by xmu=0.45 at 0.5 ns steps). Typical is tt,
+1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists what is
+not met or not built.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Corner, fitted step (kHz) | 251.0 | 253.4 | 250.9 | 235 to 265 | filter |
-| Pole Q | 0.719 | 0.726 | 0.712 | 0.665 to 0.750 | filter |
-| Wake-up from enable (us) | 2.0 | 4.0 | 4.0 | 12 | filter |
-| Active supply current (uA) | 645 | 426 | 979 | 1000 at typical | filter |
-| Least CMFB tail voltage (mV) | 573 | 409 | 744 | 100 | filter |
-| Output common mode (mV) | 392.7 | 397.1 | 389.1 | | filter |
-| Locked duty cycle | 0.526 | 0.640 | 0.433 | | filter |
-| Wake-up from standby's steady state, en alone (us) | 1.75 | | | 12 | wake_standby |
-| Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | 18.94, 15.19 | 18.37, 16.22 | 15 | trim_ends |
-| vcm pin load in run (uA) | 33.6 | 30.7 | 36.8 | | filter |
-| Corner in mismatch samples 1 to 8, code 16 (kHz) | 252.9 (retry), 252.0, 250.9 (retry), 250.8, 250.8, 252.8, 250.1, 250.3 | | | 235 to 265 | filter |
-| Duty cycle with a phi edge in every period, lowest and highest | 0.184, 0.923 | 0.268, 0.889 | 0.142, 0.984 | at most 0.30, at least 0.75 | dutygen |
-| Csc top plate residual at the end of each reference phase (% of the step) | | 0.433 | | 0.1 at slow | filter |
-| Phase margin, integrators and master, on, released and off cases (deg) | 77.6 to 98.7 | 76.3 to 97.5 | 75.9 to 97.3 | 55 | stability |
-| Phase margin, CMFB loops, same cases (deg) | 69.3 to 73.8 | 72.2 to 76.6 | 65.8 to 70.5 | 55 | stability |
-| Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 156.6 | | | 200 | noise |
-| Power-down current (uA) | 0.017 | 0.000 | 0.564 | 2 at fast | powerdown |
+| Corner, fitted step (kHz) | 247.4 | 248.4 | 245.2 | 235 to 265 | filter |
+| Pole Q | 0.720 | 0.730 | 0.712 | 0.665 to 0.750 | filter |
+| Wake-up from enable (us) | 3.75 | 5.75 | 3.75 | 12 | filter |
+| Active supply current (uA) | 646 | 425 | 978 | 1000 at typical | filter |
+| Least CMFB tail voltage (mV) | 571 | 407 | 741 | 100 | filter |
+| Output common mode (mV) | 397.0 | 400.6 | 393.7 | | filter |
+| Differential output offset with 1 mV in (mV) | 18.5 | 26.0 | 19.7 | 20, project row loop_sign | filter |
+| Locked duty cycle | 0.552 | 0.660 | 0.459 | | filter |
+| vcm pin load in run (uA) | 11.1 | 10.2 | 12.3 | | filter |
+| Wake-up from standby's steady state, en alone (us) | 3.5 | | | 12 | wake_standby |
+| Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | 16.55, 14.64 | 16.02, 15.18 | 15 | trim_ends |
+| Corner in mismatch samples 1 to 8, code 16 (kHz) | 246.6, 249.5, 248.5, 247.0, 247.7, 243.9, 246.9, 245.7 | | | 235 to 265 | filter |
+| Duty cycle with a phi edge in every period, lowest and highest | 0.188, 0.937 | 0.279, 0.901 | 0.149, 0.993 | at most 0.30, at least 0.75 | dutygen |
+| Csc top plate residual at the end of each reference phase (% of the step) | 0.853 | 0.553 | 0.311 | 0.1 at slow | filter |
+| Phase margin, integrators and master, on, released and off cases (deg) | 74.7 to 96.6 | 73.6 to 95.7 | 73.1 to 94.4 | 55 | stability |
+| Phase margin, CMFB loops, same cases (deg) | 68.4 to 73.6 | 71.4 to 76.4 | 64.8 to 70.3 | 55 | stability |
+| Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 155.9 | | | 200 | noise |
+| Power-down current (uA) | 0.017 | 0.000 | 0.537 | 2 at fast | powerdown |
 | Bias current 5 us after pd falls (uA) | 6.66 | 4.42 | 9.78 | 2 minimum | startup |
-| Trim step, schematic (% of Csc at code 16) | 1.08 | 1.09 | 1.08 | 0.5 to 1.5 | csc |
-| Trim span below and above code 16, schematic (%) | 17.3, 16.3 | 17.4, 16.3 | 17.3, 16.2 | 15 | csc |
-| Trim step, extracted core (%) | 1.00 to 1.11 | 1.01 to 1.11 | 0.99 to 1.11 | 0.5 to 1.5 | csc, core configuration |
-| Trim span below and above code 16, extracted core (%) | 16.5, 15.4 | 16.6, 15.5 | 16.4, 15.3 | | csc, core configuration |
+| Trim step, drawn core (% of Csc at code 16) | 1.00 to 1.11 | 1.01 to 1.11 | 0.99 to 1.11 | 0.5 to 1.5 | csc |
+| Trim span below and above code 16, drawn core (%) | 16.5, 15.4 | 16.6, 15.5 | 16.4, 15.3 | 15 | csc |
+
+The drawn core adds a differential output offset of about 18 mV, from couplings of the switch
+nodes in the core's wiring spine that differ between the p and n sides (design notes, Extracted
+core in the whole circuit).
 
 ## Noise estimate
 
@@ -134,6 +126,7 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 | `make check` | tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make core` | writes `design/ellwake_core.sp` again from `design/make_core.tcl` |
 | `make layout` | draws the core into `build/core/ellwake_core.gds` from `layout/core.py` |
+| `make build` | the core netlist, its layout, and its extraction with couplings under 1 fF off the Csc cells moved to vss (`build/core/ellwake_core.reduced.spice`), which the whole-circuit benches simulate |
 | `make picture` | writes `doc/core.png` from the drawn core |
 | `make cases` | writes the synthetic test records in `tests/cases/` again |
 | `make lock` | copies the locked limits from the shared lock folder beside the configuration |
@@ -147,5 +140,5 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 | `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain, switched-capacitor settling |
 | `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
 | `signoff/` | the filter's and the core's sign-off configurations, the locked limits and the pending list |
-| `layout/` | the KLayout scripts that draw the core and its picture |
+| `layout/` | the KLayout scripts that draw the core and its picture, and `reduce.tcl`, which reduces the core's extraction |
 | `doc/` | design review and design notes |
