@@ -377,8 +377,16 @@ wake_standby 961 s, with every core busy. With the drawn core, the new drive, th
 without delay cells, the charge tolerance, xmu=0.45 and the step 8 us after enable, a filter run is
 14.55 us long and the typical run has 29,247 time points, 65 in each 32 MHz period, at about 31 ms
 each; the filter runs took 892 to 1016 s of CPU with eight runs sharing the machine (``signoff
-sim``, 2026-12-23). The drawn core costs about 1.7 times the schematic's per time point. The cost of
-a whole-circuit run is still listed in ``signoff/pending`` (filter_cpu).
+sim``, 2026-12-23). The drawn core costs about 1.7 times the schematic's per time point.
+
+In the clean-clone CI run of commit 5ec7eb9 (``.ci/run``, empty HOME, 8 cores, 2026-12-23), the
+whole of CI took 51 min of wall time (3,078 s) and ended SIGNOFF PASS for the core and SIGNOFF OPEN
+for the filter, with the same figures as the ``signoff sim`` runs. Its longest bench was trim_ends
+at slow, 1,709 s of CPU for 26.5 us; trim_ends at fast took 1,464 s, the eleven filter runs 837 to
+974 s each and wake_standby 537 s. The ngspice runs that the command benches time add up to 404 min
+of CPU; the deck benches print no CPU time and are not in that sum. A machine of two cores would
+need over 200 min, past the 120 min limit. The cost of a whole-circuit run is still listed in
+``signoff/pending`` (filter_cpu).
 
 Duty cycle wanders at fast
 --------------------------
