@@ -26,7 +26,8 @@ set refPeriod 250e-9
 set clockPeriod 31.25e-9
 set tPd 0.5e-6
 set tEnable $tPd
-# The step comes 8 us after enable, twice the slowest wake-up measured.
+# The step comes 8 us after enable. The slowest wake-up measured on the drawn core is 5.75 us at slow,
+# just before the 2 us window that checks the lock before the step.
 set tStep [expr {$tEnable + 8e-6}]
 set fitWindow 6e-6
 set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow + 50e-9 : $tStep}]
@@ -55,8 +56,9 @@ if {$variant eq "standby"} {
 # where 2 ns steps let trap's error in placing the ramp's crossing reach several per cent (design
 # notes, Duty cycle wanders at fast). ngspice can stop with 'timestep too small' once a Newton
 # iterate turns NaN in the device models; the sign-off voids any run whose output carries an ngspice
-# error, so a stopped run is not retried with other settings. A charge tolerance of 0.1 pC keeps
-# trap from cutting steps for the femtofarad gate nodes of the clock path.
+# error, so a stopped run is not retried with other settings. xmu=0.45 damps trap's ringing on the
+# kit devices' inner nodes (design notes, Trap ringing and damped integration). A charge tolerance of
+# 0.1 pC keeps trap from cutting steps for the femtofarad gate nodes of the clock path.
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 set deck [file join $folder filter.sp]
 set text "* ellwakefilter $variant bench at [signoff_env CORNER]

@@ -18,7 +18,7 @@ XMresetnp vgmn run vintn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps
 * drive divider from vcm
 * Slow on purpose: 20.6 kOhm units recover over about 0.3 us, so each Csc sample's charge stays on
 * the hold capacitors and the branches see the level that Csc samples.
-XMdivon vcm pd_n div1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ about 100 Ohm; opens in power-down so the holds drain to vss
+XMdivon vcm pd_n div1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ wide, so its on-resistance is a small share of the 227 kOhm string; opens in power-down so the holds drain to vss
 XRdiv1 div1 div2 vss rppd w=0.5u l=40u b=0 $ 20.6 kOhm unit; 2:8:1 split with 2.7 uA drawn from vmp gives 0.25 V and 0.05 V
 XRdiv2 div2 vmp vss rppd w=0.5u l=40u b=0 $ unit segment
 XRdiv3 vmp div3 vss rppd w=0.5u l=40u b=0 $ unit segment

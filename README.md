@@ -52,7 +52,9 @@ extraction (`make build`), in ngspice 45, at trim code 16, because the trim sear
 yet. Every figure below comes from `signoff sim signoff/ellwakefilter.toml BENCH` runs on
 2026-12-23 on the tree of the commit that brought in the drawn core: one of filter, wake_standby,
 trim_ends, powerdown, noise and stability together (`-j 8`), and one each of csc, startup and
-dutygen (41 vctrl levels, trap damped by xmu=0.45 at 0.5 ns steps). Typical is tt,
+dutygen (41 vctrl levels, trap damped by xmu=0.45 at 0.5 ns steps). The clean-clone CI run of
+commit 5ec7eb9 (`.ci/run`, 51 min on 8 cores, SIGNOFF OPEN) gave the same filter, standby and
+trim-end figures. Typical is tt,
 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists what is
 not met or not built.
 
