@@ -131,6 +131,12 @@ proc ::record::bin_means {times values start end width} {
         set stop [expr {min($t1, $start + $bins * $width)}]
         while {$stop > $a} {
             set bin [expr {min($bins - 1, int(floor(($a - $start) / $width)))}]
+
+            # Move on where the quotient rounded just below a bin's end, which would otherwise put
+            # the rest of the segment into the bin before.
+            if {$bin < $bins - 1 && $start + ($bin + 1) * $width <= $a} {
+                incr bin
+            }
             set b [expr {min($stop, $start + ($bin + 1) * $width)}]
             if {$b <= $a} {
                 set b $stop

@@ -172,5 +172,11 @@ proc ::stepfit::fit_periods {times values t0 amplitude window period {before 1e-
     set start [expr {$t0 - $periodsBefore * $period}]
     set end [expr {$t0 + $periodsAfter * $period}]
     lassign [::record::bin_means $times $values $start $end $period] centres means
-    return [fit $centres $means $t0 $amplitude [expr {$end - $t0 - 0.5 * $period}] [expr {$t0 - [lindex $centres 0]}]]
+
+    # Pull the fit's span in by a thousandth of a period at each end, because the first and last
+    # centres, taken back through t0, can round below the record that holds them.
+    set margin [expr {1e-3 * $period}]
+    set window [expr {[lindex $centres end] - $t0 - $margin}]
+    set before [expr {$t0 - [lindex $centres 0] - $margin}]
+    return [fit $centres $means $t0 $amplitude $window $before]
 }

@@ -73,6 +73,33 @@ test stepfit-9 {whole-period means fail on a record that ends inside the window}
     ::stepfit::fit_periods [::record::column $record time] [::record::column $record vdiff] 2e-6 0.2 8e-6 [expr {1 / 32e6}]
 } -returnCodes error -match glob -result {bin means: record spans*}
 
+# Clean Butterworth step sampled every 1.953125 ns from 2 us before t0
+proc clean_step {t0 f0 stop} {
+    set step 1.953125e-9
+    set w0 [expr {2 * acos(-1) * $f0}]
+    set times {}
+    set values {}
+    for {set index 0} {$index * $step <= $stop - $t0 + 2e-6} {incr index} {
+        set t [expr {$t0 - 2e-6 + $index * $step}]
+        lappend times $t
+        lappend values [expr {0.2 * [::stepfit::unit_response [expr {$t - $t0}] $w0 [expr {sqrt(0.5)}]]}]
+    }
+    return [list $times $values]
+}
+
+test stepfit-10 {whole-period fit holds at step times where the window's ends round} -body {
+    set misses {}
+    foreach t0 {1.0e-6 1.1e-6 1.2e-6 1.37e-6 1.5e-6 2.0e-6 2.3e-6 3.1e-6 4.7e-6 8.5e-6} {
+        lassign [clean_step $t0 250e3 [expr {$t0 + 6.2e-6}]] times values
+        set fit [::stepfit::fit_periods $times $values $t0 0.2 6e-6 [expr {1 / 32e6}]]
+        puts "  step at $t0 s: f3dB [format %.1f [dict get $fit f3db]] Hz, Q [format %.4f [dict get $fit q]]"
+        if {![near [dict get $fit f3db] 250e3 250] || [dict get $fit rms] > 1e-4} {
+            lappend misses $t0
+        }
+    }
+    set misses
+} -result {}
+
 # Switched-capacitor settling
 proc settle_case {name {lead 3e-9}} {
     set record [load_case $name]
