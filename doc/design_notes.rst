@@ -296,6 +296,22 @@ staircase of the integrators, so the fit's rms residual was 13.1 mV on a 200 mV 
 fit now runs on means over whole clock periods counted from the step (``::stepfit::fit_periods``,
 tcltest stepfit-8 on a staircase record of known step).
 
+Step fit refused clean records at some step times
+-------------------------------------------------
+On clean 250 kHz Butterworth step records sampled every 1.953125 ns, the whole-period fit raised
+"record spans ... needs ..." at step times of 1.0, 1.1, 1.2, 1.37 and 3.1 us. It passed the first
+period's centre back through t0 as t0 - (t0 - centre), which can round one unit in the last place
+below the centre, and the last centre likewise above the record's end. The fit's span is now pulled
+in by a thousandth of a period at each end.
+
+With that mended, the same records showed a second fault. Where (t - start)/width rounded just
+below a whole number, the bin means put the rest of a sample segment into the bin before, so two
+bins carried about 6% of a segment's area on the wrong side. At step times of 2.3 and 8.5 us the fit
+read 249.5 and 249.7 kHz with a residual of 5 to 7 mV rms. The bin index now moves on where the bin
+before has already ended. All ten step times from 1.0 to 8.5 us now fit 249.99 kHz and Q 0.7071
+with 3.5 uV rms (tcltest stepfit-10), and the filter run at typical on the present tree still reads
+247.4 kHz and Q 0.720 (``signoff sim``, typical, 2026-12-23).
+
 Crossings
 ---------
 The blocks' shortest benches and the stability bench run at five crossings of the specification's
