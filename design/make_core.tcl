@@ -6,7 +6,7 @@ set endLength 0.34
 set innerLength 0.38
 set segment "w=0.5u l=8.48u b=0"
 set cell "w=11.8u l=11.8u"
-set trimCell "w=3.6u l=3.6u"
+set trimCell "w=3.64u l=3.64u"
 
 # Virtual-ground bias lengths in unit segments
 set biasUnits1 11
