@@ -77,9 +77,9 @@ def place(cell, device, params, x, y):
     return variants[key]
 
 
-def spread(counts, total=None):
+def spread(counts):
     """Order of groups that keeps each group's share even along the sequence."""
-    total = total or sum(counts.values())
+    total = sum(counts.values())
     placed, order = {key: 0 for key in counts}, []
     for index in range(total):
         key = max(counts, key=lambda k: (counts[k] * (index + 1) / total - placed[k], -list(counts).index(k)))
@@ -105,10 +105,6 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, orde
     cell = block.cell
     rows, columns = len(grid), len(grid[0])
     tracks = {}
-
-    def cells_of(key):
-        return () if key == "dummy" else groups[key]
-
     for row in range(rows):
         used = [groups[key] for key in grid[row] if key != "dummy"]
         for net, (y, metal, width) in row_tracks(used).items():
@@ -164,7 +160,7 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, orde
     ytop = top_y + DUMMY / 2 + 2.2
     for (row, name), (y, metal, width) in tracks.items():
         net = net_of(row, name)
-        users = [column * pitch_x for column in range(columns) if row != "ring" and name in cells_of(grid[row][column])]
+        users = [column * pitch_x for column in range(columns) if row != "ring" and name in groups.get(grid[row][column], ())]
         start = left - DUMMY / 2 if net == "vss" or not users else min(users)
         hwire(cell, metal, y, start, collector[net] + 0.15, width)
         for x in ([collector[net]] if net != "vss" else shields):
@@ -173,10 +169,8 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, orde
         low = min(y for (row, name), (y, metal, width) in tracks.items() if net_of(row, name) == net)
         vwire(cell, 4, x, low, ytop)
         block.pins.append((net, x, ytop, 4))
-    block.right = x0 + PITCH * len(places)
-    block.top = ytop
-    block.left = left - DUMMY / 2 - 2.2
-    block.bottom = bottom - DUMMY / 2 - 2.2
+    block.left, block.right = left - DUMMY / 2 - 2.2, x0 + PITCH * len(places)
+    block.bottom, block.top = bottom - DUMMY / 2 - 2.2, ytop
     return block
 
 
@@ -184,8 +178,7 @@ def integrator_tracks(used):
     """Tracks in a fixed order through each integrator's plates, vss on the outside of each virtual ground.
     Top plate nets land in the slots the top metal tab reaches."""
     present = {net for pair in used for net in pair}
-    sequence = ["vss", "vg1p", "out1p", "out2p", "vg2p", "vss/2"]
-    sequence = [net for net in sequence if net.startswith("vss") or net in present]
+    sequence = [net for net in ["vss", "vg1p", "out1p", "out2p", "vg2p", "vss/2"] if net.startswith("vss") or net in present]
     return {net: (0.6 + PITCH * k, 3, WIRE) for k, net in enumerate(sequence)}
 
 
@@ -275,8 +268,7 @@ def csc_array(name):
     big_y = [(rows - 1) * SMALL_PITCH_Y + TRIM_CELL + 2.24 + BIG_PITCH * row for row in range(3)]
     top_mim = big_y[-1] + CELL
     lines = {0: (-0.35, 0.25), 1: (-0.95, -1.55)}
-    nets = [f"{name}{bit}" for bit in range(5) for name in ("trim", "trimn")]
-    collectors = {net: edge + 3.2 + PITCH * k for k, net in enumerate(nets)}
+    collectors = {net: edge + 3.2 + PITCH * k for k, net in enumerate(f"{name}{bit}" for bit in range(5) for name in ("trim", "trimn"))}
     left_x, centre = -3.3, edge + 10.1
     block.centre = centre
 
@@ -362,8 +354,8 @@ def csc_array(name):
               (0.3, bottom_ring, edge - 0.3, bottom_ring + 3.0, -1), (0.3, top_ring, edge - 0.3, top_ring + 3.0, 1)]
     for x0, y0, x1, y1, dy in strips:
         place(cell, "cmim", {"w": f"{x1 - x0:.2f}u", "l": f"{y1 - y0:.2f}u"}, x0, y0)
-        x, y = (x0 + x1) / 2, (y0 if dy < 0 else y1) + dy * 1.3
         edge_y = y0 if dy < 0 else y1
+        x, y = (x0 + x1) / 2, edge_y + dy * 1.3
         rect(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, edge_y)
         rect(cell, "TopMetal1", x - 0.82, y + 0.82 * dy, x + 0.82, edge_y - dy * 1.0)
         square(cell, "TopVia1", x, y, 0.42)
@@ -428,7 +420,6 @@ def resistor_array(name, strings, order):
         stack(cell, xdown, top_vss, 2, 4)
         block.pins.append((block.ends_on_top, xdown, top_vss, 4))
     block.width = len(order) * RESISTOR_PITCH + 1.2
-    block.top = top_vss + 1.0
     block.bottom = down - PITCH * len(strings)
     return block
 
@@ -488,9 +479,7 @@ def switch_row(name, devices, reserved):
     lane = 0.39
     stack(cell, lane, rail, 1, 4)
     block.pins.append(("vss", lane, rail, 4))
-    block.width = x
-    block.top = 3.5
-    block.bottom = -2.2
+    block.bottom, block.top = -2.2, 3.5
     return block
 
 
@@ -530,7 +519,7 @@ def spine(pins, y0, x_left, centre):
         stack(half, x_left, y, 3, 4, bare=(3,))
     vwire(half, 4, x_left, shields[0], shields[-1])
     labels = [(net, a, rows[net], 3) for net, (a, b) in spans.items() if net in PORTS and net != "vss"]
-    return labels + [("vss", x_left, shields[0], 3)], y0 + PITCH * len(PLAN)
+    return labels + [("vss", x_left, shields[0], 3)]
 
 
 def shifted(block, dx, dy):
@@ -562,13 +551,15 @@ def draw_half():
     labels = [(net, x + csc_x, y + height - cscs.top, metal) for net, x, y, metal in cscs.labels]
 
     # Branch switches above the capacitors, the master's above the Csc array clear of its pins
-    y_row = height + 3.5 + 2.2
     devices = [("M1x1p", "vg1p", "phi", "x1p", 28, 14), ("M2x1p", "x1p", "phib", "vss", 14, 7),
                ("M1x2p", "vg2p", "phi", "x2p", 8, 4), ("M2x2p", "x2p", "phib", "vss", 4, 2)]
-    switches = shifted(switch_row("switches", devices, [(x - 0.5, x + 0.5) for net, x, y, metal in caps.pins]), 0, y_row)
+    switches = switch_row("switches", devices, [(x - 0.5, x + 0.5) for net, x, y, metal in caps.pins])
     devices = [("M1xmp", "vgmp", "phi", "xmp", 8, 4), ("M2xmp", "xmp", "phib", "vss", 4, 2)]
-    reserved = [(x - csc_x + 5.6 - 0.5, x - csc_x + 5.6 + 0.5) for net, x, y, metal in cscs.pins]
-    master = shifted(switch_row("master_switches", devices, reserved), csc_x - 5.6, y_row)
+    master_x = csc_x + cscs.left
+    master = switch_row("master_switches", devices, [(x - master_x - 0.5, x - master_x + 0.5) for net, x, y, metal in cscs.pins])
+    y_row = height + 3.5 - switches.bottom
+    shifted(switches, 0, y_row)
+    shifted(master, master_x, y_row)
 
     # Branch and master resistors interleaved, mirrored about the array's centre; bias strings outside them
     strings = {"in": ("inp", "x1p", 18), "q": ("out1p", "x1p", 12), "fb": ("fbp", "x1p", 18),
@@ -579,18 +570,12 @@ def draw_half():
     biases = resistor_array("bias_resistors", bias, spread({key: count for key, (a, b, count) in bias.items()}))
 
     # Spine, then the resistor arrays above it
-    y0 = y_row + 3.5 + 1.0
+    y0 = y_row + switches.top + 1.0
     y1 = y0 + PITCH * len(PLAN)
     shifted(biases, 1.0, y1 + 1.0 - biases.bottom)
     shifted(branches, 2.0 + biases.width, y1 + 1.0 - branches.bottom)
-    blocks = (caps, cscs, switches, master, branches, biases)
-    pins = [pin for block in blocks for pin in block.pins]
-    spine_labels, y1 = spine(pins, y0, min(x for net, x, y, metal in pins) - 1.0, centre)
-    return labels + spine_labels, centre
-
-
-def twin(net):
-    return net if net in SHARED or net.startswith("trim") else net[:-1] + "n"
+    pins = [pin for block in (caps, cscs, switches, master, branches, biases) for pin in block.pins]
+    return labels + spine(pins, y0, min(x for net, x, y, metal in pins) - 1.0, centre), centre
 
 
 def build(path):
@@ -602,15 +587,14 @@ def build(path):
     # Port labels in the top cell, each on a pad of its own metal
     named = set()
     for net, x, y, metal in labels:
-        for name, xt in ((net, x - centre), (twin(net), centre - x)):
+        twin = net if net in SHARED or net.startswith("trim") else net[:-1] + "n"
+        for name, xt in ((net, x - centre), (twin, centre - x)):
             if name not in named:
                 named.add(name)
                 square(top, METAL[metal], xt, y, WIRE)
-                text = db.Text(name, db.Trans(db.Point(nm(xt), nm(y))))
-                top.shapes(layout.layer(LAYERS[METAL[metal]][0], LABEL)).insert(text)
+                top.shapes(layout.layer(LAYERS[METAL[metal]][0], LABEL)).insert(db.Text(name, db.Trans(db.Point(nm(xt), nm(y)))))
     assert named == set(PORTS), set(PORTS) ^ named
-    box = top.dbbox()
-    print(f"box {box}, {box.width() * box.height():.0f} um2")
+    print(f"box {top.dbbox()}, {top.dbbox().area():.0f} um2")
     layout.write(path)
 
 
