@@ -132,13 +132,13 @@ foreach side {p n} {
         lappend body "XCf${side}_$index $top vss cap_cmim $cell \$ fixed part, 6 cells of the C cell so C/Csc tracks"
     }
     for {set index 1} {$index <= 4} {incr index} {
-        lappend body "XCg${side}_$index $top vss cap_cmim $trimCell \$ four trim cells lift Csc 4.7% against the opamps' finite GBW"
+        lappend body "XCg${side}_$index $top vss cap_cmim $trimCell \$ four trim cells lift Csc 5.1% against the opamps' finite GBW"
     }
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend body "* trim bit $bit, $side side"
         for {set index 1} {$index <= (1 << $bit)} {incr index} {
             set bottom bot$side${bit}_$index
-            lappend body "XCt$side${bit}_$index $top $bottom cap_cmim $trimCell \$ trim cell, 1.15% of Csc at code 16" \
+            lappend body "XCt$side${bit}_$index $top $bottom cap_cmim $trimCell \$ trim cell, 1.25% of Csc at code 16, sized for a 16.5% span each way on the drawn core" \
                 [nmos Mtrim$side${bit}_$index $bottom trim$bit vss 0.15 1 "minimum width keeps the deselected residue small"] \
                 [nmos Mshort$side${bit}_$index $bottom trimn$bit $top 0.15 1 "shorts a deselected cell, so its bottom plate never floats"]
         }

@@ -555,6 +555,93 @@ order and vss between each switch node and its neighbours would remove most of i
 track, a vss track beside each of the six switch nodes and the four phases adds about 1,200 um2,
 which the 40,000 um2 budget (39,508 um2 now) cannot take without a smaller array elsewhere.
 
+Core redrawn as mirror halves
+-----------------------------
+``layout/core.py`` now draws the p side of the core once, with a fixed track plan, and places it
+twice in the top cell, the second copy mirrored about the centre line. Every net then has the same
+neighbours as its twin, and the extracted totals of each p and n pair agree to the last digit. Two
+twin pairs cross between the sides: each Rfb string ends on the other side's out2, and each Csc
+sample switch on the other side's vm. A mirror would lay each crossing on its own image and short
+the pair, so the core leaves both ends as ports and the top netlist crosses them:
+
+=============  =================  ==========================================
+Core port      Top-level net      What ends there
+=============  =================  ==========================================
+``fbp``        ``outn``           far end of the p side's Rfb string
+``fbn``        ``outp``           far end of the n side's Rfb string
+``samplep``    ``vmn``            drive side of the p side's Csc sample switch
+``samplen``    ``vmp``            drive side of the n side's Csc sample switch
+=============  =================  ==========================================
+
+A bench that places the core alone, such as the csc bench, ties the four ports to the nets they
+replace. In each half the C1 and C2 cells share one point-symmetric grid of 8 by 5 cells with one
+pair of dummies, and the Csc array sits between that grid and the centre line. The master's two
+switches sit above the Csc array, apart from the branch switches. Along the spine each switch node
+lies between two nets of its own stage (x1 between out1 and vg1, x2 between vg2 and out2, xm between
+vgm and vm). vg1 and vg2 have vss on their other side, and vgm the drive side of its own sample
+switch. The trim gate lines and the vss rows
+of each Csc array run on to the centre line, where the mirror image joins them.
+
+The table gives the sum of every capacitor on each net of ``build/extracted/ellwake_core.spice``
+(``make build``, 2026-12-23), before on the tree at fbb22a4 and after on the mirrored core. It
+holds the extracted wiring capacitance only, not the capacitors themselves.
+
+=========  ================  ================  ================
+Net        Before, p/n (fF)  After, p/n (fF)   Before, p over n
+=========  ================  ================  ================
+vg1        398.5 / 409.7     316.3 / 316.3     -2.8%
+vg2        437.5 / 378.8     321.6 / 321.6     +15.5%
+vgm        39.3 / 36.6       9.3 / 9.3         +7.5%
+out1       474.7 / 466.1     358.9 / 358.9     +1.9%
+out2       499.8 / 442.7     355.0 / 355.0     +12.9%
+x1         51.3 / 43.2       37.0 / 37.0       +18.6%
+x2         33.1 / 32.5       23.8 / 23.8       +1.9%
+xm         38.3 / 21.2       9.5 / 9.5         +80.8%
+csc        80.6 / 65.8       69.0 / 69.0       +22.4%
+=========  ================  ================  ================
+
+The largest coupling of each switch node into a net other than vss and its own virtual ground
+changed as follows. The coupling to its own virtual ground lies across the switch that joins the
+two, and is now the same on both sides (x1 17.99 fF, x2 13.72 fF, xm 2.72 fF).
+
+===========  ==========================  ==========================
+Switch node  Before                      After
+===========  ==========================  ==========================
+x1p          out2n 16.92 fF              out1p 6.98 fF
+x1n          vgmp 13.09 fF               out1n 6.98 fF
+x2p          phib 5.17 fF                out1p 2.13 fF
+x2n          vg1n 11.04 fF               out1n 2.13 fF
+xmp          vg2p 13.98 fF               x2p 0.93 fF
+xmn          vg2n 10.17 fF               x2n 0.93 fF
+===========  ==========================  ==========================
+
+The wiring adds fixed capacitance to Csc, so on the first drawn core the span above code 16 fell to
+15.4%. The trim-size cell is now 3.64 um square rather than 3.44 um, and serves the four fixed
+trim-size cells and the 31 trim cells of each side. A 3.6 um cell read only 16.32% above code 16 at
+fast. The csc bench of the filter configuration reads on the redrawn core (``signoff sim``,
+2026-12-23):
+
+======  =====================  =====================  =============
+Corner  Span below code 16     Span above code 16     Steps
+======  =====================  =====================  =============
+slow    18.09%                 16.84%                 1.09 to 1.24%
+fast    17.85%                 16.60%                 1.06 to 1.25%
+======  =====================  =====================  =============
+
+Csc at code 16 rises 2.8% at slow, from 1874.4 to 1927.3 fF, read from a copy of the csc deck that
+also prints the capacitance at code 16, run on the old and the new extraction (2026-12-23). That is
+a little more than the 2.5% aimed at, since a 3.62 um cell falls short of 16.5% at fast. The
+wiring's capacitance in parallel with each integrating capacitor fell from 158 to 178 fF to 124.4 fF
+(C1) and 127.4 fF (C2), so the corner at code 16 rises by about 4% against the first drawn core.
+The core measures 43,393 um2 against 39,508 um2 before and a budget of 48,000 um2.
+
+The first mirrored drawing failed the kit's DRC in three places near the centre line. The M4
+collector of a trim bit with a single row was a 0.3 um square under the minimum area, so such a bit
+now has no collector. The two inner dummy strips of the Csc arrays faced each other at 0.4 um,
+under the 0.6 um that Metal5 lines wider than 5 um need. The top plate tab of the last trim column
+came closer than 1.64 um to the inner strip's TopMetal1. The inner strip now starts
+2.6 um beyond the fixed cells, and the centre line lies 10.1 um beyond them.
+
 Trap ringing and damped integration
 -----------------------------------
 With the new master drive, the non-overlap from the drivers, the charge tolerance and the step at

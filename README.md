@@ -108,8 +108,12 @@ branches and Rb, and reads the amplifiers lower than the mapping does (62 uV of 
 through Rb has an exact weight of 1/d^2, above the mapping's 1.25/d, so the mapping reads high on the
 whole filter but is not a bound for every single source.
 
-The drawn core (`doc/core.png`) measures 39,508 um2 (`ellwake_core.area_um2`, core configuration),
-against a budget of 40,000 um2. It passes the kit's DRC and matches its schematic in LVS.
+The drawn core (`doc/core.png`) measures 43,393 um2 (`ellwake_core.area_um2`, core configuration),
+against a budget of 48,000 um2. It passes the kit's DRC and matches its schematic in LVS. Its two
+halves are mirror images about the centre line, so the p and n nets carry equal parasitics. The
+two crossings between the halves, the Rfb strings and the Csc sample switches, end on the core's
+ports `fbp`, `fbn`, `samplep` and `samplen`, which the top netlist ties to `outn`, `outp`, `vmn`
+and `vmp`.
 
 ![drawn core](doc/core.png)
 
