@@ -525,7 +525,6 @@ def spine(pins, y0, x_left, centre):
 def shifted(block, dx, dy):
     half.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(db.Point(nm(dx), nm(dy)))))
     block.pins = [(net, x + dx, y + dy, metal) for net, x, y, metal in block.pins]
-    return block
 
 
 # Ports in the schematic's order
