@@ -635,6 +635,30 @@ wiring's capacitance in parallel with each integrating capacitor fell from 158 t
 (C1) and 127.4 fF (C2), so the corner at code 16 rises by about 4% against the first drawn core.
 The core measures 43,393 um2 against 39,508 um2 before and a budget of 48,000 um2.
 
+The whole filter on the mirrored core gave no bench figures yet. At typical (``signoff sim
+signoff/ellwakefilter.toml filter --corner typical --samples 0``, 2026-12-23) ngspice stopped with
+'timestep too small' on node vcm at 11.66 us, 3.2 us into the 6 us fit window, after 777 s of CPU.
+An interactive run of the same deck stopped at the same time point and kept the accepted points. At
+slow the bench ran to its end in 957 s of CPU but failed its own check that the duty cycle has
+settled before the step: the duty cycle per reference period held 0.665 from 5 to 7 us, stepped to
+0.680 at 7.25 us and held 0.688 from 7.75 us, a spread of 3.23% over the last 2 us against 3%, while
+vmp, vmn, vgmp and vgmn stayed within 0.5 mV. The records of both runs, read with the benches' own
+measurement procedures outside the benches, give these figures:
+
+========================================  ==================  ==================
+Figure                                    Typical             Slow
+========================================  ==================  ==================
+Differential output before the step (mV)  0.875               0.905
+Locked duty cycle                         0.567               0.681
+Corner, fitted step (kHz)                 not read            258.5
+Pole Q                                    not read            0.726
+Csc top plate residual (%)                2.03                0.565
+========================================  ==================  ==================
+
+With the 1 mV input the differential output is back near 1 mV, against 18.5 and 26.0 mV on the
+first drawn core. The typical record ends before the fit window does, so its corner and Q are not
+read.
+
 The first mirrored drawing failed the kit's DRC in three places near the centre line. The M4
 collector of a trim bit with a single row was a 0.3 um square under the minimum area, so such a bit
 now has no collector. The two inner dummy strips of the Csc arrays faced each other at 0.4 um,
