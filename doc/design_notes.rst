@@ -642,7 +642,7 @@ An interactive run of the same deck stopped at the same time point and kept the 
 slow the bench ran to its end in 957 s of CPU but failed its own check that the duty cycle has
 settled before the step: the duty cycle per reference period held 0.665 from 5 to 7 us, stepped to
 0.680 at 7.25 us and held 0.688 from 7.75 us, a spread of 3.23% over the last 2 us against 3%, while
-vmp, vmn, vgmp and vgmn stayed within 0.5 mV. The records of both runs, read with the benches' own
+vmp, vmn, vgmp and vgmn moved by less than 1 mV. The records of both runs, read with the benches' own
 measurement procedures outside the benches, give these figures:
 
 ========================================  ==================  ==================
