@@ -131,8 +131,8 @@ foreach side {p n} {
     for {set index 1} {$index <= 6} {incr index} {
         lappend body "XCf${side}_$index $top vss cap_cmim $cell \$ fixed part, 6 cells of the C cell so C/Csc tracks"
     }
-    for {set index 1} {$index <= 4} {incr index} {
-        lappend body "XCg${side}_$index $top vss cap_cmim $trimCell \$ four trim cells lift Csc 5.1% against the opamps' finite GBW"
+    for {set index 1} {$index <= 2} {incr index} {
+        lappend body "XCg${side}_$index $top vss cap_cmim $trimCell \$ two trim cells lift Csc 2.5% against the opamps' finite GBW"
     }
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend body "* trim bit $bit, $side side"

@@ -260,7 +260,7 @@ def csc_array(name):
     # Keep the bit 4 rows together. A lower bit's cell beside a bit 4 cell takes twice their coupling
     # from the span above code 16.
     bits = [2, 3, 3, 4, 4, 4, 4]
-    small = [[1, 0, None, 1]] + [[bit] * 4 for bit in bits] + [["fixed"] * 4]
+    small = [[1, 0, None, 1]] + [[bit] * 4 for bit in bits] + [["fixed", "spare", "spare", "fixed"]]
     rows = len(small)
     big_x = [0.0, BIG_PITCH]
     column_x = [big_x[k // 2] + SMALL_OFFSET + k % 2 * SMALL_PITCH_X for k in range(4)]
@@ -286,6 +286,10 @@ def csc_array(name):
                 trim_switches(cell, x, y, y_trim, y_short, y_vss)
                 plate_drop(cell, x, y, 1)
                 users.setdefault(key, []).append(x)
+            elif key == "spare":
+                # spare cell, both plates on the column's strap
+                plate_drop(cell, x, y, 5)
+                rect(cell, "Metal5", x + TRIM_CELL, y + ISLAND_Y - 0.31, x + ISLAND_X, y + ISLAND_Y + 0.31)
             else:
                 stack(cell, x + MIDDLE, y_vss, 1, 5, bare=(1,))
             if key is None:
