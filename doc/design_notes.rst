@@ -279,9 +279,12 @@ and the extracted steps came to 0.63% to 0.91%.
 
 Csc plate couplings
 -------------------
-Adjacent M3 tracks through every row coupled cscp to cscn by 284 fF and each Csc plate to the
-virtual grounds by 43 to 79 fF. vss shields between the Csc tracks and everything else brought these
-to a few fF, at the cost of about 400 fF from each plate to vss, which is listed as open.
+Adjacent M3 tracks through every row of the first Csc array coupled cscp to cscn by 284 fF and each
+Csc plate to the virtual grounds by 43 to 79 fF. vss shields between the Csc tracks and everything
+else brought these to a few fF. On the mirrored core (``make build``, 2026-12-24) the wiring adds
+69.7 fF to each plate, 43.0 fF of it to vss and 0.65 to 0.93 fF to each trim cell's bottom node, and
+each plate couples 0.35 fF into its own master virtual ground and 0.32 fF into its sample drive. The
+two plates do not couple to each other. None of this is listed as open.
 
 Floating dummies
 ----------------

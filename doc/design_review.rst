@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the
 plan, and again later from the plan and the specification alone. The first circuit was then
-reviewed from its netlists, benches and runs at typical (F1 to F9). Each finding below was worked
+reviewed from its netlists, benches and runs at typical (F1 to F9), and the drawn core from a
+clean-clone CI run, its filter records, the core's extraction and the measurement procedures run on
+records of known answer (G1 to G8). Each finding below was worked
 through with numbers. None of the fixes eases a requirement. The last column names the check
 that covers the case; where that check is not built yet, the case stands in ``signoff/pending``.
 
@@ -178,3 +180,57 @@ that covers the case; where that check is not built yet, the case stands in ``si
        simulator far more often, so the decision is not latched.
      - Generator deck in the design notes (Simulator stops at the duty-cycle decision); the latch
        stays listed in ``signoff/pending`` (detector_decision).
+   * - G1
+     - The first drawn core was not symmetric. Its p and n twins differed by 13% on vg2, 16% on x1
+       and 45% on xm, and switch nodes coupled into other stages' virtual grounds with no twin
+       (x1n 13.1 fF into vgmp), so the output sat 18.5 to 26.0 mV off with a 1 mV input.
+     - Blocks
+     - The core is drawn as one half and its mirror image, with a fixed track plan and each switch
+       node between nets of its own stage. Rfb's far end and the Csc sample drive are core ports
+       crossed in the top netlist. Every p and n total now agrees.
+     - Project row loop_sign at three corners on the extracted core, and the p and n totals in
+       the design notes (Core redrawn as mirror halves).
+   * - G2
+     - The Csc settling figure read the top plate single-ended at one instant in the whole filter,
+       where the drive's ripple, the master switches' charge and 1 ns steps all entered it.
+     - Margin
+     - A bench of its own measures each packet differentially per phase and plate at 0.1 ns steps,
+       with the clock offset stated. The whole-circuit reading stays a printed figure.
+     - Project row csc_settling at three corners (packet bench).
+   * - G3
+     - The whole-period step fit refused clean records at some step times, and its bin means could
+       put part of a segment into the bin before.
+     - Fault
+     - The fit's span is pulled in by a thousandth of a period, and a bin index that rounds below
+       its bin's end moves on.
+     - tcltest stepfit-10 at ten step times.
+   * - G4
+     - A design note said that 400 fF per Csc plate was listed as open, which the pending list did
+       not hold.
+     - Record
+     - The note is corrected from the redrawn core's extraction.
+     - Design notes (Csc plate couplings).
+   * - G5
+     - A literal mirror lays each crossing pair on its own image and shorts out2p to out2n and vmp
+       to vmn.
+     - Blocks
+     - Both crossings are made in the top netlist through the core ports fbp, fbn, samplep and
+       samplen.
+     - The core's LVS, and the p and n totals.
+   * - G6
+     - The Csc repair first aimed at the sample switch, though the worst reading came in the dump
+       phase, and a wider sample switch adds channel charge to the plate.
+     - Margin
+     - The figure was rebuilt first, per phase and plate, before any switch was changed.
+     - Project row csc_settling at three corners.
+   * - G7
+     - Scheduling alone could not bring CI near 35 minutes at about 280 CPU-min.
+     - Margin
+     - The cost of the whole-circuit runs is cut, and the trim ends run inside the filter runs at
+       slow and fast.
+     - The CPU time and wall time of the clean-clone CI run, in the design notes (CPU time).
+   * - G8
+     - The rewritten layout script no longer took the planted layout fault's patch.
+     - Blocks
+     - The fault is cut again as one missing via in the drawn half, so both input strings open.
+     - The core configuration's fault check (LVS fails with the patch).
