@@ -138,7 +138,7 @@ foreach side {p n} {
         lappend body "* trim bit $bit, $side side"
         for {set index 1} {$index <= (1 << $bit)} {incr index} {
             set bottom bot$side${bit}_$index
-            lappend body "XCt$side${bit}_$index $top $bottom cap_cmim $trimCell \$ trim cell, 1.25% of Csc at code 16, sized for a 16.5% span each way on the drawn core" \
+            lappend body "XCt$side${bit}_$index $top $bottom cap_cmim $trimCell \$ trim cell, 1.1 to 1.3% of Csc at code 16, sized for a 16.5% span each way on the drawn core" \
                 [nmos Mtrim$side${bit}_$index $bottom trim$bit vss 0.15 1 "minimum width keeps the deselected residue small"] \
                 [nmos Mshort$side${bit}_$index $bottom trimn$bit $top 0.15 1 "shorts a deselected cell, so its bottom plate never floats"]
         }

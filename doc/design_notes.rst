@@ -654,6 +654,20 @@ wiring's capacitance in parallel with each integrating capacitor fell from 158 t
 (C1) and 127.4 fF (C2), so the corner at code 16 rises by about 4% against the first drawn core.
 The core measures 43,393 um2 against 39,508 um2 before and a budget of 48,000 um2.
 
+That rise took the corner at code 16 to 258.5 kHz at slow (table below), so two of the four
+trim-size cells in each Csc array's fixed part are now spares: each keeps its place in the array,
+with both plates on the Csc strap, and adds only its bottom plate's fringe to Csc. Csc at code 16
+falls by about 2.5% and each step grows in proportion. The csc bench then reads (``signoff sim
+signoff/ellwakefilter.toml csc``, 2026-12-24):
+
+=======  =====================  =====================  =============
+Corner   Span below code 16     Span above code 16     Steps
+=======  =====================  =====================  =============
+typical  18.44%                 17.13%                 1.10 to 1.27%
+slow     18.54%                 17.24%                 1.11 to 1.27%
+fast     18.31%                 16.99%                 1.09 to 1.28%
+=======  =====================  =====================  =============
+
 The whole filter on the mirrored core gave no bench figures yet. At typical (``signoff sim
 signoff/ellwakefilter.toml filter --corner typical --samples 0``, 2026-12-23) ngspice stopped with
 'timestep too small' on node vcm at 11.66 us, 3.2 us into the 6 us fit window, after 777 s of CPU.
