@@ -428,6 +428,69 @@ samples (``signoff sim``, 2026-12-23). The drawn core adds about 45 fF from each
 (Csc plate couplings, below).
 Nothing in the switches is changed yet, and the row stands in ``signoff/pending``.
 
+The row now reads the packet bench (``benches/packet.tcl``). It simulates the drawn core alone at
+0.1 ns steps over six reference periods, with the master opamp, CMFB, drive and bias of the top,
+the reference phases from ellwake_refphase behind the top's clock gate, and phi and phib from kit
+drivers at each corner's locked duty cycle. clk_ref rises 7 ns after clk, as in the whole-filter
+benches. phi rises 1.10, 1.72 and 0.76 ns after clk falls at typical, slow and fast, as
+ellwake_dutygen does with the drawn core as its load (a side deck, run outside the benches on
+2026-12-24). Each plate is read 0.5 ns before its phase falls through vdd/2, ahead of the driver's
+edge and of the switch's channel charge. The figure is the differential residual, cscp - cscn
+against vmn - vmp at the end of the sample phase and against vgmp - vgmn at the end of the dump
+phase, over the differential step. Each plate's own residual is printed beside it and not judged,
+because it also carries the common-mode movement of vgm and of the drive, which the fully
+differential integrator rejects. The table gives the worst of the last three periods, signed, with
+a positive residual short of the target (``signoff sim``, drawn core, 2026-12-24).
+
+==========================================  =========  =========  =========
+Residual (%)                                Typical    Slow       Fast
+==========================================  =========  =========  =========
+Sample phase, differential (row)            -0.037     +0.197     -0.009
+Sample phase, p plate                       +0.359     -0.108     +0.288
+Sample phase, n plate                       -0.606     +0.471     -0.417
+Dump phase, differential (row)              -0.113     -0.732     -0.043
+Dump phase, p plate                         +0.148     -1.705     +0.048
+Dump phase, n plate                         -0.519     +0.838     -0.178
+Phase end after phi falls (ns)              4.7        0.9        7.8
+==========================================  =========  =========  =========
+
+The row misses at slow in both phases and at typical in the dump phase. In the dump phase the
+reading comes 0.4 ns after phi falls at slow and 4.2 ns after at typical. Each phi and phib edge
+steps the R-MOSFET branch current, which flows into vgmp and out of vgmn, and the master opamp
+takes several nanoseconds to bring vgm back, so vgmp - vgmn swings by about 4 mV at slow and the
+plates cannot follow. Read 1 ns before the phase falls, before phi falls, the same run gives
++0.026% at slow, and 5 ns before it +0.020% at typical, so the dump switch itself settles. In the
+sample phase the differential residual holds at 0.16 to 0.20% from 0.1 to 5 ns before the fall at
+slow. There vmp and vmn still ramp by about 0.1 mV/ns with the branch current, and each plate lags
+its drive node by its switch's time constant. Msamplen, which passes vmp at 0.25 V, has less
+overdrive than Msamplep, which passes vmn at 0.05 V, so the n plate lags vmp by about 0.5 mV, as
+for a time constant near 4.5 ns, and the p plate lags vmn by about 0.1 mV.
+
+The attempts below changed switch sizes in design/make_core.tcl for the run only and used the
+schematic core at slow (``signoff sim --schematic``, 2026-12-24). The first row is the drawn core's
+run above, for reference. The third column reads the dump phase 1 ns before it falls, in %. The
+pedestal is the step of cscp - cscn from the reading to the rise of the dump phase, which the sample
+switches' channel charge and gate coupling leave on the plates. The figure does not count it.
+
+=======================================  ==========  ==========  ==================  ==============
+Core at slow                             Sample (%)  Dump (%)    Dump 1 ns earlier   Pedestal (%)
+=======================================  ==========  ==========  ==================  ==============
+Drawn core, switches 1 um                +0.197      -0.732      +0.026              -0.027
+Schematic, switches 1 um                 +0.194      -0.248      +0.042              -0.046
+Schematic, sample switches 2 um          +0.081      -0.248      +0.042              -0.075
+Schematic, sample and dump 2 um          +0.082      -0.243      +0.014              -0.075
+=======================================  ==========  ==========  ==================  ==============
+
+Sample switches of 2 um halve the lag and meet the row in the sample phase, at the cost of a
+pedestal that grows from 0.046% to 0.075%. Dump switches of 2 um do not move the dump phase, which
+phi's edge sets. A further run on the drawn core at slow with clk_ref 14.5 ns after clk (the bench
+changed for the run only), so that the phases end 8.4 ns after phi falls, read 0.327% (sample) and
+0.172% (dump), still falling over the three periods, so the opamp's recovery lasts longer than 8 ns
+at slow. The dump phase needs its end kept out of that recovery, either by a clk_ref whose edges the
+receiver places late in phi's high phase or by reference phases retimed from the switch clock, and
+neither is in the circuit. The switch sizes in the core are unchanged, and the row stays in
+``signoff/pending``.
+
 Master drive ripple
 -------------------
 The first master drive took vmp and vmn from eight 2 kOhm units on vcm, with 3 pF on each node.

@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {record stepfit duty wakeup noisemap loopgain settle} {
+foreach name {record stepfit duty wakeup noisemap loopgain settle packet} {
     source [file join $root measure $name.tcl]
 }
 set cases [file join $root tests cases]
@@ -100,6 +100,87 @@ test settle-3 {a record with no phase edge fails} -body {
 test settle-4 {a lead longer than the phase fails} -body {
     settle_case plate_settled.txt 130e-9
 } -returnCodes error -match glob -result {settling: phase one is not high*}
+
+# Csc packet residuals
+proc packet_case {name {start 250e-9} {end 750e-9} {lead 0.5e-9}} {
+    set record [load_case $name]
+    set columns {}
+    foreach key {cscp cscn vmp vmn vgmp vgmn sample dump} {
+        dict set columns $key [::record::column $record $key]
+    }
+    ::packet::residuals [::record::column $record time] $columns 0.6 $lead $start $end
+}
+
+proc all_near {values expected tolerance} {
+    set result [expr {[llength $values] > 0}]
+    foreach value $values {
+        set result [expr {$result && [near $value $expected $tolerance]}]
+    }
+    return $result
+}
+
+test packet-1 {each plate reads its own known residual at the end of each phase} -body {
+    # Each phase falls through 0.6 V 0.25 ns after it starts to fall, so 0.5 ns earlier the plate
+    # has settled for 119.75 ns. The p plate ends the dump phase 0.1% past its target.
+    set result [packet_case packet_four.txt]
+    list [all_near [dict get $result sample p] [expr {100 * exp(-119.75 / 20)}] 1e-4] \
+        [all_near [dict get $result sample n] [expr {100 * exp(-119.75 / 15)}] 1e-4] \
+        [all_near [dict get $result dump p] -0.1 1e-4] \
+        [all_near [dict get $result dump n] [expr {100 * exp(-119.75 / 24)}] 1e-4] \
+        [lmap time [dict get $result sample ends] {format %.2f [expr {$time * 1e9}]}] \
+        [lmap time [dict get $result dump ends] {format %.2f [expr {$time * 1e9}]}]
+} -result {1 1 1 1 {371.75 621.75} {496.75 746.75}}
+
+test packet-2 {the differential residual takes cscp - cscn against the differential targets} -body {
+    # Sample: (0.10 exp(-t / 20 ns) + 0.09 exp(-t / 15 ns)) / 0.19 of the step. Dump: the p plate
+    # 0.1 mV past vgmp and the n plate 0.09 exp(-t / 24 ns) V short of vgmn, over the step of
+    # -0.19 V. Each plate has settled for t = 119.75 ns.
+    set result [packet_case packet_four.txt]
+    set sample [expr {100 * (0.10 * exp(-119.75 / 20) + 0.09 * exp(-119.75 / 15)) / 0.19}]
+    set dump [expr {100 * (0.0001 - 0.09 * exp(-119.75 / 24)) / -0.19}]
+    list [all_near [dict get $result sample diff] $sample 1e-4] [all_near [dict get $result dump diff] $dump 1e-4] \
+        [format %.4f $sample] [format %.4f $dump]
+} -result {1 1 0.1483 0.2699}
+
+test packet-3 {the worst keeps its sign and does not depend on order} -body {
+    list [::packet::worst {0.05 -0.3 0.2}] [::packet::worst {0.2 -0.3 0.05}] \
+        [::packet::worst {0.3 -0.05}] [::packet::worst {-0.05 0.3}]
+} -result {-0.3 -0.3 0.3 0.3}
+
+test packet-4 {a window with no end of the dump phase fails} -body {
+    packet_case packet_four.txt 250e-9 400e-9
+} -returnCodes error -match glob -result {packet: the dump phase does not end*}
+
+test packet-5 {a record shorter than the window fails} -body {
+    packet_case packet_short.txt
+} -returnCodes error -match glob -result {packet: record spans*}
+
+test packet-6 {a missing column fails} -body {
+    set record [load_case packet_four.txt]
+    set columns {}
+    foreach key {cscp cscn vmp vmn vgmp sample dump} {
+        dict set columns $key [::record::column $record $key]
+    }
+    ::packet::residuals [::record::column $record time] $columns 0.6 0.5e-9 250e-9 750e-9
+} -returnCodes error -result {packet: no column vgmn}
+
+test packet-7 {a column of the wrong length fails} -body {
+    set record [load_case packet_four.txt]
+    set columns {}
+    foreach key {cscp cscn vmp vmn vgmp vgmn sample dump} {
+        dict set columns $key [::record::column $record $key]
+    }
+    dict set columns cscn [lrange [dict get $columns cscn] 1 end]
+    ::packet::residuals [::record::column $record time] $columns 0.6 0.5e-9 250e-9 750e-9
+} -returnCodes error -match glob -result {packet: column cscn has*}
+
+test packet-8 {a lead longer than the phase fails} -body {
+    packet_case packet_four.txt 250e-9 750e-9 130e-9
+} -returnCodes error -match glob -result {packet: the sample phase is not high*}
+
+test packet-9 {no residual to judge fails} -body {
+    ::packet::worst {}
+} -returnCodes error -result {packet: no residual to judge}
 
 # Operating point
 test record-1 {an operating point reads as one row} -body {

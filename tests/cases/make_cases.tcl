@@ -148,6 +148,74 @@ write_record plate_settled.txt "time plate target_one target_two phase_one phase
 write_record plate_unsettled.txt "time plate target_one target_two phase_one phase_two" [plate_rows 25e-9 1 750e-9]
 write_record plate_no_phase.txt "time plate target_one target_two phase_one phase_two" [plate_rows 2e-9 0 750e-9]
 
+# Write both Csc plates on two 4 MHz phases, 0.5 ns edges, sampled every 0.5 ns
+# The sample phase is high from 2 to 122 ns of each period, the dump phase from 127 to 247 ns. In
+# each phase a plate starts on the other phase's target and settles towards its own with the time
+# constant given for that phase and plate, so 120 ns later it is exp(-120 ns / tau) of the step
+# short. The p plate ends each dump phase a further 0.1% of its step past vgmp. Targets are
+# vmp 0.25 V, vmn 0.05 V, vgmp 0.15 V and vgmn 0.16 V, so that no two steps are equal.
+proc packet_rows {taus stop} {
+    set period 250e-9
+    set edge 0.5e-9
+    set targets {vmp 0.25 vmn 0.05 vgmp 0.15 vgmn 0.16}
+    set rows {}
+    for {set index 0} {$index * 0.5e-9 <= $stop + 1e-15} {incr index} {
+        set t [expr {$index * 0.5e-9}]
+        set ph [expr {$t - $period * floor($t / $period + 1e-9)}]
+        set levels {}
+        foreach {rise fall} {2e-9 122e-9 127e-9 247e-9} {
+            if {$ph < $rise || $ph >= $fall + $edge} {
+                set v 0.0
+            } elseif {$ph < $rise + $edge} {
+                set v [expr {($ph - $rise) / $edge}]
+            } elseif {$ph < $fall} {
+                set v 1.0
+            } else {
+                set v [expr {1.0 - ($ph - $fall) / $edge}]
+            }
+            lappend levels [expr {1.2 * $v}]
+        }
+
+        # Select the phase that last rose, and the time since it rose, held after it falls
+        if {$ph >= 2e-9 && $ph < 127e-9} {
+            set phase sample
+            set elapsed [expr {min($ph, 122e-9) - 2e-9}]
+        } else {
+            set phase dump
+            if {$ph < 2e-9} {
+                set ph [expr {$ph + $period}]
+            }
+            set elapsed [expr {min($ph, 247e-9) - 127e-9}]
+        }
+
+        # Settle each plate from the other phase's target
+        set plates {}
+        foreach plate {p n} {
+            if {$phase eq "sample"} {
+                set target [dict get $targets [expr {$plate eq "p" ? "vmn" : "vmp"}]]
+                set other [dict get $targets [expr {$plate eq "p" ? "vgmp" : "vgmn"}]]
+            } else {
+                set target [dict get $targets [expr {$plate eq "p" ? "vgmp" : "vgmn"}]]
+                set other [dict get $targets [expr {$plate eq "p" ? "vmn" : "vmp"}]]
+            }
+            set tau [dict get $taus $phase $plate]
+            set fraction [expr {exp(-$elapsed / $tau)}]
+            if {$phase eq "dump" && $plate eq "p"} {
+                set fraction [expr {$fraction - 0.001 * min(1.0, $elapsed / 10e-9)}]
+            }
+            lappend plates [expr {$target + ($other - $target) * $fraction}]
+        }
+        lappend rows [format "%.6e %.10e %.10e %.6e %.6e %.6e %.6e %.6e %.6e" $t {*}$plates \
+            {*}[dict values $targets] {*}$levels]
+    }
+    return $rows
+}
+
+set packetHeader "time cscp cscn vmp vmn vgmp vgmn sample dump"
+set packetTaus {sample {p 20e-9 n 15e-9} dump {p 2e-9 n 24e-9}}
+write_record packet_four.txt $packetHeader [packet_rows $packetTaus 750e-9]
+write_record packet_short.txt $packetHeader [packet_rows $packetTaus 600e-9]
+
 # White densities: branch 4e-14, bias 1e-14, amplifier 2e-14 V^2/Hz, to 2 MHz
 set rows {}
 foreach exponent [lsort -real [list 2 2.5 3 3.5 4 4.5 5 5.5 6 6.3010299956639813]] {
