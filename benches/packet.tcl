@@ -195,9 +195,9 @@ foreach phase {sample dump} {
 }
 
 # Figures
-# The differential residual is the row's figure, because the master integrator is fully
-# differential: a common-mode lag of both plates behind vgm, or behind vmp and vmn, moves no charge
-# between its sides. Each plate's own residual carries that common-mode lag and is printed apart.
+# Judge the differential residual, because the master integrator is fully differential. A
+# common-mode lag of both plates behind vgm, or behind vmp and vmn, moves no charge between its
+# sides. Each plate's own residual carries that common-mode lag and is printed apart.
 foreach phase {sample dump} {
     puts "worst differential residual, $phase phase"
     figure settle_pct [expr {abs([::packet::worst [dict get $result $phase diff]])}]

@@ -470,26 +470,32 @@ The attempts below changed switch sizes in design/make_core.tcl for the run only
 schematic core at slow (``signoff sim --schematic``, 2026-12-24). The first row is the drawn core's
 run above, for reference. The third column reads the dump phase 1 ns before it falls, in %. The
 pedestal is the step of cscp - cscn from the reading to the rise of the dump phase, which the sample
-switches' channel charge and gate coupling leave on the plates. The figure does not count it.
+switches' channel charge and gate coupling leave on the plates, the worst of three. The figure does
+not count it.
 
 =======================================  ==========  ==========  ==================  ==============
 Core at slow                             Sample (%)  Dump (%)    Dump 1 ns earlier   Pedestal (%)
 =======================================  ==========  ==========  ==================  ==============
-Drawn core, switches 1 um                +0.197      -0.732      +0.026              -0.027
-Schematic, switches 1 um                 +0.194      -0.248      +0.042              -0.046
+Drawn core, switches 1 um                +0.197      -0.732      +0.026              -0.028
+Schematic, switches 1 um                 +0.194      -0.248      +0.042              -0.047
 Schematic, sample switches 2 um          +0.081      -0.248      +0.042              -0.075
 Schematic, sample and dump 2 um          +0.082      -0.243      +0.014              -0.075
+Schematic, sample 2 um, dump 4 um        +0.082      -0.187      +0.007              -0.074
 =======================================  ==========  ==========  ==================  ==============
 
 Sample switches of 2 um halve the lag and meet the row in the sample phase, at the cost of a
-pedestal that grows from 0.046% to 0.075%. Dump switches of 2 um do not move the dump phase, which
-phi's edge sets. A further run on the drawn core at slow with clk_ref 14.5 ns after clk (the bench
-changed for the run only), so that the phases end 8.4 ns after phi falls, read 0.327% (sample) and
-0.172% (dump), still falling over the three periods, so the opamp's recovery lasts longer than 8 ns
-at slow. The dump phase needs its end kept out of that recovery, either by a clk_ref whose edges the
-receiver places late in phi's high phase or by reference phases retimed from the switch clock, and
-neither is in the circuit. The switch sizes in the core are unchanged, and the row stays in
-``signoff/pending``.
+pedestal that grows from 0.047% to 0.075%. Wider dump switches barely move the dump phase at slow,
+where phi's edge comes 0.4 ns before the reading. At typical the reading comes 4.2 ns after phi
+falls, on the slope of vgm's recovery, and there a faster dump switch follows it. On the schematic
+core at typical the dump phase read 0.229% with 1 um dump switches, 0.103% with 2 um and 0.049% with
+4 um, and the sample phase 0.058% in all three (``signoff sim --schematic``, 2026-12-24). A wider
+dump switch also leaves more channel charge on vgm as it opens. A further run on the drawn core at
+slow with clk_ref 14.5 ns after clk (the bench changed for the run only), so that the phases end 8.4
+ns after phi falls, read 0.327% (sample) and 0.172% (dump), still falling over the three periods, so
+the opamp's recovery lasts longer than 8 ns at slow. The dump phase at slow needs its end kept out
+of that recovery, either by a clk_ref whose edges the receiver places late in phi's high phase or by
+reference phases retimed from the switch clock, and neither is in the circuit. The switch sizes in
+the core are unchanged, and the row stays in ``signoff/pending``.
 
 Master drive ripple
 -------------------
