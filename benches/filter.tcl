@@ -8,10 +8,10 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # standby: the operating point is taken in standby (pd low, en low), the state that 100 us of standby
 #   reaches if, as the design's time constants suggest, none exceeds a few microseconds (design notes);
 #   en rises alone 0.5 us into the run, and only wake-up is taken.
-# At slow and fast, where the trim rows are held, the wake variant then steps the trim code from 16
-# to 0 and on to 31 after the step fit, and reads the locked duty cycle at each code.
+# ends: as wake, then the trim code steps from 16 to 0 and on to 31, and the locked duty cycle is
+#   read at each code.
 set variant [expr {[llength $argv] > 0 ? [lindex $argv 0] : "wake"}]
-if {$variant ni {wake standby}} {
+if {$variant ni {wake standby ends}} {
     error "unknown variant $variant"
 }
 
@@ -31,16 +31,12 @@ set tEnable $tPd
 set tStep [expr {$tEnable + 8e-6}]
 set fitWindow 6e-6
 set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow + 50e-9 : $tStep}]
-
-# Trim ends after the step fit
-# Run the trim ends in the same transient as the step, so that they need no wake-up of their own.
-# Each code is held 8 us. At slow, after the code steps from 0 to 31, d rose to 0.784 and held there
-# for three reference periods before it fell back to 0.733, which 6 us did not cover.
-set ends [expr {$variant eq "wake" && [signoff_env CORNER] in {slow fast}}]
+# Each trim code is held 8 us. At slow, after the code steps from 0 to 31, d rose to 0.784 and held
+# there for three reference periods before it fell back to 0.733, which 6 us did not cover.
 set segment 8e-6
-set tCodes $tStop
-if {$ends} {
-    set tStop [expr {$tCodes + 2 * $segment}]
+if {$variant eq "ends"} {
+    set tStep [expr {$tEnable + 10e-6}]
+    set tStop [expr {$tStep + 2 * $segment}]
 }
 set stepAmplitude 0.2
 set settleWindow 2e-6
@@ -90,7 +86,7 @@ $pdSource
 Rpd pdsrc pd 50
 Ven ensrc 0 pwl(0 0 $tEnable 0 [expr {$tEnable + 1e-9}] $vdd)
 Ren ensrc en 50"
-if {$ends} {
+if {$variant eq "ends"} {
     set codes [list $code 0 31]
 } else {
     set codes [list $code]
@@ -101,7 +97,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set previous {}
     foreach value $codes index [lsearch -all $codes *] {
         set level [expr {($value >> $bit) & 1 ? $vdd : 0}]
-        set time [expr {$index == 0 ? 0 : $tCodes + ($index - 1) * $segment}]
+        set time [expr {$index == 0 ? 0 : $tStep + ($index - 1) * $segment}]
         if {$previous ne ""} {
             lappend points [expr {$time - 10e-9}] $previous
         }
@@ -110,7 +106,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     }
     append text "\nVtrim$bit trimsrc$bit 0 pwl($points)\nRtrim$bit trimsrc$bit trim$bit 1k"
 }
-set half [expr {$stepAmplitude / 2.0}]
+set half [expr {$variant eq "ends" ? 0.0 : $stepAmplitude / 2.0}]
 set bias 0.5e-3
 append text "
 * differential input step through 500 ohm, 5 ns edge
@@ -188,6 +184,26 @@ if {$variant eq "standby"} {
     exit 0
 }
 
+# Locked duty cycle at the ends of the trim range
+if {$variant eq "ends"} {
+    set locked [list $duty]
+    foreach index {1 2} name {{code 0} {code 31}} {
+        set end [expr {$tStep + $index * $segment}]
+        set values [lmap window [::duty::per_window $times $phi [expr {$vdd / 2}] [expr {$end - $settleWindow}] $end $refPeriod] {lindex $window 1}]
+        set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        set spread [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $mean}]
+        if {$spread > 0.03} {
+            error "duty cycle has not settled at $name: spread [format %.1f [expr {100 * $spread}]]%"
+        }
+        lappend locked $mean
+    }
+    lassign $locked middle low high
+    puts [format "locked duty cycle: %.4f at code 16, %.4f at code 0, %.4f at code 31" $middle $low $high]
+    figure trim_low_pct [expr {100 * (1 - $low / $middle)}]
+    figure trim_high_pct [expr {100 * ($high / $middle - 1)}]
+    exit 0
+}
+
 # Offset, current and headroom before the step
 # The output offset carries the 1 mV input, so it reads about 1 mV unless the loop latches.
 figure offset_mv [expr {1e3 * [::record::mean $times $diff [expr {$tStep - 1e-6}] $tStep]}]
@@ -215,24 +231,4 @@ puts [format "step fit: f0 %.2f kHz, gain %.4f, rms residual %.2f mV" \
 figure f3db_khz [expr {[dict get $fit f3db] / 1e3}]
 figure q [dict get $fit q]
 figure dc_gain [dict get $fit gain]
-
-# Locked duty cycle at the ends of the trim range
-if {$ends} {
-    set locked [list $duty]
-    foreach index {1 2} name {{code 0} {code 31}} {
-        set end [expr {$tCodes + $index * $segment}]
-        set values [lmap window [::duty::per_window $times $phi [expr {$vdd / 2}] [expr {$end - $settleWindow}] $end $refPeriod] {lindex $window 1}]
-        set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-        set spread [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $mean}]
-        if {$spread > 0.03} {
-            error "duty cycle has not settled at $name: spread [format %.1f [expr {100 * $spread}]]%"
-        }
-        lappend locked $mean
-    }
-    lassign $locked middle low high
-    puts [format "locked duty cycle: %.4f at code 16, %.4f at code 0, %.4f at code 31" $middle $low $high]
-    figure trim_low_pct [expr {100 * (1 - $low / $middle)}]
-    figure trim_high_pct [expr {100 * ($high / $middle - 1)}]
-}
-
 puts [format "trim code %d, transistor netlist %s, ngspice %.0f s, %.0f s of CPU" $code [file tail $netlist] $seconds $::cpuSeconds]

@@ -388,6 +388,82 @@ of CPU; the deck benches print no CPU time and are not in that sum. A machine of
 need over 200 min, past the 120 min limit. The cost of a whole-circuit run is still listed in
 ``signoff/pending`` (filter_cpu).
 
+On 2026-12-24 the power-down bench moved from gear with reltol=1e-4 to trap damped by xmu=0.45
+with the filter bench's tolerances, at the same 1 ns steps and timing. Its runs took 250, 312 and
+283 s at typical, slow and fast for 10,625, 10,572 and 10,648 time points, where gear took 533 s
+and 24,787 time points at typical (``signoff sim``, 2026-12-24, one ngspice thread each, timed from
+the run folders because a deck bench prints no CPU time). Every run finished without an ngspice
+error. Trap reads 0.0176, 0.0032 and 0.539 uA, where gear read 0.0166 uA at typical and 0.537 uA at
+fast. The filter decks did not change. One filter run at typical took 886 s of CPU for 29,247
+time points, 63.5 in each 32 MHz period while the clocks run (``signoff sim``, typical, 2026-12-23,
+with other simulations sharing the machine). The power-down runs took about 10.5 min of CPU
+each in the CI run of commit 5ec7eb9, so CI should take about 17 CPU-min less, about 263 of its
+about 280 CPU-min. That is short of the 240 CPU-min aimed at, and the trim_ends runs still start
+last and set the end of the run. The other levers tried that day did not hold up, and none is in
+the benches (Trim ends in the filter run, Shorter step-fit window, KLU on the drawn core, Shorter
+power-down run).
+
+Trim ends in the filter run
+---------------------------
+The trim ends were moved into the filter bench's transient at slow and fast, after the step fit.
+Code 16 ran until 14.55 us, then code 0 and code 31 were each held 8 us, so the ends needed no
+wake-up or supply ramp of their own. The runs took 1,898 and 1,679 s of CPU for 30.55 us at slow
+and fast. In the CI run of commit 5ec7eb9 a filter run took about 900 s and the trim_ends runs took
+1,709 and 1,464 s. The rows read as below (``signoff sim``, 2026-12-24, every run finished).
+
+==========================================================  ===============  ===============
+Run                                                         Slow (%)         Fast (%)
+==========================================================  ===============  ===============
+trim_ends bench, first segment 10 us (2026-12-23)           16.55, 14.64     16.02, 15.18
+filter run, step held through the trim ends                 17.03, 14.06     17.17, 13.86
+filter run, input back at rest at the first code change     17.11, 14.13     17.07, 13.85
+trim_ends bench, first segment 8 us                                          16.83, 13.95
+==========================================================  ===============  ===============
+
+Each pair is the reach below and above code 16. The met row trim_reach_high at fast would have
+failed, so the trim ends stay in their own bench with a 10 us first segment. The three runs after
+the change agree with each other within 0.35 points. The locked duty cycle at code 31 is still
+falling at the end of its 8 us. At fast it reads 0.5305, 0.5277, 0.5235 and 0.5228 in the last four
+microseconds of the 8 us run, and at slow the merged run fell from 0.762 to 0.750 over its last
+3 us. The bench's check allows a 3% spread over the last 2 us and does not see a drift this slow,
+so the reach figures move by about a point with the timing of the segments.
+
+Shorter step-fit window
+-----------------------
+The step fit was rerun on the record of the typical filter run of 2026-12-23 with shorter windows.
+
+==============  ===========  ========  ======
+Window (us)     f3dB (kHz)   Q         Gain
+==============  ===========  ========  ======
+6.00            247.388      0.7197    0.9921
+5.75            247.556      0.7204    0.9918
+5.50            247.774      0.7214    0.9915
+5.00            248.494      0.7247    0.9903
+4.00            251.459      0.7372    0.9853
+3.00            260.296      0.7710    0.9687
+==============  ===========  ========  ======
+
+Only 5.75 us stays within 0.2% of the 6 us figures, and it would save 0.25 us of 14.55. The
+window stays 6 us. The fitted gain still rises with the window, so the output creeps on after the
+second-order response has settled, and the 6 us figures carry part of that creep too.
+
+KLU on the drawn core
+---------------------
+With ``.options klu`` the typical filter deck took 742 s of CPU against 886 s, 16% less, for
+29,197 time points, and read 247.25 kHz and Q 0.7209 against 247.39 kHz and 0.7197. The power-down
+deck at fast took 216 s against 258 s and gave the same figures to six digits (decks run outside
+the benches, 2026-12-24). The trim ends at fast, run in the filter transient with the step held,
+then failed the bench's own check at code 0 with KLU (spread 3.0%), where the same deck without
+KLU passed. KLU moves the numerical wander of the duty cycle at fast (Duty cycle wanders at fast)
+enough to void a run, so it is not in the benches. The mismatch samples were not run with it.
+
+Shorter power-down run
+----------------------
+A power-down run cut to 4.5 us, with the current averaged from 3.5 to 4.5 us, read 0.547 uA at
+fast, 1.6% above the 5.5 to 6.5 us average. The input pins read 1.03 uA there against 0.56 uA
+later, and that current was still falling. The run keeps its 5 us in power-down, which costs
+about 40 s of CPU a microsecond under trap.
+
 Duty cycle wanders at fast
 --------------------------
 At fast the filter bench failed its own check that the locked duty cycle has settled before the
