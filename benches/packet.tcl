@@ -143,7 +143,7 @@ Vtrimn3 trimn3 0 $vdd
 Vtrimn4 trimn4 0 0
 
 * core, ports in the order of ellwake_core
-Xcore inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n vmp vmn vgmp vgmn phi phib phi1r phi2r trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss ellwake_core
+Xcore inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n out2n out2p vmp vmn vmn vmp vgmp vgmn phi phib phi1r phi2r trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss ellwake_core
 
 .control
 set num_threads=1
