@@ -14,7 +14,7 @@ set vcm [signoff_env VCM]
 # Locked duty cycle by corner
 # Hold phi at the duty cycle that the whole filter locks to at each corner (filter bench, drawn
 # core), because the master loop is not closed here and d sets how vmp, vmn and vgm move with phi.
-set lockedDuty {typical 0.552 slow 0.660 fast 0.459}
+set lockedDuty {typical 0.558 slow 0.662 fast 0.458}
 if {![dict exists $lockedDuty $corner]} {
     error "no duty cycle or clock timing for corner $corner"
 }
