@@ -492,14 +492,14 @@ runs at fast on 2026-12-23). The wander is numerical. The duty-cycle generator a
 vctrl held by ideal sources and its bias and clock entry as in the top, gives these spreads of the
 duty cycle per reference period over 3.5 us (decks outside the benches, 2026-12-23, not committed):
 
-=========================================  ==========  ==========  ==========  ==========
-Generator, setting                         0.2 ns      0.5 ns      1 ns        2 ns
-=========================================  ==========  ==========  ==========  ==========
-first generator, trap                      0.0%        2.1%        3.7%        6.0%
-first generator, gear                                                          0.5 to 1.9%
-ramp through the threshold, trap                       0.0 to 1.5% 0.1 to 3.2% 1.2 to 2.6%
-ramp through the threshold, gear                       0.0 to 0.3% 0.4 to 0.6% 0.6 to 3.8%
-=========================================  ==========  ==========  ==========  ==========
+=========================================  ===========  ===========  ===========  ===========
+Generator, setting                         0.2 ns       0.5 ns       1 ns         2 ns
+=========================================  ===========  ===========  ===========  ===========
+first generator, trap                      0.0%         2.1%         3.7%         6.0%
+first generator, gear                                                             0.5 to 1.9%
+ramp through the threshold, trap                        0.0 to 1.5%  0.1 to 3.2%  1.2 to 2.6%
+ramp through the threshold, gear                        0.0 to 0.3%  0.4 to 0.6%  0.6 to 3.8%
+=========================================  ===========  ===========  ===========  ===========
 
 The first row is at fast only; a range runs over typical, slow and fast (gear with 2 ns steps
 stopped at typical).
@@ -843,6 +843,30 @@ now has no collector. The two inner dummy strips of the Csc arrays faced each ot
 under the 0.6 um that Metal5 lines wider than 5 um need. The top plate tab of the last trim column
 came closer than 1.64 um to the inner strip's TopMetal1. The inner strip now starts
 2.6 um beyond the fixed cells, and the centre line lies 10.1 um beyond them.
+
+Stops on the mirrored core
+--------------------------
+The whole-circuit decks that finished every run on the first drawn core stopped on the mirrored
+one with 'timestep too small'. Under trap with xmu=0.45 and a 0.1 pC charge tolerance, the typical
+filter run stopped at 11.66 us with four fixed trim-size cells, and with two of them made spares the
+typical and slow runs stopped at 1.34 and 4.80 us, while fast finished (``signoff sim``,
+2026-12-23 and 24). Rerun to just past each stop, xmu=0.40, xmu=0.35 and gear all passed the
+typical stop, and xmu=0.40 and 0.35 the slow one. With xmu=0.40 the whole set of filter runs (three
+corners and eight mismatch samples) and the standby run were then made (``signoff sim``,
+2026-12-24): nine filter runs and the standby run finished, and mismatch samples 1 and 8 stopped at
+3.41 and 4.72 us. The trim_ends runs of that set were stopped by hand unfinished, to free the
+machine for the CI run.
+
+The accepted points before sample 1's stop, kept from an interactive run, show the reset pulse's
+third delay cell switching within single steps of 0.45 to 0.86 ns. Its output fell from 1.1996 to
+0.024 V in one step and then read -0.0095 and 0.0068 V, and an inner node went 1.03, 1.26 and
+1.16 V, the alternating signs of trapezoidal ringing, while the clock gate's nodes rang by about
+1 mV. The 0.1 pC charge tolerance had switched off the truncation-error control on such
+femtofarad nodes, so each logic edge was crossed in one step and Newton had to converge across a
+whole swing. With the default tolerance, and also with the maximum step cut to 0.5 ns, both
+samples ran past their stops (to 3.5 and 4.9 us), at about 40% more time points (9,121 against
+about 6,700 to 3.5 us). The filter and power-down decks now keep the default charge tolerance with
+xmu=0.40 and 1 ns steps. Their cost is in CPU time, below.
 
 Trap ringing and damped integration
 -----------------------------------
