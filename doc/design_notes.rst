@@ -417,16 +417,21 @@ Run                                                         Slow (%)         Fas
 trim_ends bench, first segment 10 us (2026-12-23)           16.55, 14.64     16.02, 15.18
 filter run, step held through the trim ends                 17.03, 14.06     17.17, 13.86
 filter run, input back at rest at the first code change     17.11, 14.13     17.07, 13.85
-trim_ends bench, first segment 8 us                                          16.83, 13.95
+trim_ends bench, first segment 8 us                         17.01, 14.01     16.83, 13.95
 ==========================================================  ===============  ===============
 
 Each pair is the reach below and above code 16. The met row trim_reach_high at fast would have
-failed, so the trim ends stay in their own bench with a 10 us first segment. The three runs after
-the change agree with each other within 0.35 points. The locked duty cycle at code 31 is still
+failed, so the trim ends stay in their own bench with a 10 us first segment. The runs after the
+change agree with each other within 0.35 points. The locked duty cycle at code 31 is still
 falling at the end of its 8 us. At fast it reads 0.5305, 0.5277, 0.5235 and 0.5228 in the last four
 microseconds of the 8 us run, and at slow the merged run fell from 0.762 to 0.750 over its last
-3 us. The bench's check allows a 3% spread over the last 2 us and does not see a drift this slow,
-so the reach figures move by about a point with the timing of the segments.
+3 us. The bench's check allows a 3% spread over the last 2 us and does not see a drift this slow.
+The unchanged trim_ends bench at fast read 16.02% and 15.18% again (``signoff sim``, 2026-12-24,
+1,476 s of CPU), with codes 0 and 31 at 0.3813 and 0.5230 as in the 8 us run (0.3819 and 0.5232).
+Only its code 16 reference differs, 0.4540 from 8.5 to 10.5 us against 0.4591 from 6.5 to 8.5 us,
+because d at code 16 steps down about 1% between 8 and 9 us after the start (0.4590, 0.4543 in
+successive microseconds), with a spread of 2.93% against the check's 3%. The reach above code 16
+at fast so rests on a reference that is not settled.
 
 Shorter step-fit window
 -----------------------
