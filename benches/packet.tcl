@@ -174,7 +174,7 @@ set columns [dict create cscp $cscp cscn $cscn vmp $vmp vmn $vmn vgmp $vgmp vgmn
 
 # Residuals per phase and plate
 set result [::packet::residuals $times $columns $threshold $lead $tMeasure $tStop]
-set phiFalls [::packet::falling_edges $times $phi $threshold 0 $tStop]
+set phiFalls [::settle::falling_edges $times $phi $threshold 0 $tStop]
 foreach phase {sample dump} {
     set ends [dict get $result $phase ends]
     set after {}

@@ -2,57 +2,6 @@
 
 namespace eval ::packet {}
 
-# Interpolated value of a column at one time, by bisection.
-proc ::packet::value_at {times values time} {
-    set last [expr {[llength $times] - 1}]
-    if {$time < [lindex $times 0] || $time > [lindex $times $last]} {
-        error "packet: time $time lies outside the record"
-    }
-    set low 0
-    set high $last
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-}
-
-# Falling crossings of a threshold between two times, placed by linear interpolation.
-proc ::packet::falling_edges {times values threshold start end} {
-    set edges {}
-    set count [llength $times]
-    for {set index 1} {$index < $count} {incr index} {
-        set t1 [lindex $times $index]
-        if {$t1 <= $start} {
-            continue
-        }
-        set t0 [lindex $times [expr {$index - 1}]]
-        if {$t0 >= $end} {
-            break
-        }
-        set v0 [expr {[lindex $values [expr {$index - 1}]] - $threshold}]
-        set v1 [expr {[lindex $values $index] - $threshold}]
-        if {$v0 >= 0 && $v1 < 0} {
-            set crossing [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
-            if {$crossing >= $start && $crossing <= $end} {
-                lappend edges $crossing
-            }
-        }
-    }
-    return $edges
-}
-
 # Residual of a plate at one instant, as a fraction of the step from the other phase's target.
 # Positive means short of the target, on the side the plate came from; negative means past it.
 proc ::packet::fraction {plate target other} {
@@ -88,17 +37,17 @@ proc ::packet::residuals {times columns threshold lead start end} {
     foreach phase {sample dump} {
         set clock [dict get $columns $phase]
         set values [dict create p {} n {} diff {} ends {}]
-        foreach edge [falling_edges $times $clock $threshold $start $end] {
+        foreach edge [::settle::falling_edges $times $clock $threshold $start $end] {
             set time [expr {$edge - $lead}]
             if {$time < $start} {
                 continue
             }
-            if {[value_at $times $clock $time] <= $threshold} {
+            if {[::settle::value_at $times $clock $time] <= $threshold} {
                 error "packet: the $phase phase is not high $lead s before its fall at $edge s"
             }
             set at {}
             foreach key {cscp cscn vmp vmn vgmp vgmn} {
-                dict set at $key [value_at $times [dict get $columns $key] $time]
+                dict set at $key [::settle::value_at $times [dict get $columns $key] $time]
             }
             dict with at {
                 set sampleDiff [expr {$vmn - $vmp}]

@@ -99,6 +99,18 @@ write_record step_cut_line.txt "time vdiff" $rows
 write_record phi_30_60.txt "time phi" [clock_rows 0.30 0.60 250e-9 500e-9 0]
 write_record phi_60_30_inverted.txt "time phi" [clock_rows 0.60 0.30 250e-9 500e-9 1]
 
+# Level of a 1.2 V phase at a time within its period, with linear edges
+proc phase_level {time rise fall edge} {
+    if {$time < $rise || $time >= $fall + $edge} {
+        return 0.0
+    } elseif {$time < $rise + $edge} {
+        return [expr {1.2 * ($time - $rise) / $edge}]
+    } elseif {$time < $fall} {
+        return 1.2
+    }
+    return [expr {1.2 * (1.0 - ($time - $fall) / $edge)}]
+}
+
 # Write a switched plate on two 4 MHz phases, 0.5 ns edges, sampled every 0.5 ns
 # Phase one is high from 2 to 122 ns of each period and pulls the plate towards 0.45 V, phase two from
 # 127 to 247 ns towards 0.35 V, each with time constant tau from the other target. Phase one is held
@@ -114,16 +126,7 @@ proc plate_rows {tau switching stop} {
         set levels {}
         foreach phase $phases {
             lassign $phase rise fall
-            if {$ph < $rise || $ph >= $fall + $edge} {
-                set v 0.0
-            } elseif {$ph < $rise + $edge} {
-                set v [expr {($ph - $rise) / $edge}]
-            } elseif {$ph < $fall} {
-                set v 1.0
-            } else {
-                set v [expr {1.0 - ($ph - $fall) / $edge}]
-            }
-            lappend levels [expr {1.2 * $v}]
+            lappend levels [phase_level $ph $rise $fall $edge]
         }
         # The plate follows the phase that last rose and holds after it falls
         if {$ph >= 2e-9 && $ph < 127e-9} {
@@ -164,16 +167,7 @@ proc packet_rows {taus stop} {
         set ph [expr {$t - $period * floor($t / $period + 1e-9)}]
         set levels {}
         foreach {rise fall} {2e-9 122e-9 127e-9 247e-9} {
-            if {$ph < $rise || $ph >= $fall + $edge} {
-                set v 0.0
-            } elseif {$ph < $rise + $edge} {
-                set v [expr {($ph - $rise) / $edge}]
-            } elseif {$ph < $fall} {
-                set v 1.0
-            } else {
-                set v [expr {1.0 - ($ph - $fall) / $edge}]
-            }
-            lappend levels [expr {1.2 * $v}]
+            lappend levels [phase_level $ph $rise $fall $edge]
         }
 
         # Select the phase that last rose, and the time since it rose, held after it falls
