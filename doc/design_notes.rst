@@ -281,10 +281,11 @@ Csc plate couplings
 -------------------
 Adjacent M3 tracks through every row of the first Csc array coupled cscp to cscn by 284 fF and each
 Csc plate to the virtual grounds by 43 to 79 fF. vss shields between the Csc tracks and everything
-else brought these to a few fF. On the mirrored core (``make build``, 2026-12-24) the wiring adds
-69.7 fF to each plate, 43.0 fF of it to vss and 0.65 to 0.93 fF to each trim cell's bottom node, and
-each plate couples 0.35 fF into its own master virtual ground and 0.32 fF into its sample drive. The
-two plates do not couple to each other. None of this is listed as open.
+else brought these to a few fF. On the drawn core in the circuit (``make build``, 2026-12-24) the
+wiring adds 80.6 fF to cscp and 65.8 fF to cscn, of which 44.9 and 31.0 fF go to vss, the two plates
+couple by 8.3 fF, and each plate couples 0.35 fF into its own master virtual ground and 0.32 fF into
+its sample drive. None of this is listed as open. The mirrored core (Core redrawn as mirror halves)
+adds 69.7 fF to each plate, 43.0 fF of it to vss, with no coupling between the plates.
 
 Floating dummies
 ----------------
@@ -726,8 +727,11 @@ which the 40,000 um2 budget (39,508 um2 now) cannot take without a smaller array
 
 Core redrawn as mirror halves
 -----------------------------
-``layout/core.py`` now draws the p side of the core once, with a fixed track plan, and places it
-twice in the top cell, the second copy mirrored about the centre line. Every net then has the same
+A version of ``layout/core.py`` drew the p side of the core once, with a fixed track plan, and
+placed it twice in the top cell, the second copy mirrored about the centre line. It is in the
+history at commit 4b37d3e, and the circuit went back to the first drawn core because the whole
+circuit on the mirrored core stops in ngspice (Stops on the mirrored core). The rest of this note
+describes that version. Every net then has the same
 neighbours as its twin, and the extracted totals of each p and n pair agree to the last digit. Two
 twin pairs cross between the sides: each Rfb string ends on the other side's out2, and each Csc
 sample switch on the other side's vm. A mirror would lay each crossing on its own image and short
@@ -785,7 +789,7 @@ xmn          vg2n 10.17 fF               x2n 0.93 fF
 ===========  ==========================  ==========================
 
 The wiring adds fixed capacitance to Csc, so on the first drawn core the span above code 16 fell to
-15.4%. The trim-size cell is now 3.64 um square rather than 3.44 um, and serves the four fixed
+15.4%. The trim-size cell was 3.64 um square rather than 3.44 um, and serves the four fixed
 trim-size cells and the 31 trim cells of each side. A 3.6 um cell read only 16.32% above code 16 at
 fast. The csc bench of the filter configuration reads on the redrawn core (``signoff sim``,
 2026-12-23):
@@ -805,7 +809,7 @@ wiring's capacitance in parallel with each integrating capacitor fell from 158 t
 The core measures 43,393 um2 against 39,508 um2 before and a budget of 48,000 um2.
 
 That rise took the corner at code 16 to 258.5 kHz at slow (table below), so two of the four
-trim-size cells in each Csc array's fixed part are now spares: each keeps its place in the array,
+trim-size cells in each Csc array's fixed part became spares: each keeps its place in the array,
 with both plates on the Csc strap, and adds only its bottom plate's fringe to Csc. Csc at code 16
 falls by about 2.5% and each step grows in proportion. The csc bench then reads (``signoff sim
 signoff/ellwakefilter.toml csc``, 2026-12-24):
@@ -818,36 +822,31 @@ slow     18.54%                 17.24%                 1.11 to 1.27%
 fast     18.31%                 16.99%                 1.09 to 1.28%
 =======  =====================  =====================  =============
 
-The whole filter on the mirrored core gave no bench figures yet. At typical (``signoff sim
-signoff/ellwakefilter.toml filter --corner typical --samples 0``, 2026-12-23) ngspice stopped with
-'timestep too small' on node vcm at 11.66 us, 3.2 us into the 6 us fit window, after 777 s of CPU.
-An interactive run of the same deck stopped at the same time point and kept the accepted points. At
-slow the bench ran to its end in 957 s of CPU but failed its own check that the duty cycle has
-settled before the step: the duty cycle per reference period held 0.665 from 5 to 7 us, stepped to
-0.680 at 7.25 us and held 0.688 from 7.75 us, a spread of 3.23% over the last 2 us against 3%, while
-vmp, vmn, vgmp and vgmn moved by less than 1 mV. The records of both runs, read with the benches' own
-measurement procedures outside the benches, give these figures:
+A first whole-filter run at typical on the mirrored core with four fixed trim-size cells stopped in
+ngspice at 11.66 us, and a run at slow read 258.5 kHz from its record. With two spare cells the
+filter runs that finished read these figures (``signoff sim signoff/ellwakefilter.toml filter
+wake_standby``, trap with xmu=0.40 and the 0.1 pC charge tolerance, 2026-12-24):
 
-========================================  ==================  ==================
-Figure                                    Typical             Slow
-========================================  ==================  ==================
-Differential output before the step (mV)  0.875               0.905
-Locked duty cycle                         0.567               0.681
-Corner, fitted step (kHz)                 not read            258.5
-Pole Q                                    not read            0.726
-Csc top plate residual (%)                2.03                0.565
-========================================  ==================  ==================
+========================================  ========  ========  ========
+Figure                                    Typical   Slow      Fast
+========================================  ========  ========  ========
+Differential output with 1 mV in (mV)     0.873     0.905     0.862
+Corner, fitted step (kHz)                 252.7     253.6     251.7
+Pole Q                                    0.720     0.727     0.708
+Wake-up from enable (us)                  2.25      3.75      5.5
+Locked duty cycle                         0.558     0.662     0.458
+========================================  ========  ========  ========
 
-With the 1 mV input the differential output is back near 1 mV, against 18.5 and 26.0 mV on the
-first drawn core. The typical record ends before the fit window does, so its corner and Q are not
-read.
+The six mismatch samples that finished read 250.4 to 252.9 kHz, with offsets of -10.9 to 7.5 mV,
+and the standby variant woke in 1.75 us. With the 1 mV input the differential output is back near
+1 mV, against 18.5 and 26.0 mV on the first drawn core, so the mirror meets loop_sign.
 
 The first mirrored drawing failed the kit's DRC in three places near the centre line. The M4
 collector of a trim bit with a single row was a 0.3 um square under the minimum area, so such a bit
-now has no collector. The two inner dummy strips of the Csc arrays faced each other at 0.4 um,
+got no collector. The two inner dummy strips of the Csc arrays faced each other at 0.4 um,
 under the 0.6 um that Metal5 lines wider than 5 um need. The top plate tab of the last trim column
-came closer than 1.64 um to the inner strip's TopMetal1. The inner strip now starts
-2.6 um beyond the fixed cells, and the centre line lies 10.1 um beyond them.
+came closer than 1.64 um to the inner strip's TopMetal1. The inner strip then started
+2.6 um beyond the fixed cells, and the centre line lay 10.1 um beyond them.
 
 Stops on the mirrored core
 --------------------------
@@ -870,8 +869,17 @@ third delay cell switching within single steps of 0.45 to 0.86 ns. Its output fe
 femtofarad nodes, so each logic edge was crossed in one step and Newton had to converge across a
 whole swing. With the default tolerance, and also with the maximum step cut to 0.5 ns, both
 samples ran past their stops (to 3.5 and 4.9 us), at about 40% more time points (9,121 against
-about 6,700 to 3.5 us). The filter and power-down decks now keep the default charge tolerance with
-xmu=0.40 and 1 ns steps. Their cost is in CPU time, below.
+about 6,700 to 3.5 us). In the clean-clone CI run of the mirrored core with the default tolerance
+and xmu=0.40 (2026-12-24, stopped by hand after 18 min), the filter runs at slow and fast and
+mismatch sample 4 stopped at 3.07, 7.20 and 7.97 us, so neither setting removes the stops.
+
+On the first drawn core the same decks with xmu=0.45 and the 0.1 pC tolerance finished all 14
+whole-circuit runs in two sign-offs, and on the mirrored core they stopped in 3 of 4 runs. The two
+extractions hold the same devices in nearly the same numbers (280 against 272 rppd segments, 1,643
+against 1,751 capacitors, no net without a DC path in either), so what makes the mirrored netlist
+stop more often is not found. The circuit is back on the first drawn core, whose decks are
+unchanged from the landed CI runs and therefore repeat their results, and loop_sign and
+trim_reach_high stay listed until the mirrored core's runs finish.
 
 Trap ringing and damped integration
 -----------------------------------
