@@ -808,7 +808,7 @@ wiring's capacitance in parallel with each integrating capacitor fell from 158 t
 (C1) and 127.4 fF (C2), so the corner at code 16 rises by about 4% against the first drawn core.
 The core measures 43,393 um2 against 39,508 um2 before and a budget of 48,000 um2.
 
-That rise took the corner at code 16 to 258.5 kHz at slow (table below), so two of the four
+That rise took the corner at code 16 to 258.5 kHz at slow (below), so two of the four
 trim-size cells in each Csc array's fixed part became spares: each keeps its place in the array,
 with both plates on the Csc strap, and adds only its bottom plate's fringe to Csc. Csc at code 16
 falls by about 2.5% and each step grows in proportion. The csc bench then reads (``signoff sim
