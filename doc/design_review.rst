@@ -185,11 +185,13 @@ that covers the case; where that check is not built yet, the case stands in ``si
        and 45% on xm, and switch nodes coupled into other stages' virtual grounds with no twin
        (x1n 13.1 fF into vgmp), so the output sat 18.5 to 26.0 mV off with a 1 mV input.
      - Blocks
-     - The core is drawn as one half and its mirror image, with a fixed track plan and each switch
-       node between nets of its own stage. Rfb's far end and the Csc sample drive are core ports
-       crossed in the top netlist. Every p and n total now agrees.
-     - Project row loop_sign at three corners on the extracted core, and the p and n totals in
-       the design notes (Core redrawn as mirror halves).
+     - A core drawn as one half and its mirror image, with a fixed track plan and each switch
+       node between nets of its own stage, with Rfb's far end and the Csc sample drive crossed in
+       the top netlist, gave equal p and n totals and 0.86 to 0.91 mV of offset. Its whole-circuit
+       runs stop in ngspice, so the circuit keeps the first drawn core for now.
+     - Project row loop_sign at three corners, listed in ``signoff/pending`` until the mirrored
+       core is in the circuit; the p and n totals in the design notes (Core redrawn as mirror
+       halves).
    * - G2
      - The Csc settling figure read the top plate single-ended at one instant in the whole filter,
        where the drive's ripple, the master switches' charge and 1 ns steps all entered it.
@@ -214,9 +216,10 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - A literal mirror lays each crossing pair on its own image and shorts out2p to out2n and vmp
        to vmn.
      - Blocks
-     - Both crossings are made in the top netlist through the core ports fbp, fbn, samplep and
-       samplen.
-     - The core's LVS, and the p and n totals.
+     - Both crossings were made in the top netlist through the core ports fbp, fbn, samplep and
+       samplen of the mirrored core.
+     - The mirrored core's LVS (SIGNOFF PASS of the core configuration, 2026-12-24), and the p
+       and n totals in the design notes.
    * - G6
      - The Csc repair first aimed at the sample switch, though the worst reading came in the dump
        phase, and a wider sample switch adds channel charge to the plate.
@@ -226,11 +229,14 @@ that covers the case; where that check is not built yet, the case stands in ``si
    * - G7
      - Scheduling alone could not bring CI near 35 minutes at about 280 CPU-min.
      - Margin
-     - The cost of the whole-circuit runs is cut, and the trim ends run inside the filter runs at
-       slow and fast.
+     - The power-down bench runs damped trap instead of gear, about 17 CPU-min less. Running the
+       trim ends inside the filter runs, a shorter fit window and KLU each failed a check and were
+       dropped, so the cost of one whole-circuit run is unchanged and stays listed (filter_cpu).
      - The CPU time and wall time of the clean-clone CI run, in the design notes (CPU time).
    * - G8
      - The rewritten layout script no longer took the planted layout fault's patch.
      - Blocks
-     - The fault is cut again as one missing via in the drawn half, so both input strings open.
+     - The fault was cut again for the mirrored core's script as one missing via in the drawn
+       half, so both input strings open. The circuit's core is the first drawn one, whose script
+       still takes the original patch.
      - The core configuration's fault check (LVS fails with the patch).
