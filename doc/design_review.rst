@@ -198,7 +198,8 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Margin
      - A bench of its own measures each packet differentially per phase and plate at 0.1 ns steps,
        with the clock offset stated. The whole-circuit reading stays a printed figure.
-     - Project row csc_settling at three corners (packet bench).
+     - Project row csc_settling at three corners (packet bench), missed at slow and typical and
+       listed with its attempts in ``signoff/pending``.
    * - G3
      - The whole-period step fit refused clean records at some step times, and its bin means could
        put part of a segment into the bin before.
