@@ -86,7 +86,10 @@ not met or not built.
 
 The drawn core adds a differential output offset of about 18 mV, from couplings of the switch
 nodes in the core's wiring spine that differ between the p and n sides (design notes, Extracted
-core in the whole circuit).
+core in the whole circuit). A core drawn as two mirror halves, with larger trim cells, brings the
+offset back to 0.86 to 0.91 mV and the trim span above code 16 to 17.0 to 17.2%, but whole-circuit
+runs on its extraction stop in ngspice, so it is not in the circuit yet (design notes, Core redrawn
+as mirror halves, and Stops on the mirrored core).
 
 ## Noise estimate
 
@@ -110,12 +113,8 @@ branches and Rb, and reads the amplifiers lower than the mapping does (62 uV of 
 through Rb has an exact weight of 1/d^2, above the mapping's 1.25/d, so the mapping reads high on the
 whole filter but is not a bound for every single source.
 
-The drawn core (`doc/core.png`) measures 43,393 um2 (`ellwake_core.area_um2`, core configuration),
-against a budget of 48,000 um2. It passes the kit's DRC and matches its schematic in LVS. Its two
-halves are mirror images about the centre line, so the p and n nets carry equal parasitics. The
-two crossings between the halves, the Rfb strings and the Csc sample switches, end on the core's
-ports `fbp`, `fbn`, `samplep` and `samplen`, which the top netlist ties to `outn`, `outp`, `vmn`
-and `vmp`.
+The drawn core (`doc/core.png`) measures 39,508 um2 (`ellwake_core.area_um2`, core configuration),
+against a budget of 48,000 um2. It passes the kit's DRC and matches its schematic in LVS.
 
 ![drawn core](doc/core.png)
 
@@ -129,7 +128,7 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | one whole-filter transient at the typical corner, without mismatch samples; prints the corner, Q, wake-up, current and CPU time |
+| `make` | builds the core's extraction and runs one whole-filter transient at the typical corner, without mismatch samples (about 15 min of CPU); prints every figure, the rows it reaches and the run's CPU time, and fails only when the run itself fails |
 | `make test` | the tcltest cases of the measurement procedures |
 | `make check` | tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make core` | writes `design/ellwake_core.sp` again from `design/make_core.tcl` |
@@ -144,7 +143,7 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit per block, and the top `ellwakefilter.sp` |
-| `benches/` | the filter, stability, noise, powerdown, startup, csc, opamp and dutygen benches |
+| `benches/` | the filter, stability, noise, powerdown, startup, csc, packet, opamp and dutygen benches |
 | `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain, switched-capacitor settling |
 | `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
 | `signoff/` | the filter's and the core's sign-off configurations, the locked limits and the pending list |
