@@ -49,15 +49,10 @@ deselected trim cell is shorted plate to plate, so no node of the core floats in
 
 The whole-circuit benches simulate the schematic blocks in `design/` around the drawn core's
 extraction (`make build`), in ngspice 45, at trim code 16, because the trim search is not built
-yet. Every figure below comes from `signoff sim signoff/ellwakefilter.toml BENCH` runs on
-2026-12-23 on the tree of the commit that brought in the drawn core: one of filter, wake_standby,
-trim_ends, powerdown, noise and stability together (`-j 8`), and one each of csc, startup and
-dutygen (41 vctrl levels, trap damped by xmu=0.45 at 0.5 ns steps), and the packet bench's three
-runs on 2026-12-24. The clean-clone CI run of
-commit 5ec7eb9 (`.ci/run`, 51 min on 8 cores, SIGNOFF OPEN) gave the same filter, standby and
-trim-end figures. Typical is tt,
-1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists what is
-not met or not built.
+yet. Every figure below comes from the clean-clone CI run of commit e063295 (`.ci/run`, empty HOME,
+8 cores, 2026-12-24, 48 min, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter). Typical is
+tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists what
+is not met or not built.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
@@ -72,14 +67,14 @@ not met or not built.
 | vcm pin load in run (uA) | 11.1 | 10.2 | 12.3 | | filter |
 | Wake-up from standby's steady state, en alone (us) | 3.5 | | | 12 | wake_standby |
 | Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | 16.55, 14.64 | 16.02, 15.18 | 15 | trim_ends |
-| Corner in mismatch samples 1 to 8, code 16 (kHz) | 246.6, 249.5, 248.5, 247.0, 247.7, 243.9, 246.9, 245.7 | | | 235 to 265 | filter |
+| Corner in mismatch samples 1 to 8, code 16 (kHz) | 246.6, 249.5, 248.5, 247.1, 247.7, 243.9, 246.9, 245.7 | | | 235 to 265 | filter |
 | Duty cycle with a phi edge in every period, lowest and highest | 0.188, 0.937 | 0.279, 0.901 | 0.149, 0.993 | at most 0.30, at least 0.75 | dutygen |
 | Csc top plate residual 3 ns before the end of each reference phase, whole circuit (% of the step) | 0.853 | 0.553 | 0.311 | printed only | filter |
 | Csc differential residual at the end of the sample and dump phases, core alone (%) | 0.037, 0.113 | 0.197, 0.732 | 0.009, 0.043 | 0.1, project row csc_settling | packet |
 | Phase margin, integrators and master, on, released and off cases (deg) | 74.7 to 96.6 | 73.6 to 95.7 | 73.1 to 94.4 | 55 | stability |
 | Phase margin, CMFB loops, same cases (deg) | 68.4 to 73.6 | 71.4 to 76.4 | 64.8 to 70.3 | 55 | stability |
 | Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 155.9 | | | 200 | noise |
-| Power-down current (uA) | 0.017 | 0.000 | 0.537 | 2 at fast | powerdown |
+| Power-down current (uA) | 0.018 | 0.003 | 0.539 | 2 at fast | powerdown |
 | Bias current 5 us after pd falls (uA) | 6.66 | 4.42 | 9.78 | 2 minimum | startup |
 | Trim step, drawn core (% of Csc at code 16) | 1.00 to 1.11 | 1.01 to 1.11 | 0.99 to 1.11 | 0.5 to 1.5 | csc |
 | Trim span below and above code 16, drawn core (%) | 16.5, 15.4 | 16.6, 15.5 | 16.4, 15.3 | 15 | csc |
