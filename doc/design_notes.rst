@@ -423,6 +423,17 @@ last and set the end of the run. The other levers tried that day did not hold up
 the benches (Trim ends in the filter run, Shorter step-fit window, KLU on the drawn core, Shorter
 power-down run).
 
+In the clean-clone CI run of commit e063295 (``.ci/run``, empty HOME, 8 cores, 2026-12-24), on
+the first drawn core with the power-down bench on damped trap and the new packet bench, the whole of
+CI took 2,876 s (48 min) and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the filter. Its
+longest bench was trim_ends at slow, 1,618 s of CPU (1,359 s at fast). The eleven filter runs took
+854 to 1,004 s each, wake_standby 512 s, the three packet runs about 210 to 230 s each, and the
+ngspice runs that the command benches time add up to 246 min of CPU. The deck benches print no CPU
+time. Read from their run folders, the power-down runs took 246 to 269 s and the dutygen runs 89 to
+111 s, so the run comes to about 265 CPU-min, against about 240 aimed at. A machine of two cores
+would need about 135 min, past the 120 min limit, so the cost of one whole-circuit run is still
+listed (filter_cpu).
+
 Trim ends in the filter run
 ---------------------------
 The trim ends were moved into the filter bench's transient at slow and fast, after the step fit.
