@@ -882,10 +882,12 @@ whole swing. With the default tolerance, and also with the maximum step cut to 0
 samples ran past their stops (to 3.5 and 4.9 us), at about 40% more time points (9,121 against
 about 6,700 to 3.5 us). In the clean-clone CI run of the mirrored core with the default tolerance
 and xmu=0.40 (2026-12-24, stopped by hand after 18 min), the filter runs at slow and fast and
-mismatch sample 4 stopped at 3.07, 7.20 and 7.97 us, so neither setting removes the stops.
+mismatch sample 4 stopped at 3.07, 7.20 and 7.97 us, so the default tolerance does not remove
+the stops. The 0.5 ns step was not run on the whole set.
 
 On the first drawn core the same decks with xmu=0.45 and the 0.1 pC tolerance finished all 14
-whole-circuit runs in two sign-offs, and on the mirrored core they stopped in 3 of 4 runs. The two
+whole-circuit runs in two CI runs (commits 5ec7eb9 and e063295), and on the mirrored core they
+stopped in 3 of 4 runs. The two
 extractions hold the same devices in nearly the same numbers (280 against 272 rppd segments, 1,643
 against 1,751 capacitors, no net without a DC path in either), so what makes the mirrored netlist
 stop more often is not found. The circuit is back on the first drawn core, whose decks are
