@@ -1,5 +1,5 @@
 * Csc trim array by AC at each code
-Xcore inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n vmp vmn vgmp vgmn
+Xcore inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n out2n out2p vmp vmn vmn vmp vgmp vgmn
 + phi phib phi1r phi2r trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 0 ellwake_core
 
 * biquad held at its operating point

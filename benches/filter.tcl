@@ -52,13 +52,17 @@ if {$variant eq "standby"} {
 }
 
 # Write the deck
-# Trap with 1 ns steps keeps the duty cycle per reference period within about 2% at every corner,
-# where 2 ns steps let trap's error in placing the ramp's crossing reach several per cent (design
-# notes, Duty cycle wanders at fast). ngspice can stop with 'timestep too small' once a Newton
-# iterate turns NaN in the device models; the sign-off voids any run whose output carries an ngspice
-# error, so a stopped run is not retried with other settings. xmu=0.45 damps trap's ringing on the
-# kit devices' inner nodes (design notes, Trap ringing and damped integration). A charge tolerance of
-# 0.1 pC keeps trap from cutting steps for the femtofarad gate nodes of the clock path.
+# Trap with steps of at most 0.5 ns, and 0.35 ns for the trim ends. 2 ns steps let trap's error in
+# placing the ramp's crossing reach several per cent of the duty cycle (design notes, Duty cycle
+# wanders at fast), and on the mirrored core 1 ns steps let a Newton iterate turn NaN at phi's
+# falling edge, which stops the run with 'timestep too small' (design notes, Stops on the mirrored
+# core). At 0.5 ns the fast trim_ends run moved phi's high time by 0.4 ns for 24 periods at code 0
+# and failed its settling check, so that variant takes shorter steps. The sign-off voids any run
+# whose output carries an ngspice error, so a stopped run is not retried with other settings.
+# xmu=0.45 damps trap's ringing on the kit devices' inner nodes (design notes, Trap ringing and
+# damped integration). A charge tolerance of 0.1 pC keeps trap from cutting steps for the
+# femtofarad gate nodes of the clock path.
+set maxStep [expr {$variant eq "ends" ? "0.35n" : "0.5n"}]
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 set deck [file join $folder filter.sp]
 set text "* ellwakefilter $variant bench at [signoff_env CORNER]
@@ -131,7 +135,7 @@ option numdgt=7
 * Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
 optran 0 0 0 1n 10u 5u
 save v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)
-tran 1n $tStop 0 1n
+tran $maxStep $tStop 0 $maxStep
 wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)
 .endc
 .end"

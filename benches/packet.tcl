@@ -14,7 +14,7 @@ set vcm [signoff_env VCM]
 # Locked duty cycle by corner
 # Hold phi at the duty cycle that the whole filter locks to at each corner (filter bench, drawn
 # core), because the master loop is not closed here and d sets how vmp, vmn and vgm move with phi.
-set lockedDuty {typical 0.552 slow 0.660 fast 0.459}
+set lockedDuty {typical 0.556 slow 0.661 fast 0.459}
 if {![dict exists $lockedDuty $corner]} {
     error "no duty cycle or clock timing for corner $corner"
 }
@@ -143,7 +143,7 @@ Vtrimn3 trimn3 0 $vdd
 Vtrimn4 trimn4 0 0
 
 * core, ports in the order of ellwake_core
-Xcore inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n vmp vmn vgmp vgmn phi phib phi1r phi2r trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss ellwake_core
+Xcore inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n out2n out2p vmp vmn vmn vmp vgmp vgmn phi phib phi1r phi2r trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss ellwake_core
 
 .control
 set num_threads=1

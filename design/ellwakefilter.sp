@@ -42,8 +42,9 @@ Xtrimn3 trimn3 trim3 vdd vss sg13g2_inv_1
 Xtrimn4 trimn4 trim4 vdd vss sg13g2_inv_1
 
 * drawn core
-Xcore inp inn vg1p vg1n out1p out1n vg2p vg2n outp outn vmp vmn vgmp vgmn phi phib phi1r phi2r
-+ trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss ellwake_core
+* The Rfb strings and the Csc sample switches cross to the other side here, outside the mirrored core.
+Xcore inp inn vg1p vg1n out1p out1n vg2p vg2n outp outn outn outp vmp vmn vmn vmp vgmp vgmn
++ phi phib phi1r phi2r trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss ellwake_core
 
 * estimated wire loads
 * These plain capacitors are estimates of routing between blocks until the core is drawn and extracted.

@@ -281,11 +281,11 @@ Csc plate couplings
 -------------------
 Adjacent M3 tracks through every row of the first Csc array coupled cscp to cscn by 284 fF and each
 Csc plate to the virtual grounds by 43 to 79 fF. vss shields between the Csc tracks and everything
-else brought these to a few fF. On the drawn core in the circuit (``make build``, 2026-12-24) the
-wiring adds 80.6 fF to cscp and 65.8 fF to cscn, of which 44.9 and 31.0 fF go to vss, the two plates
-couple by 8.3 fF, and each plate couples 0.35 fF into its own master virtual ground and 0.32 fF into
-its sample drive. None of this is listed as open. The mirrored core (Core redrawn as mirror halves)
-adds 69.7 fF to each plate, 43.0 fF of it to vss, with no coupling between the plates.
+else brought these to a few fF. On the first drawn core (``make build``, 2026-12-24) the wiring
+added 80.6 fF to cscp and 65.8 fF to cscn, of which 44.9 and 31.0 fF went to vss, and the two plates
+coupled by 8.3 fF. The mirrored core now in the circuit (Core redrawn as mirror halves) adds
+69.7 fF to each plate, 43.0 fF of it to vss, with no coupling between the plates. None of this is
+listed as open.
 
 Floating dummies
 ----------------
@@ -609,6 +609,13 @@ of that recovery, either by a clk_ref whose edges the receiver places late in ph
 reference phases retimed from the switch clock, and neither is in the circuit. The switch sizes in
 the core are unchanged, and the row stays in ``signoff/pending``.
 
+On the mirrored core, with the locked duty cycles of its filter runs (0.556, 0.661 and 0.459), the
+packet bench reads the differential residual at the end of the sample and dump phases as 0.038%
+and 0.239% at typical, 0.197% and 0.211% at slow, and 0.014% and 0.076% at fast (``signoff sim``,
+2026-12-24), with the phases ending 4.5, 0.8 and 7.8 ns after phi falls. The dump phase at slow
+falls from 0.732% to 0.211%, with equal xm couplings on both sides, and at typical it rises from
+0.113% to 0.239%. The row still misses at typical and slow.
+
 Master drive ripple
 -------------------
 The first master drive took vmp and vmn from eight 2 kOhm units on vcm, with 3 pF on each node.
@@ -738,11 +745,9 @@ which the 40,000 um2 budget (39,508 um2 now) cannot take without a smaller array
 
 Core redrawn as mirror halves
 -----------------------------
-A version of ``layout/core.py`` drew the p side of the core once, with a fixed track plan, and
-placed it twice in the top cell, the second copy mirrored about the centre line. It is in the
-history at commit 4b37d3e, and the circuit went back to the first drawn core because the whole
-circuit on the mirrored core stops in ngspice (Stops on the mirrored core). The rest of this note
-describes that version. Every net then has the same
+``layout/core.py`` draws the p side of the core once, with a fixed track plan, and places it
+twice in the top cell, the second copy mirrored about the centre line. The circuit first went back to the first drawn core because its whole-circuit runs stopped in ngspice, and
+now runs it with steps of at most 0.5 ns (Stops on the mirrored core). Every net has the same
 neighbours as its twin, and the extracted totals of each p and n pair agree to the last digit. Two
 twin pairs cross between the sides: each Rfb string ends on the other side's out2, and each Csc
 sample switch on the other side's vm. A mirror would lay each crossing on its own image and short
@@ -767,8 +772,9 @@ switch. The trim gate lines and the vss rows
 of each Csc array run on to the centre line, where the mirror image joins them.
 
 The table gives the sum of every capacitor on each net of ``build/extracted/ellwake_core.spice``
-(``make build``, 2026-12-23), before on the tree at fbb22a4 and after on the mirrored core. It
-holds the extracted wiring capacitance only, not the capacitors themselves.
+(``make build``), before on the tree at fbb22a4 (2026-12-23) and after on the mirrored core with
+two spare fixed cells (2026-12-24). It holds the extracted wiring capacitance only, not the
+capacitors themselves.
 
 =========  ================  ================  ================
 Net        Before, p/n (fF)  After, p/n (fF)   Before, p over n
@@ -781,7 +787,7 @@ out2       499.8 / 442.7     355.0 / 355.0     +12.9%
 x1         51.3 / 43.2       37.0 / 37.0       +18.6%
 x2         33.1 / 32.5       23.8 / 23.8       +1.9%
 xm         38.3 / 21.2       9.5 / 9.5         +80.8%
-csc        80.6 / 65.8       69.0 / 69.0       +22.4%
+csc        80.6 / 65.8       69.7 / 69.7       +22.4%
 =========  ================  ================  ================
 
 The largest coupling of each switch node into a net other than vss and its own virtual ground
@@ -887,12 +893,41 @@ the stops. The 0.5 ns step was not run on the whole set.
 
 On the first drawn core the same decks with xmu=0.45 and the 0.1 pC tolerance finished all 14
 whole-circuit runs in two CI runs (commits 5ec7eb9 and e063295), and on the mirrored core they
-stopped in 3 of 4 runs. The two
-extractions hold the same devices in nearly the same numbers (280 against 272 rppd segments, 1,643
-against 1,751 capacitors, no net without a DC path in either), so what makes the mirrored netlist
-stop more often is not found. The circuit is back on the first drawn core, whose decks are
-unchanged from the landed CI runs and therefore repeat their results, and loop_sign and
-trim_reach_high stay listed until the mirrored core's runs finish.
+stopped in 3 of 4 runs. The two extractions hold the same devices in nearly the same numbers (280
+against 272 rppd segments, 1,643 against 1,751 capacitors, no net without a DC path in either).
+
+Every stop read since falls at phi's falling edge, where the ramp crosses the detector's threshold
+2 to 3 ns after the bench clock rises at typical and the detector's slow output runs into the
+non-overlap gates, which the drivers' feedback makes a latch. Sample 1's stop at 3.41 us, rerun
+from its deck with every node kept (2026-12-24), shows phase falling from 1.09 to 0.89 V in the
+last accepted step of 0.86 ns; sample 2's later stop fell 2.2 ns after a clock rise. In each stop
+the step is cut to 1.25e-21 s, ngspice names vcm, every node of the last iterate is NaN and the
+rppd models warn that their voltage limit is passed. ngspice's transient loop (dctran.c, read in
+a public copy of its source) divides the step by eight after a failed Newton solve and does not
+set the node voltages back, and the kit's PSP and r3_cmc models limit no Newton update, so one
+iterate that turns NaN would fail every retry; that reading fits the stops but is not proven. The
+larger the step across such an edge, the further Newton starts from its solution. Why the
+mirrored netlist meets such an iterate more often than the first one is not found.
+
+The reset pulse was taken from an RC delay again (13 kOhm of rppd, a 0.1 pF cap_cmim and two NAND
+gates in place of the three delay cells; pulses of 1.28, 1.90 and 0.97 ns at typical, slow and
+fast). Mismatch samples 1 and 2 still stopped, at 14.25 and 10.94 us, and the trim_ends run at fast
+failed its settling check at code 0 as in the first trial (Solver and clock-path trials), so the
+delay cells stay. Rerun to 11.1 us with steps of at most 0.5 ns, sample 2 passed its stop. The
+whole-circuit decks then took steps of at most 0.5 ns, keeping xmu=0.45 and the 0.1 pC tolerance.
+With them the eleven filter runs, the standby run and both trim_ends runs on the mirrored core ran
+to their ends (``signoff run``, 2026-12-24), at about 87 time points in each 32 MHz period against
+62, and 1,037 to 1,306 s of CPU for a filter run against 854 to 1,004 s in the CI run of e063295.
+But the fast trim_ends run failed its own settling check at code 0 (spread 3.7% over the last
+2 us): at 16.24 us one period's steps fell to 0.06 to 0.16 ns at phi's fall, and from then on
+phi's high time read 11.34 ns instead of 11.75 ns, with the step pattern of each period changed,
+until the master loop pulled d back over about 1 us. That is trap placing a logic edge one step
+off, which the 0.1 pC tolerance lets it do. Copies of that deck were run outside the benches
+(2026-12-24): with ngspice's default charge tolerance at 0.5 ns the run stopped at 2.37 us, and
+with steps of at most 0.35 ns it finished with spreads of 0.29, 1.02 and 0.45% at codes 16, 0 and
+31 and read 18.24% below and 17.81% above code 16 (2,367 s of CPU with five other runs on the
+machine). The trim_ends variant now takes steps of at most 0.35 ns, and the filter and standby
+runs 0.5 ns. The slow trim_ends run was not run at 0.35 ns before the CI run.
 
 Trap ringing and damped integration
 -----------------------------------

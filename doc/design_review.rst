@@ -187,11 +187,10 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Blocks
      - A core drawn as one half and its mirror image, with a fixed track plan and each switch
        node between nets of its own stage, with Rfb's far end and the Csc sample drive crossed in
-       the top netlist, gave equal p and n totals and 0.86 to 0.91 mV of offset. Its whole-circuit
-       runs stop in ngspice, so the circuit keeps the first drawn core for now.
-     - Project row loop_sign at three corners, listed in ``signoff/pending`` until the mirrored
-       core is in the circuit; the p and n totals in the design notes (Core redrawn as mirror
-       halves).
+       the top netlist, gives equal p and n totals and 0.86 to 0.90 mV of offset. Its
+       whole-circuit runs stopped in ngspice at 1 ns steps and finish at steps of at most 0.5 ns.
+     - Project row loop_sign at three corners (filter bench), and the p and n totals in the design
+       notes (Core redrawn as mirror halves).
    * - G2
      - The Csc settling figure read the top plate single-ended at one instant in the whole filter,
        where the drive's ripple, the master switches' charge and 1 ns steps all entered it.
@@ -217,7 +216,7 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - A literal mirror lays each crossing pair on its own image and shorts out2p to out2n and vmp
        to vmn.
      - Blocks
-     - Both crossings were made in the top netlist through the core ports fbp, fbn, samplep and
+     - Both crossings are made in the top netlist through the core ports fbp, fbn, samplep and
        samplen of the mirrored core.
      - The mirrored core's LVS (SIGNOFF PASS of the core configuration, 2026-12-24), and the p
        and n totals in the design notes.
@@ -232,12 +231,12 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Margin
      - The power-down bench runs damped trap instead of gear, about 17 CPU-min less. Running the
        trim ends inside the filter runs, a shorter fit window and KLU each failed a check and were
-       dropped, so the cost of one whole-circuit run is unchanged and stays listed (filter_cpu).
+       dropped. The steps of at most 0.5 ns that the mirrored core needs add about a quarter to
+       each whole-circuit run, so its cost stays listed (filter_cpu).
      - The CPU time and wall time of the clean-clone CI run, in the design notes (CPU time).
    * - G8
      - The rewritten layout script no longer took the planted layout fault's patch.
      - Blocks
      - The fault was cut again for the mirrored core's script as one missing via in the drawn
-       half, so both input strings open. The circuit's core is the first drawn one, whose script
-       still takes the original patch.
+       half, so both input strings open.
      - The core configuration's fault check (LVS fails with the patch).

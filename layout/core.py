@@ -22,7 +22,7 @@ VIA = 0.19
 PAD = 0.4
 SEGMENT = {"w": "0.5u", "l": "8.48u", "b": "0"}
 CELL = 11.8
-TRIM_CELL = 3.44
+TRIM_CELL = 3.64  # spans 16.5% each way of code 16 despite the wiring on Csc
 DUMMY = 3.0
 CELL_GAP = 2.2
 RESISTOR_PITCH = 0.7
@@ -30,6 +30,7 @@ RESISTOR_PITCH = 0.7
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("ellwake_core")
+half = layout.create_cell("ellwake_core_half")
 variants = {}
 
 
@@ -76,9 +77,9 @@ def place(cell, device, params, x, y):
     return variants[key]
 
 
-def spread(counts, total=None):
+def spread(counts):
     """Order of groups that keeps each group's share even along the sequence."""
-    total = total or sum(counts.values())
+    total = sum(counts.values())
     placed, order = {key: 0 for key in counts}, []
     for index in range(total):
         key = max(counts, key=lambda k: (counts[k] * (index + 1) / total - placed[k], -list(counts).index(k)))
@@ -104,10 +105,6 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, orde
     cell = block.cell
     rows, columns = len(grid), len(grid[0])
     tracks = {}
-
-    def cells_of(key):
-        return () if key == "dummy" else groups[key]
-
     for row in range(rows):
         used = [groups[key] for key in grid[row] if key != "dummy"]
         for net, (y, metal, width) in row_tracks(used).items():
@@ -163,7 +160,7 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, orde
     ytop = top_y + DUMMY / 2 + 2.2
     for (row, name), (y, metal, width) in tracks.items():
         net = net_of(row, name)
-        users = [column * pitch_x for column in range(columns) if row != "ring" and name in cells_of(grid[row][column])]
+        users = [column * pitch_x for column in range(columns) if row != "ring" and name in groups.get(grid[row][column], ())]
         start = left - DUMMY / 2 if net == "vss" or not users else min(users)
         hwire(cell, metal, y, start, collector[net] + 0.15, width)
         for x in ([collector[net]] if net != "vss" else shields):
@@ -172,19 +169,16 @@ def capacitor_array(name, size, grid, groups, pitch_x, pitch_y, row_tracks, orde
         low = min(y for (row, name), (y, metal, width) in tracks.items() if net_of(row, name) == net)
         vwire(cell, 4, x, low, ytop)
         block.pins.append((net, x, ytop, 4))
-    block.right = x0 + PITCH * len(places)
-    block.top = ytop
-    block.left = left - DUMMY / 2 - 2.2
-    block.bottom = bottom - DUMMY / 2 - 2.2
+    block.left, block.right = left - DUMMY / 2 - 2.2, x0 + PITCH * len(places)
+    block.bottom, block.top = bottom - DUMMY / 2 - 2.2, ytop
     return block
 
 
-def big_tracks(used):
-    """Tracks in a fixed order through each integrator's plates, with vss shields between the stages' groups.
+def integrator_tracks(used):
+    """Tracks in a fixed order through each integrator's plates, vss on the outside of each virtual ground.
     Top plate nets land in the slots the top metal tab reaches."""
     present = {net for pair in used for net in pair}
-    sequence = ["vss", "vg1p", "out1p", "out2p", "vg2p", "vss/3", "vg2n", "out2n", "out1n", "vg1n", "vss/4"]
-    sequence = [net for net in sequence if net.startswith("vss") or net in present]
+    sequence = [net for net in ["vss", "vg1p", "out1p", "out2p", "vg2p", "vss/2"] if net.startswith("vss") or net in present]
     return {net: (0.6 + PITCH * k, 3, WIRE) for k, net in enumerate(sequence)}
 
 
@@ -209,16 +203,14 @@ def centroid_grid(rows, columns, singles, pairs):
 
 # Csc array
 # The fixed cells' bottom plates abut, all on vss. Rows of trim cells sit 1.8 um apart, since the coupling
-# between two bottom plates of different bits changes the step with the code. Where p and n fixed cells face
-# each other, the extra gap cuts their top plates' coupling.
-BIG_PITCH = CELL + 1.2
+# between two bottom plates of different bits changes the step with the code.
+BIG_PITCH = CELL + 1.4
 SMALL_PITCH_X = BIG_PITCH / 2
 SMALL_PITCH_Y = TRIM_CELL + 3.0
-SIDE_GAP = 1.1
 SMALL_OFFSET = (CELL - SMALL_PITCH_X - TRIM_CELL) / 2
-SIDES = "pnnp"
 STRAP = 1.64
-ISLAND_X, ISLAND_Y = 4.62, 1.28
+MIDDLE = TRIM_CELL / 2
+ISLAND_X, ISLAND_Y = TRIM_CELL + 1.18, 1.28
 
 
 def trim_switches(cell, x, y, y_trim, y_short, y_vss):
@@ -249,7 +241,7 @@ def plate_drop(cell, x, y, low):
     """Top plate of the cell at x, y down from its strap: a TopMetal1 tab over a top via beside the cell,
     then vias to the given metal."""
     xi, yi = x + ISLAND_X, y + ISLAND_Y
-    rect(cell, "TopMetal1", x + 1.72, y + 0.46, xi + 0.63, y + 0.46 + STRAP)
+    rect(cell, "TopMetal1", x + MIDDLE, y + 0.46, xi + 0.63, y + 0.46 + STRAP)
     square(cell, "TopVia1", xi, yi, 0.42)
     square(cell, "Metal5", xi, yi, 0.62)
     if low < 5:
@@ -257,33 +249,34 @@ def plate_drop(cell, x, y, low):
 
 
 def csc_array(name):
-    """Both sides' Csc in one array apart from C. Four big columns on the sides p n n p hold the fixed cells,
-    and under each big column two columns of trim-size cells sit in rows of one bit (bits 0 and 1 share
-    the bottom row), so each row is common-centroid by itself. Every column's top plates share a TopMetal1 strap, the two n big columns
-    join in the middle and the p columns along the bottom, and the phase switches sit above the array.
-    Each trim cell drops from its strap to its own switch pair in one short via stack beside the cell."""
+    """One side's Csc. Two big columns hold the fixed cells, and under them four columns of trim-size cells
+    sit in rows of one bit (bits 0 and 1 share the bottom row). Every column's top plates share a TopMetal1
+    strap, and the phase switches sit above the array. Each trim cell drops from its strap to its own switch
+    pair in one short via stack beside the cell. The gate lines and vss rows run on to the centre line,
+    where the other side's mirror image joins them."""
     block = Block(name)
     cell = block.cell
+    block.labels = []
     # Keep the bit 4 rows together. A lower bit's cell beside a bit 4 cell takes twice their coupling
     # from the span above code 16.
     bits = [2, 3, 3, 4, 4, 4, 4]
-    small = [[1, 0, 0, 1, 1, None, None, 1]] + [[bit] * 8 for bit in bits] + [["fixed"] * 8]
+    small = [[1, 0, None, 1]] + [[bit] * 4 for bit in bits] + [["fixed", "spare", "spare", "fixed"]]
     rows = len(small)
-    big_x = [column * BIG_PITCH + (column + 1) // 2 * SIDE_GAP for column in range(4)]
-    column_x = [big_x[k // 2] + SMALL_OFFSET + k % 2 * SMALL_PITCH_X for k in range(8)]
-    wide = 2 * SIDE_GAP
-    side = lambda k: SIDES[k // 2]
+    big_x = [0.0, BIG_PITCH]
+    column_x = [big_x[k // 2] + SMALL_OFFSET + k % 2 * SMALL_PITCH_X for k in range(4)]
+    edge = big_x[1] + CELL
     big_y = [(rows - 1) * SMALL_PITCH_Y + TRIM_CELL + 2.24 + BIG_PITCH * row for row in range(3)]
     top_mim = big_y[-1] + CELL
     lines = {0: (-0.35, 0.25), 1: (-0.95, -1.55)}
-    collectors = {net: 53.4 + wide + PITCH * k for k, net in enumerate(f"{name}{bit}" for bit in range(5) for name in ("trim", "trimn"))}
-    left_x, right_x = -3.3, 56.1 + wide
-    bar = (-2.9, -2.9 + STRAP)
+    collectors = {net: edge + 3.2 + PITCH * k for k, net in enumerate(f"{name}{bit}" for bit in range(5) for name in ("trim", "trimn"))}
+    left_x, centre = -3.3, edge + 10.1
+    block.centre = centre
 
-    # Trim-size cells, their switches, gate lines and vss tracks
+    # Trim-size cells, their switches, gate lines and vss rows
+    reach = {}
     for row, keys in enumerate(small):
         y = row * SMALL_PITCH_Y
-        y_vss = y + 3.7
+        y_vss = y + TRIM_CELL + 0.26
         users = {}
         for k, key in enumerate(keys):
             x = column_x[k]
@@ -293,88 +286,93 @@ def csc_array(name):
                 trim_switches(cell, x, y, y_trim, y_short, y_vss)
                 plate_drop(cell, x, y, 1)
                 users.setdefault(key, []).append(x)
+            elif key == "spare":
+                # spare cell, both plates on the column's strap
+                plate_drop(cell, x, y, 5)
+                rect(cell, "Metal5", x + TRIM_CELL, y + ISLAND_Y - 0.31, x + ISLAND_X, y + ISLAND_Y + 0.31)
             else:
-                stack(cell, x + 1.72, y_vss, 1, 5, bare=(1,))
+                stack(cell, x + MIDDLE, y_vss, 1, 5, bare=(1,))
             if key is None:
                 # dummy, top plate onto its own bottom plate
                 plate_drop(cell, x, y, 5)
                 rect(cell, "Metal5", x + TRIM_CELL, y + ISLAND_Y - 0.31, x + ISLAND_X, y + ISLAND_Y + 0.31)
         for bit, xs in users.items():
             for net, offset in zip((f"trim{bit}", f"trimn{bit}"), lines.get(bit, lines[0])):
-                hwire(cell, 2, y + offset, min(xs) + 0.3, collectors[net] + 0.15)
-                stack(cell, collectors[net], y + offset, 2, 4, bare=(2, 4))
+                hwire(cell, 2, y + offset, min(xs) + 0.3, centre - WIRE / 2)
+                reach.setdefault(net, []).append(y + offset)
         # vss in M1, whose fringe to the bottom plates above is less than M3's
-        hwire(cell, 1, y_vss, left_x, right_x)
+        hwire(cell, 1, y_vss, left_x, centre - WIRE / 2)
         stack(cell, left_x, y_vss, 1, 5, bare=(1,))
-        # substrate ties under both side dummies and in the middle gap
-        for x in (left_x, column_x[3] + ISLAND_X, right_x):
+        # substrate ties under both side dummies and between the big columns
+        for x in (left_x, column_x[1] + ISLAND_X, edge + 3.5):
             place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y_vss - 1.4)
             vwire(cell, 1, x, y_vss - 1.01, y_vss)
 
+    # Collectors join the rows of each bit under the inner dummy
+    for net, ys in reach.items():
+        block.labels.append((net, centre - 0.3, min(ys), 2))
+        if len(ys) > 1:
+            vwire(cell, 4, collectors[net], min(ys), max(ys))
+            for y in ys:
+                stack(cell, collectors[net], y, 2, 4, bare=(2, 4))
+
     # Straps over each trim-size column, up to a bar under its big column
-    for k in range(8):
+    for k in range(4):
         active = [row for row in range(rows) if small[row][k] is not None]
-        low = bar[0] if side(k) == "p" and small[0][k] is not None else active[0] * SMALL_PITCH_Y + 0.46
-        rect(cell, "TopMetal1", column_x[k] + 1.72 - STRAP / 2, low, column_x[k] + 1.72 + STRAP / 2, big_y[0] + 0.5)
-    for column in range(4):
-        rect(cell, "TopMetal1", column_x[2 * column] + 1.72 - STRAP / 2, big_y[0] - 1.06,
-             column_x[2 * column + 1] + 1.72 + STRAP / 2, big_y[0] - 1.06 + STRAP)
-    rect(cell, "TopMetal1", column_x[0] + 1.72 - STRAP / 2, bar[0], column_x[7] + 1.72 + STRAP / 2, bar[1])
+        rect(cell, "TopMetal1", column_x[k] + MIDDLE - STRAP / 2, active[0] * SMALL_PITCH_Y + 0.46,
+             column_x[k] + MIDDLE + STRAP / 2, big_y[0] + 0.5)
+    for column in range(2):
+        rect(cell, "TopMetal1", column_x[2 * column] + MIDDLE - STRAP / 2, big_y[0] - 1.06,
+             column_x[2 * column + 1] + MIDDLE + STRAP / 2, big_y[0] - 1.06 + STRAP)
 
     # Fixed cells, their bottom plates one vss sheet with the side dummies
-    for column in range(4):
-        x = big_x[column]
+    for x in big_x:
         for y in big_y:
             place(cell, "cmim", {"w": f"{CELL}u", "l": f"{CELL}u"}, x, y)
         rect(cell, "TopMetal1", x + CELL / 2 - STRAP / 2, big_y[0] + 1.0, x + CELL / 2 + STRAP / 2, big_y[-1] + CELL - 1.0)
     for y in big_y:
-        rect(cell, "TopMetal1", big_x[1] + CELL - 0.5, y + CELL / 2 - STRAP / 2, big_x[2] + 0.5, y + CELL / 2 + STRAP / 2)
-    rect(cell, "Metal5", -1.8, big_y[0] - 0.6, 53.2 + wide, top_mim + 0.6)
+        rect(cell, "TopMetal1", big_x[0] + CELL - 0.5, y + CELL / 2 - STRAP / 2, big_x[1] + 0.5, y + CELL / 2 + STRAP / 2)
+    rect(cell, "Metal5", -1.8, big_y[0] - 0.6, edge + 2.6, top_mim + 0.6)
 
-    # Phase switches above the fixed cells, each side's drains on a TopMetal1 run from its exit column
+    # Phase switches above the fixed cells, the drains on a TopMetal1 run from the first column
     y_switch = top_mim + 0.8
-    for offset, side_name, other, exit_x in ((0.0, "p", "n", CELL / 2), (big_x[1], "n", "p", big_x[1] + CELL / 2)):
-        devices = [(f"Msample{side_name}", f"csc{side_name}", "phi1r", f"vm{other}", 1, 1),
-                   (f"Mdump{side_name}", f"csc{side_name}", "phi2r", f"vgm{side_name}", 1, 1)]
-        row = switch_row(f"csc_switches_{side_name}", devices, [])
-        cell.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(db.Point(nm(offset), nm(y_switch)))))
-        drains = [x + offset for net, x, y, metal in row.pins if net == f"csc{side_name}"]
-        y_drain = y_switch + [y for net, x, y, metal in row.pins if net == f"csc{side_name}"][0]
-        for x in drains:
-            stack(cell, x, y_drain, 4, 5, bare=(4,))
-            square(cell, "Metal5", x, y_drain, 0.62)
-            square(cell, "TopVia1", x, y_drain, 0.42)
-        rect(cell, "TopMetal1", min(drains + [exit_x]) - 0.82, y_drain - 0.82, max(drains + [exit_x]) + 0.82, y_drain + 0.82)
-        rect(cell, "TopMetal1", exit_x - STRAP / 2, top_mim - 1.0, exit_x + STRAP / 2, y_drain)
-        block.pins += [(net, x + offset, y + y_switch, metal) for net, x, y, metal in row.pins if not net.startswith("csc")]
+    devices = [("Msamplep", "cscp", "phi1r", "samplep", 1, 1), ("Mdumpp", "cscp", "phi2r", "vgmp", 1, 1)]
+    row = switch_row("csc_switches", devices, [])
+    cell.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(db.Point(0, nm(y_switch)))))
+    drains = [x for net, x, y, metal in row.pins if net == "cscp"]
+    y_drain = y_switch + [y for net, x, y, metal in row.pins if net == "cscp"][0]
+    exit_x = CELL / 2
+    for x in drains:
+        stack(cell, x, y_drain, 4, 5, bare=(4,))
+        square(cell, "Metal5", x, y_drain, 0.62)
+        square(cell, "TopVia1", x, y_drain, 0.42)
+    rect(cell, "TopMetal1", min(drains + [exit_x]) - 0.82, y_drain - 0.82, max(drains + [exit_x]) + 0.82, y_drain + 0.82)
+    rect(cell, "TopMetal1", exit_x - STRAP / 2, top_mim - 1.0, exit_x + STRAP / 2, y_drain)
+    block.pins += [(net, x, y + y_switch, metal) for net, x, y, metal in row.pins if net != "cscp"]
     top_ring = y_drain + 0.82 + 2.0
 
-    # Ring of dummies, both plates on vss: long strips, each tied through one top via outside its MIM
-    bottom_ring = bar[0] - 4.6 - 3.0
-    strips = [(-4.8, bottom_ring, -1.8, top_ring + 3.0, -1), (53.2 + wide, bottom_ring, 59.0 + wide, top_ring + 3.0, -1),
-              (0.3, bottom_ring, 51.7 + wide, bottom_ring + 3.0, -1), (0.3, top_ring, 51.7 + wide, top_ring + 3.0, 1)]
+    # Ring of dummies, both plates on vss: long strips, each tied through one top via outside its MIM.
+    # The inner strip covers the collectors.
+    bottom_ring = -2.9 - 4.6 - 3.0
+    strips = [(-4.8, bottom_ring, -1.8, top_ring + 3.0, -1), (edge + 2.6, bottom_ring, edge + 9.2, top_ring + 3.0, -1),
+              (0.3, bottom_ring, edge - 0.3, bottom_ring + 3.0, -1), (0.3, top_ring, edge - 0.3, top_ring + 3.0, 1)]
     for x0, y0, x1, y1, dy in strips:
         place(cell, "cmim", {"w": f"{x1 - x0:.2f}u", "l": f"{y1 - y0:.2f}u"}, x0, y0)
-        x, y = (x0 + x1) / 2, (y0 if dy < 0 else y1) + dy * 1.3
-        edge = y0 if dy < 0 else y1
-        rect(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, edge)
-        rect(cell, "TopMetal1", x - 0.82, y + 0.82 * dy, x + 0.82, edge - dy * 1.0)
+        edge_y = y0 if dy < 0 else y1
+        x, y = (x0 + x1) / 2, edge_y + dy * 1.3
+        rect(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, edge_y)
+        rect(cell, "TopMetal1", x - 0.82, y + 0.82 * dy, x + 0.82, edge_y - dy * 1.0)
         square(cell, "TopVia1", x, y, 0.42)
-    for x0, x1 in ((-1.2, 0.9), (51.1 + wide, 53.8 + wide)):
+    for x0, x1 in ((-1.2, 0.9), (edge - 0.9, edge + 3.2)):
         for y0 in (bottom_ring, top_ring):
             rect(cell, "Metal5", x0, y0 - 0.6, x1, y0 + 3.6)
 
-    # Collectors under the right dummy, vss from the left one, pins above the top dummy
+    # vss from the outer dummy, pins above the top dummy
     y_top = top_ring + 3.0 + 2.4
-    for net, x in collectors.items():
-        low = min(row * SMALL_PITCH_Y + offset for row, keys in enumerate(small) for bit in keys
-                  if isinstance(bit, int) and f"{bit}" == net[-1] for offset in lines.get(bit, lines[0]))
-        vwire(cell, 4, x, low, y_top)
-        block.pins.append((net, x, y_top, 4))
     stack(cell, left_x, top_ring + 1.5, 4, 5)
     vwire(cell, 4, left_x, top_ring + 1.5, y_top)
     block.pins.append(("vss", left_x, y_top, 4))
-    block.left, block.right = -5.6, 59.8 + wide
+    block.left, block.right = -5.6, centre
     block.bottom, block.top = bottom_ring - 2.4, y_top
     return block
 
@@ -426,7 +424,6 @@ def resistor_array(name, strings, order):
         stack(cell, xdown, top_vss, 2, 4)
         block.pins.append((block.ends_on_top, xdown, top_vss, 4))
     block.width = len(order) * RESISTOR_PITCH + 1.2
-    block.top = top_vss + 1.0
     block.bottom = down - PITCH * len(strings)
     return block
 
@@ -486,116 +483,121 @@ def switch_row(name, devices, reserved):
     lane = 0.39
     stack(cell, lane, rail, 1, 4)
     block.pins.append(("vss", lane, rail, 4))
-    block.width = x
-    block.top = 3.5
-    block.bottom = -2.2
+    block.bottom, block.top = -2.2, 3.5
     return block
 
 
 # Spine
-def spine(blocks, y0, draw=True):
-    """One M3 track for each net between the blocks below and the resistor arrays above. Nets whose pins
-    do not overlap in x share a track. Pins arrive in M4 from below and in M1 or M4 from above."""
-    pins = [(net, x, y, metal) for block in blocks for net, x, y, metal in block.pins]
-    spans = {}
+# Fixed track plan, bottom up. vss runs beside each switch node and virtual ground unless a net of the same
+# stage does, and the master's tracks sit apart from the biquad's. Nets shared by both sides run on to the
+# centre line.
+PLAN = ("vss phi phib phi1r phi2r vss samplep vgmp xmp vmp vss "
+        "vg2p x2p out2p out1p x1p vg1p vss inp fbp vss").split()
+SHARED = {"vss", "phi", "phib", "phi1r", "phi2r"}
+
+
+def spine(pins, y0, x_left, centre):
+    """One M3 track for each net of the plan between the blocks below and the resistor arrays above.
+    Pins arrive in M4 from below and in M1 or M4 from above, vss on the lowest or the highest shield."""
+    rows = {net: y0 + PITCH * k for k, net in enumerate(PLAN) if net != "vss"}
+    shields = [y0 + PITCH * k for k, net in enumerate(PLAN) if net == "vss"]
+    spans, lanes = {}, []
     for net, x, y, metal in pins:
-        a, b = spans.get(net, (x, x))
-        spans[net] = (min(a, x), max(b, x))
-    ends, row = [], {}
-    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
-        a, b = spans[net][0], max(spans[net][1], spans[net][0] + 0.6)
-        free = [k for k, end in enumerate(ends) if end + 1.0 < a]
-        if free:
-            row[net] = free[0]
-            ends[free[0]] = b
-        else:
-            row[net] = len(ends)
-            ends.append(b)
-    track = {net: y0 + PITCH * k for net, k in row.items()}
-    if not draw:
-        return track, y0 + PITCH * len(ends)
-    lanes = []
-    for net, x, y, metal in pins:
-        yt = track[net]
+        yt = rows[net] if net != "vss" else shields[0] if y < y0 else shields[-1]
         if metal == 4:
             for other, low, high in lanes:
                 assert abs(other - x) >= PITCH - 1e-6 or high < min(y, yt) - 0.5 or low > max(y, yt) + 0.5, (net, x, y, other, low, high)
             lanes.append((x, min(y, yt), max(y, yt)))
-        vwire(top, metal, x, y, yt)
-        stack(top, x, yt, min(metal, 3), max(metal, 3), bare=(3, 4))
+        vwire(half, metal, x, y, yt)
+        stack(half, x, yt, min(metal, 3), max(metal, 3), bare=(3, 4))
+        a, b = spans.get(net, (x, x))
+        spans[net] = (min(a, x), max(b, x))
     for net, (a, b) in spans.items():
-        hwire(top, 3, track[net], a, max(b, a + 0.6))
-    return track, y0 + PITCH * len(ends)
+        if net in SHARED - {"vss"}:
+            hwire(half, 3, rows[net], a, centre - WIRE / 2)
+        elif net != "vss":
+            hwire(half, 3, rows[net], a, max(b, a + 0.6))
+    # shields across the whole side, joined at their outer end
+    for y in shields:
+        hwire(half, 3, y, x_left, centre - WIRE / 2)
+        stack(half, x_left, y, 3, 4, bare=(3,))
+    vwire(half, 4, x_left, shields[0], shields[-1])
+    labels = [(net, a, rows[net], 3) for net, (a, b) in spans.items() if net in PORTS and net != "vss"]
+    return labels + [("vss", x_left, shields[0], 3)]
 
 
 def shifted(block, dx, dy):
-    top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(db.Point(nm(dx), nm(dy)))))
+    half.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(db.Point(nm(dx), nm(dy)))))
     block.pins = [(net, x + dx, y + dy, metal) for net, x, y, metal in block.pins]
-    return block
 
 
 # Ports in the schematic's order
-PORTS = ("inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n vmp vmn vgmp vgmn phi phib phi1r phi2r "
-         "trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss").split()
+PORTS = ("inp inn vg1p vg1n out1p out1n vg2p vg2n out2p out2n fbp fbn vmp vmn samplep samplen vgmp vgmn "
+         "phi phib phi1r phi2r trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 vss").split()
 
 
-def build(path):
-    # Integrating capacitors, 11.8 um cells, the centre of the odd grid a dummy
-    big = {"C1p": ("vg1p", "out1p"), "C1n": ("vg1n", "out1n"), "C2p": ("vg2p", "out2p"), "C2n": ("vg2n", "out2n")}
-    grid = centroid_grid(11, 7, [("C1p", "C1n"), ("C2p", "C2n")], {"C1p": 9, "C1n": 9, "C2p": 9, "C2n": 9})
-    caps = capacitor_array("capacitors", CELL, grid, big, CELL + 1.2 + CELL_GAP, CELL + 1.5, big_tracks,
-                           ["vg1p", "out1p", "out2p", "vg2p", "vg2n", "out2n", "out1n", "vg1n", "vss"])
+def draw_half():
+    """The p side, its centre line on the right. Returns the port labels and the centre line."""
+    # Integrating capacitors, 11.8 um cells, C1 and C2 point-symmetric about the array's centre
+    big = {"C1p": ("vg1p", "out1p"), "C2p": ("vg2p", "out2p")}
+    grid = centroid_grid(8, 5, [("C1p", "C2p")], {"C1p": 9, "C2p": 9})
+    caps = capacitor_array("capacitors", CELL, grid, big, CELL + 1.2 + CELL_GAP, CELL + 1.5, integrator_tracks,
+                           ["vss", "vg1p", "out1p", "out2p", "vg2p", "vss"])
 
-    # Csc array beside them, tops aligned
+    # Csc array between them and the centre line, tops aligned
     cscs = csc_array("csc_capacitors")
     shifted(caps, -caps.left, -caps.bottom)
     height = caps.top - caps.bottom
-    shifted(cscs, caps.right - caps.left + 1.0 - cscs.left, height - cscs.top)
+    csc_x = caps.right - caps.left + 1.0 - cscs.left
+    shifted(cscs, csc_x, height - cscs.top)
+    centre = csc_x + cscs.centre
+    labels = [(net, x + csc_x, y + height - cscs.top, metal) for net, x, y, metal in cscs.labels]
 
-    # Branch and master resistors, interleaved and mirrored about the array's centre
-    matched = {}
-    for side, other in (("p", "n"), ("n", "p")):
-        matched[f"in{side}"] = (f"in{side}", f"x1{side}", 18)
-        matched[f"q{side}"] = (f"out1{side}", f"x1{side}", 12)
-        matched[f"fb{side}"] = (f"out2{other}", f"x1{side}", 18)
-        matched[f"r2{side}"] = (f"out1{side}", f"x2{side}", 18)
-        matched[f"m{side}"] = (f"vm{side}", f"xm{side}", 18)
-    half = spread({key: count // 2 for key, (a, b, count) in matched.items()})
-    branches = resistor_array("branch_resistors", matched, half + half[::-1])
+    # Branch switches above the capacitors, the master's above the Csc array clear of its pins
+    devices = [("M1x1p", "vg1p", "phi", "x1p", 28, 14), ("M2x1p", "x1p", "phib", "vss", 14, 7),
+               ("M1x2p", "vg2p", "phi", "x2p", 8, 4), ("M2x2p", "x2p", "phib", "vss", 4, 2)]
+    switches = switch_row("switches", devices, [(x - 0.5, x + 0.5) for net, x, y, metal in caps.pins])
+    devices = [("M1xmp", "vgmp", "phi", "xmp", 8, 4), ("M2xmp", "xmp", "phib", "vss", 4, 2)]
+    master_x = csc_x + cscs.left
+    master = switch_row("master_switches", devices, [(x - master_x - 0.5, x - master_x + 0.5) for net, x, y, metal in cscs.pins])
+    y_row = height + 3.5 - switches.bottom
+    shifted(switches, 0, y_row)
+    shifted(master, master_x, y_row)
 
-    # Virtual-ground bias strings, interleaved
-    bias = {"b1p": ("vg1p", "vss", 11), "b1n": ("vg1n", "vss", 11), "b2p": ("vg2p", "vss", 37), "b2n": ("vg2n", "vss", 37)}
+    # Branch and master resistors interleaved, mirrored about the array's centre; bias strings outside them
+    strings = {"in": ("inp", "x1p", 18), "q": ("out1p", "x1p", 12), "fb": ("fbp", "x1p", 18),
+               "r2": ("out1p", "x2p", 18), "m": ("vmp", "xmp", 18)}
+    order = spread({key: count // 2 for key, (a, b, count) in strings.items()})
+    branches = resistor_array("branch_resistors", strings, order + order[::-1])
+    bias = {"b1": ("vg1p", "vss", 11), "b2": ("vg2p", "vss", 37)}
     biases = resistor_array("bias_resistors", bias, spread({key: count for key, (a, b, count) in bias.items()}))
 
-    # Switches above the arrays, clear of the collectors
-    reserved = [(x - 0.5, x + 0.5) for net, x, y, metal in caps.pins]
-    reserved += [(x + branches.width + 0.5, x + branches.width + 1.5) for net, x, y, metal in biases.pins if metal == 4]
-    devices = []
-    for side, other in (("p", "n"), ("n", "p")):
-        devices += [(f"M1x1{side}", f"vg1{side}", "phi", f"x1{side}", 28, 14),
-                    (f"M2x1{side}", f"x1{side}", "phib", "vss", 14, 7),
-                    (f"M1x2{side}", f"vg2{side}", "phi", f"x2{side}", 8, 4),
-                    (f"M2x2{side}", f"x2{side}", "phib", "vss", 4, 2),
-                    (f"M1xm{side}", f"vgm{side}", "phi", f"xm{side}", 8, 4),
-                    (f"M2xm{side}", f"xm{side}", "phib", "vss", 4, 2)]
-    switches = switch_row("switches", devices, reserved)
-    shifted(switches, 0, height + 3.5 - switches.bottom)
-
     # Spine, then the resistor arrays above it
-    y0 = height + 3.5 - switches.bottom + switches.top + 1.0
-    biases.pins = [(net, x + branches.width + 1.0, y, metal) for net, x, y, metal in biases.pins]
-    track, y1 = spine([caps, cscs, switches, branches, biases], y0, draw=False)
-    biases.pins = [(net, x - branches.width - 1.0, y, metal) for net, x, y, metal in biases.pins]
-    above = y1 + 1.0 - branches.bottom
-    shifted(branches, 0, above)
-    shifted(biases, branches.width + 1.0, above - biases.bottom + branches.bottom)
-    track, y1 = spine([caps, cscs, switches, branches, biases], y0)
+    y0 = y_row + switches.top + 1.0
+    y1 = y0 + PITCH * len(PLAN)
+    shifted(biases, 1.0, y1 + 1.0 - biases.bottom)
+    shifted(branches, 2.0 + biases.width, y1 + 1.0 - branches.bottom)
+    pins = [pin for block in (caps, cscs, switches, master, branches, biases) for pin in block.pins]
+    return labels + spine(pins, y0, min(x for net, x, y, metal in pins) - 1.0, centre), centre
 
-    # Port labels on the spine
-    for port in PORTS:
-        pins = [x for block in (caps, cscs, switches, branches, biases) for net, x, y, metal in block.pins if net == port]
-        top.shapes(layout.layer(LAYERS["Metal3"][0], LABEL)).insert(db.Text(port, db.Trans(db.Point(nm(min(pins)), nm(track[port])))))
-    print(f"spine tracks {round((y1 - y0) / PITCH)}, box {top.dbbox()}")
+
+def build(path):
+    # Draw the p side, mirror it about the centre line for the n side
+    labels, centre = draw_half()
+    top.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Point(-nm(centre), 0))))
+    top.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Trans.M90, nm(centre), 0)))
+
+    # Port labels in the top cell, each on a pad of its own metal
+    named = set()
+    for net, x, y, metal in labels:
+        twin = net if net in SHARED or net.startswith("trim") else net[:-1] + "n"
+        for name, xt in ((net, x - centre), (twin, centre - x)):
+            if name not in named:
+                named.add(name)
+                square(top, METAL[metal], xt, y, WIRE)
+                top.shapes(layout.layer(LAYERS[METAL[metal]][0], LABEL)).insert(db.Text(name, db.Trans(db.Point(nm(xt), nm(y)))))
+    assert named == set(PORTS), set(PORTS) ^ named
+    print(f"box {top.dbbox()}, {top.dbbox().area():.0f} um2")
     layout.write(path)
 
 

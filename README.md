@@ -123,7 +123,7 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the core's extraction and runs one whole-filter transient at the typical corner, without mismatch samples (about 15 min of CPU); prints every figure, the rows it reaches and the run's CPU time, and fails only when the run itself fails |
+| `make` | builds the core's extraction and runs one whole-filter transient at the typical corner, without mismatch samples (about 20 min of CPU); prints every figure, the rows it reaches and the run's CPU time, and fails only when the run itself fails |
 | `make test` | the tcltest cases of the measurement procedures |
 | `make check` | tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make core` | writes `design/ellwake_core.sp` again from `design/make_core.tcl` |
