@@ -434,6 +434,19 @@ time. Read from their run folders, the power-down runs took 246 to 269 s and the
 would need about 135 min, past the 120 min limit, so the cost of one whole-circuit run is still
 listed (filter_cpu).
 
+In the clean-clone CI run of commit 6b1c47f (``.ci/run``, empty HOME, 8 cores, 2026-12-24), on the
+mirrored core with steps of at most 0.5 ns (0.35 ns for the trim ends), the whole of CI took
+3,419 s (57 min) and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the filter. Its longest
+bench was trim_ends at slow, 2,044 s of CPU for 26.5 us (2,033 s at fast). The eleven filter runs
+took 998 to 1,104 s each, about 87 time points in each 32 MHz period, and wake_standby 672 s. The
+ngspice runs that the command benches time add up to 292 min of CPU, and the deck benches ran
+about 19 min, read from their run folders, so the run comes to about 312 CPU-min. The supply-ramp
+operating point of each whole-circuit run took about 100 s of CPU in a copy of the deck of
+mismatch sample 1 run alone (2026-12-24). At 10 ns steps it took 12 s and ended within 8 uV of it
+on the outputs, but with the slow and fast models in the same deck (its supply left at 1.2 V) it
+went NaN at 10 ns with the fast models and at 20 ns with the slow ones, so it stays at 1 ns. A machine of two cores would need
+about 160 min, past the 120 min limit.
+
 Trim ends in the filter run
 ---------------------------
 The trim ends were moved into the filter bench's transient at slow and fast, after the step fit.
@@ -927,7 +940,9 @@ off, which the 0.1 pC tolerance lets it do. Copies of that deck were run outside
 with steps of at most 0.35 ns it finished with spreads of 0.29, 1.02 and 0.45% at codes 16, 0 and
 31 and read 18.24% below and 17.81% above code 16 (2,367 s of CPU with five other runs on the
 machine). The trim_ends variant now takes steps of at most 0.35 ns, and the filter and standby
-runs 0.5 ns. The slow trim_ends run was not run at 0.35 ns before the CI run.
+runs 0.5 ns. In the clean-clone CI run of commit 6b1c47f (2026-12-24) all 14 whole-circuit runs
+and the three power-down runs finished, and trim_ends read 19.52% and 15.80% at slow and 18.29%
+and 17.87% at fast, with spreads of 0.20% and 0.40% at code 16.
 
 Trap ringing and damped integration
 -----------------------------------

@@ -231,8 +231,8 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Margin
      - The power-down bench runs damped trap instead of gear, about 17 CPU-min less. Running the
        trim ends inside the filter runs, a shorter fit window and KLU each failed a check and were
-       dropped. The steps of at most 0.5 ns that the mirrored core needs add about a quarter to
-       each whole-circuit run, so its cost stays listed (filter_cpu).
+       dropped. The steps of at most 0.5 ns that the mirrored core needs took a filter run from
+       854 to 1,004 s of CPU to 998 to 1,104 s, so its cost stays listed (filter_cpu).
      - The CPU time and wall time of the clean-clone CI run, in the design notes (CPU time).
    * - G8
      - The rewritten layout script no longer took the planted layout fault's patch.

@@ -49,42 +49,41 @@ deselected trim cell is shorted plate to plate, so no node of the core floats in
 
 The whole-circuit benches simulate the schematic blocks in `design/` around the drawn core's
 extraction (`make build`), in ngspice 45, at trim code 16, because the trim search is not built
-yet. Every figure below comes from the clean-clone CI run of commit e063295 (`.ci/run`, empty HOME,
-8 cores, 2026-12-24, 48 min, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter). Typical is
+yet. Every figure below comes from the clean-clone CI run of commit 6b1c47f (`.ci/run`, empty HOME,
+8 cores, 2026-12-24, 57 min, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter). Typical is
 tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists what
 is not met or not built.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Corner, fitted step (kHz) | 247.4 | 248.4 | 245.2 | 235 to 265 | filter |
-| Pole Q | 0.720 | 0.730 | 0.712 | 0.665 to 0.750 | filter |
-| Wake-up from enable (us) | 3.75 | 5.75 | 3.75 | 12 | filter |
-| Active supply current (uA) | 646 | 425 | 978 | 1000 at typical | filter |
+| Corner, fitted step (kHz) | 252.4 | 253.5 | 251.1 | 235 to 265 | filter |
+| Pole Q | 0.720 | 0.727 | 0.712 | 0.665 to 0.750 | filter |
+| Wake-up from enable (us) | 2.25 | 4.0 | 3.75 | 12 | filter |
+| Active supply current (uA) | 649 | 429 | 984 | 1000 at typical | filter |
 | Least CMFB tail voltage (mV) | 571 | 407 | 741 | 100 | filter |
-| Output common mode (mV) | 397.0 | 400.6 | 393.7 | | filter |
-| Differential output offset with 1 mV in (mV) | 18.5 | 26.0 | 19.7 | 20, project row loop_sign | filter |
-| Locked duty cycle | 0.552 | 0.660 | 0.459 | | filter |
-| vcm pin load in run (uA) | 11.1 | 10.2 | 12.3 | | filter |
-| Wake-up from standby's steady state, en alone (us) | 3.5 | | | 12 | wake_standby |
-| Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | 16.55, 14.64 | 16.02, 15.18 | 15 | trim_ends |
-| Corner in mismatch samples 1 to 8, code 16 (kHz) | 246.6, 249.5, 248.5, 247.1, 247.7, 243.9, 246.9, 245.7 | | | 235 to 265 | filter |
+| Output common mode (mV) | 397.1 | 400.8 | 393.8 | | filter |
+| Differential output offset with 1 mV in (mV) | 0.87 | 0.90 | 0.86 | 20, project row loop_sign | filter |
+| Locked duty cycle | 0.556 | 0.661 | 0.459 | | filter |
+| vcm pin load in run (uA) | 11.1 | 10.1 | 12.3 | | filter |
+| Wake-up from standby's steady state, en alone (us) | 1.75 | | | 12 | wake_standby |
+| Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | 19.52, 15.80 | 18.29, 17.87 | 15 | trim_ends |
+| Corner in mismatch samples 1 to 8, code 16 (kHz) | 254.2, 251.8, 252.9, 252.0, 251.6, 251.5, 251.7, 252.8 | | | 235 to 265 | filter |
 | Duty cycle with a phi edge in every period, lowest and highest | 0.188, 0.937 | 0.279, 0.901 | 0.149, 0.993 | at most 0.30, at least 0.75 | dutygen |
-| Csc top plate residual 3 ns before the end of each reference phase, whole circuit (% of the step) | 0.853 | 0.553 | 0.311 | printed only | filter |
-| Csc differential residual at the end of the sample and dump phases, core alone (%) | 0.037, 0.113 | 0.197, 0.732 | 0.009, 0.043 | 0.1, project row csc_settling | packet |
-| Phase margin, integrators and master, on, released and off cases (deg) | 74.7 to 96.6 | 73.6 to 95.7 | 73.1 to 94.4 | 55 | stability |
-| Phase margin, CMFB loops, same cases (deg) | 68.4 to 73.6 | 71.4 to 76.4 | 64.8 to 70.3 | 55 | stability |
-| Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 155.9 | | | 200 | noise |
+| Csc top plate residual 3 ns before the end of each reference phase, whole circuit (% of the step) | 1.482 | 0.567 | 0.346 | printed only | filter |
+| Csc differential residual at the end of the sample and dump phases, core alone (%) | 0.038, 0.239 | 0.197, 0.211 | 0.014, 0.076 | 0.1, project row csc_settling | packet |
+| Phase margin, integrators and master, on, released and off cases (deg) | 75.5 to 96.9 | 74.3 to 96.0 | 73.9 to 94.6 | 55 | stability |
+| Phase margin, CMFB loops, same cases (deg) | 68.5 to 73.7 | 71.5 to 76.5 | 64.9 to 70.4 | 55 | stability |
+| Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 156.0 | | | 200 | noise |
 | Power-down current (uA) | 0.018 | 0.003 | 0.539 | 2 at fast | powerdown |
 | Bias current 5 us after pd falls (uA) | 6.66 | 4.42 | 9.78 | 2 minimum | startup |
-| Trim step, drawn core (% of Csc at code 16) | 1.00 to 1.11 | 1.01 to 1.11 | 0.99 to 1.11 | 0.5 to 1.5 | csc |
-| Trim span below and above code 16, drawn core (%) | 16.5, 15.4 | 16.6, 15.5 | 16.4, 15.3 | 15 | csc |
+| Trim step, drawn core (% of Csc at code 16) | 1.10 to 1.27 | 1.11 to 1.27 | 1.09 to 1.28 | 0.5 to 1.5 | csc |
+| Trim span below and above code 16, drawn core (%) | 18.4, 17.1 | 18.5, 17.2 | 18.3, 17.0 | 15 | csc |
 
-The drawn core adds a differential output offset of about 18 mV, from couplings of the switch
-nodes in the core's wiring spine that differ between the p and n sides (design notes, Extracted
-core in the whole circuit). A core drawn as two mirror halves, with larger trim cells, brings the
-offset back to 0.86 to 0.91 mV and the trim span above code 16 to 17.0 to 17.2%, but whole-circuit
-runs on its extraction stop in ngspice, so it is not in the circuit yet (design notes, Core redrawn
-as mirror halves, and Stops on the mirrored core).
+The core is drawn as two mirror halves, so each p net has the same neighbours as its n twin, and
+the top netlist crosses each Rfb string and each Csc sample drive to the other side through the
+core ports fbp, fbn, samplep and samplen (design notes, Core redrawn as mirror halves). Its
+whole-circuit runs need steps of at most 0.5 ns, and 0.35 ns for the trim ends, to finish in
+ngspice (design notes, Stops on the mirrored core).
 
 ## Noise estimate
 
@@ -108,7 +107,7 @@ branches and Rb, and reads the amplifiers lower than the mapping does (62 uV of 
 through Rb has an exact weight of 1/d^2, above the mapping's 1.25/d, so the mapping reads high on the
 whole filter but is not a bound for every single source.
 
-The drawn core (`doc/core.png`) measures 39,508 um2 (`ellwake_core.area_um2`, core configuration),
+The drawn core (`doc/core.png`) measures 43,393 um2 (`ellwake_core.area_um2`, core configuration),
 against a budget of 48,000 um2. It passes the kit's DRC and matches its schematic in LVS.
 
 ![drawn core](doc/core.png)
