@@ -444,8 +444,8 @@ about 19 min, read from their run folders, so the run comes to about 312 CPU-min
 operating point of each whole-circuit run took about 100 s of CPU in a copy of the deck of
 mismatch sample 1 run alone (2026-12-24). At 10 ns steps it took 12 s and ended within 8 uV of it
 on the outputs, but with the slow and fast models in the same deck (its supply left at 1.2 V) it
-went NaN at 10 ns with the fast models and at 20 ns with the slow ones, so it stays at 1 ns. A machine of two cores would need
-about 160 min, past the 120 min limit.
+went NaN at 10 ns with the fast models and at 20 ns with the slow ones, so it stays at 1 ns. A
+machine of two cores would need about 160 min, past the 120 min limit.
 
 Trim ends in the filter run
 ---------------------------
@@ -759,8 +759,9 @@ which the 40,000 um2 budget (39,508 um2 now) cannot take without a smaller array
 Core redrawn as mirror halves
 -----------------------------
 ``layout/core.py`` draws the p side of the core once, with a fixed track plan, and places it
-twice in the top cell, the second copy mirrored about the centre line. The circuit first went back to the first drawn core because its whole-circuit runs stopped in ngspice, and
-now runs it with steps of at most 0.5 ns (Stops on the mirrored core). Every net has the same
+twice in the top cell, the second copy mirrored about the centre line. The circuit first went
+back to the first drawn core because its whole-circuit runs stopped in ngspice, and now runs it
+with steps of at most 0.5 ns (Stops on the mirrored core). Every net has the same
 neighbours as its twin, and the extracted totals of each p and n pair agree to the last digit. Two
 twin pairs cross between the sides: each Rfb string ends on the other side's out2, and each Csc
 sample switch on the other side's vm. A mirror would lay each crossing on its own image and short
@@ -915,10 +916,11 @@ non-overlap gates, which the drivers' feedback makes a latch. Sample 1's stop at
 from its deck with every node kept (2026-12-24), shows phase falling from 1.09 to 0.89 V in the
 last accepted step of 0.86 ns; sample 2's later stop fell 2.2 ns after a clock rise. In each stop
 the step is cut to 1.25e-21 s, ngspice names vcm, every node of the last iterate is NaN and the
-rppd models warn that their voltage limit is passed. ngspice's transient loop (dctran.c, read in
-a public copy of its source) divides the step by eight after a failed Newton solve and does not
-set the node voltages back, and the kit's PSP and r3_cmc models limit no Newton update, so one
-iterate that turns NaN would fail every retry; that reading fits the stops but is not proven. The
+rppd models warn that their voltage limit is passed. The part of ngspice's transient loop read
+(dctran.c in an older public copy of its source, not the ngspice 45 that runs here) divides the
+step by eight after a failed Newton solve and shows no step that sets the node voltages back, and
+the kit's PSP and r3_cmc sources hold no $limit, so one iterate that turns NaN could fail every
+retry; that reading fits the stops but is not proven. The
 larger the step across such an edge, the further Newton starts from its solution. Why the
 mirrored netlist meets such an iterate more often than the first one is not found.
 
