@@ -447,6 +447,29 @@ on the outputs, but with the slow and fast models in the same deck (its supply l
 went NaN at 10 ns with the fast models and at 20 ns with the slow ones, so it stays at 1 ns. A
 machine of two cores would need about 160 min, past the 120 min limit.
 
+Three more levers were measured on 2026-12-24 on short copies of the typical filter deck (optran and
+1.5 or 3 us of transient, each pair started together, outside the benches). The extracted core costs
+about 20% more per time point than the schematic core, because Magic lists each finger of the
+multi-finger switches as its own MOS (70 devices where the schematic has 16), and 280 floating
+conductors are left reached only by capacitors to vss once the reduction moves their couplings.
+Joining parallel fingers into one device with ng fingers (junctions summed per net) and dropping
+those isolated nets cut the transient's CPU by 17% (86.7 to 72.2 s), and the core configuration
+passed with it. Grouping the trim switches per bit (tried on the schematic only) saved a further
+17%, and resistor units three times longer 7%, but both need the core drawn again, and per-bit
+wiring adds to the deselected residue that sets the trim reach. Merging the CMFB and master
+resistor strings saved nothing, and abstol, vntol and reltol of 2e-3 left Newton at about 4.5
+iterations a time point in the clocked part. A supply ramp of 1 us run for 3 us in place of 10 us
+read the same typical figures to four digits (252.3 kHz, Q 0.7195, wake-up 2.25 us, 647.8 uA,
+offset 0.874 mV) and saved about 80 s a run.
+
+With the joined fingers, the 3 us ramp and the step 7 us after enable, the fast filter run stopped
+with 'timestep too small' at 9.218 us (``signoff sim``, 2026-12-24), again at phi's falling edge,
+which at fast comes 0.2 to 0.5 ns before the next clock rise. The typical filter, standby and slow
+trim_ends runs finished. The standby run ended 5 us after enable failed its own settling check
+(spread 2.86% over the last 2 us). None of these changes is in the benches, because each netlist
+or timing change moves the stops and only a full set of runs shows whether a set finishes. The
+cost of a whole-circuit run stays listed (filter_cpu) after these attempts.
+
 Trim ends in the filter run
 ---------------------------
 The trim ends were moved into the filter bench's transient at slow and fast, after the step fit.
