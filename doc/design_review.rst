@@ -74,7 +74,8 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Margin
      - The search compares its final code with the neighbour, the model substeps each phase,
        and the budget is 0.6% + 1.5% + 1.0% + 3%.
-     - Rows model_corner, corner and corner_mismatch. The model and the search are not built yet.
+     - Rows model_corner, corner and corner_mismatch, and the tcltest cases trim-1 to trim-6
+       of the search on a synthetic filter. The model is not built yet.
    * - R9
      - Integrating the held-phase noise over the mapped band reads Rb low by the square root of
        d (57 uV against 81 uV at d = 0.5).
@@ -87,7 +88,7 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Blocks
      - The trim search is to use block parameters simulated at 1.2 V and 27 C for each process
        corner, and keep the sign-off-corner parameters for model_corner and THD.
-     - Not built yet (trim search), listed.
+     - Not built yet (the search's run on the model), listed.
    * - C2
      - Without pd in the opamp the second-stage gates float in power-down, and a pMOS device
        that drifts on sends about 16 uA from vdd through the branches to the input pins.

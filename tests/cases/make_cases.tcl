@@ -253,3 +253,24 @@ set channel [open [file join $here noise_cut.raw] w]
 puts -nonewline $channel [join [lrange [split $raw \n] 0 end-4] \n]
 close $channel
 puts "wrote noise_cut.raw"
+
+# Write a sine with harmonics at the varying steps of a simulator, 5 to 35 ns
+# Harmonics are {number amplitude phase}, and the step follows a slow cosine of the sample count.
+proc sine_rows {frequency harmonics offset stop} {
+    global pi
+    set rows {}
+    set t 0.0
+    for {set index 0} {$t <= $stop} {incr index} {
+        set v $offset
+        foreach harmonic $harmonics {
+            lassign $harmonic number amplitude phase
+            set v [expr {$v + $amplitude * sin(2 * $pi * $number * $frequency * $t + $phase)}]
+        }
+        lappend rows [format "%.9e %.9e" $t $v]
+        set t [expr {$t + 20e-9 + 15e-9 * cos(0.37 * $index)}]
+    }
+    return $rows
+}
+
+# 0.3 V at 100 kHz on 0.4 V, 2nd and 5th harmonics at -50.5 and -48 dBc, 4.6 periods
+write_record sine_nonuniform.txt "time v" [sine_rows 100e3 {{1 0.3 0.2} {2 0.9e-3 1.1} {5 1.2e-3 -0.7}} 0.4 46e-6]

@@ -48,8 +48,8 @@ deselected trim cell is shorted plate to plate, so no node of the core floats in
 ## Results
 
 The whole-circuit benches simulate the schematic blocks in `design/` around the drawn core's
-extraction (`make build`), in ngspice 45, at trim code 16, because the trim search is not built
-yet. Every figure below comes from the clean-clone CI run of commit 6b1c47f (`.ci/run`, empty HOME,
+extraction (`make build`), in ngspice 45, at trim code 16, because the trim search has no model to
+run on yet. Every figure below comes from the clean-clone CI run of commit 6b1c47f (`.ci/run`, empty HOME,
 8 cores, 2026-12-24, 57 min, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter). Typical is
 tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists what
 is not met or not built.
@@ -138,7 +138,8 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 |---|---|
 | `design/` | one SPICE subcircuit per block, and the top `ellwakefilter.sp` |
 | `benches/` | the filter, stability, noise, powerdown, startup, csc, packet, opamp and dutygen benches |
-| `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain, switched-capacitor settling |
+| `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain, switched-capacitor settling, harmonic distortion and tone gain |
+| `trim/` | the production trim search, which takes the filter's gain at 250 kHz from a measurement command |
 | `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
 | `signoff/` | the filter's and the core's sign-off configurations, the locked limits and the pending list |
 | `layout/` | the KLayout scripts that draw the core and its picture, and `reduce.tcl`, which reduces the core's extraction |
