@@ -63,3 +63,19 @@ proc ::trim::search {measure} {
     puts [format "trim: code %d, gain %.3f dB at 250 kHz" $code [gain $measure $code]]
     return $code
 }
+
+# Gain of the model at 250 kHz against 25 kHz at one code, from two tone runs of 0.1 V.
+# The caller loads the model driver (model/model.tcl) and measure/thd.tcl, and passes the block
+# parameters of one process corner at 1.2 V and 27 C. Each tone starts at 2 us and is measured over
+# whole periods from 12 us, after the filter has woken and settled.
+proc ::trim::model_measure {folder parameters code} {
+    set records {}
+    foreach {name frequency periods} {tone 250e3 4 reference 25e3 1} {
+        set stop [expr {12e-6 + $periods / $frequency}]
+        set settings [dict create input tone code $code frequency $frequency amplitude 0.1 offset 0.0 \
+            start 2e-6 stop $stop input_step 3.125e-9]
+        set record [::model::run $folder $parameters $settings ${name}_$code]
+        lappend records [list [::record::column $record time] [::record::column $record vout] $frequency $periods]
+    }
+    return [::thd::gain_db {*}$records]
+}

@@ -139,7 +139,7 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 | `design/` | one SPICE subcircuit per block, and the top `ellwakefilter.sp` |
 | `benches/` | the filter, stability, noise, powerdown, startup, csc, packet, opamp and dutygen benches |
 | `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain, switched-capacitor settling, harmonic distortion and tone gain |
-| `trim/` | the production trim search, which takes the filter's gain at 250 kHz from a measurement command |
+| `trim/` | the production trim search, which takes the filter's gain at 250 kHz from a measurement command, and its measurement on the model |
 | `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
 | `signoff/` | the filter's and the core's sign-off configurations, the locked limits and the pending list |
 | `layout/` | the KLayout scripts that draw the core and its picture, and `reduce.tcl`, which reduces the core's extraction |
