@@ -20,6 +20,7 @@ period, and a 5-bit Csc array trims what is left.
  clk 32 MHz ---> NOR2(pd) --> clock gate(run) --> ellwake_dutygen --> phi, phib
  clk_ref 4 MHz -> NOR2(pd) --> clock gate(run) --> ellwake_refphase --> phi1r, phi2r
  pd, en --> run (kit cells)                        ellwake_bias(pd) --> vbp, vbpc, vbn, vbnc
+ refg (gated clk_ref), run --> ellwake_ctrl --> ready
 ```
 
 ## Pins
@@ -35,6 +36,7 @@ period, and a 5-bit Csc array trims what is left.
 | pd | input | power-down, active high, overrides en |
 | en | input | enable, active high, asynchronous |
 | trim0 to trim4 | input | Csc trim code, binary, code 16 nominal |
+| ready | output | high once the corner has settled, 24 clk_ref periods (6 us) after en rises with pd low; low while pd is high or en is low |
 
 | Mode | pd | en | State |
 |---|---|---|---|
@@ -44,6 +46,43 @@ period, and a 5-bit Csc array trims what is left.
 
 In power-down and standby phi1r is held high, so the Csc top plates sit on the master drive. A
 deselected trim cell is shorted plate to plate, so no node of the core floats in any mode.
+
+You must hold pd high until the supply is valid. The controller has no power-on reset, and its flops
+are cleared only while pd is high or en is low, so a supply ramp with pd low and en high can leave
+ready high before the corner has settled. The trim pins drive the Csc switches directly, so no
+stored trim code can be stale.
+
+## Controller
+
+ellwake_ctrl (`design/ellwake_ctrl.sv`, synthesisable SystemVerilog) counts rising edges of the
+gated reference clock while run is high and raises ready on the 24th, 5.75 to 6 us after run rises.
+The slowest whole-circuit wake-up in the results below is 4.0 us (slow), so ready comes well after
+the corner has settled and before the filter bench's input step 8 us after enable. run low clears
+the count and ready asynchronously, so en falling or pd rising at any time restarts the count.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | refg, clk_ref after the top's NOR2 with pd and clock gate, so it toggles only while run is high |
+| run | input | en and not pd, from kit cells in the top; low clears every flop |
+| ready | output | high from the 24th rising edge of clk after run rises until run falls |
+
+The clock gate latches run while its clock is low, and the counter's flops see run directly. A run
+edge that arrives within the gate's setup time can therefore be taken by one and not the other,
+which moves ready by one reference period.
+
+| Bench | Contents | Figures |
+|---|---|---|
+| logic | `benches/logic/ctrl_tb.sv`, a self-checking testbench around the filter model in Icarus (ready against the count of reference edges and against the model's duty cycle, en toggled mid-count, pd over en), and `benches/logic/reset_tb.sv`, a reset test from an unknown start | failures, unknown_outputs |
+| flow | the kit's stock OpenROAD flow for ihp-sg13g2 at slow and fast with a 5% derate, set up in `benches/flow/` | slack_ns, violations |
+
+You run either with `signoff sim signoff/ellwakefilter.toml logic` (or `flow`). The flow run of
+2026-12-24 (`signoff sim`, 64 s, 78 s of CPU) read a worst slack of 0.110 ns (hold at fast, setup
+124.6 ns) and no routing, antenna or unrouted-net violation. The logic bench takes about 4 s of
+CPU.
+
+`benches/ctrl.tcl` compiles the RTL for ngspice's d_cosim and returns a subcircuit ellwake_ctrl
+(clk run ready vdd vss) with bridges from clk and run and the kit buffer sg13g2_buf_1 on ready. The
+whole-circuit benches do not include it yet.
 
 ## Results
 
@@ -136,8 +175,8 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `design/` | one SPICE subcircuit per block, and the top `ellwakefilter.sp` |
-| `benches/` | the filter, stability, noise, powerdown, startup, csc, packet, opamp and dutygen benches |
+| `design/` | one SPICE subcircuit per block, the top `ellwakefilter.sp`, and the controller `ellwake_ctrl.sv` |
+| `benches/` | the filter, stability, noise, powerdown, startup, csc, packet, opamp and dutygen benches, the controller's logic and flow benches, and `ctrl.tcl`, which brings the controller into ngspice |
 | `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain, switched-capacitor settling |
 | `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
 | `signoff/` | the filter's and the core's sign-off configurations, the locked limits and the pending list |
