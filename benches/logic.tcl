@@ -45,10 +45,34 @@ if {$checks == 0} {
     error "ctrl_tb made no checks"
 }
 
-# Reset test from an unknown start
-set output [simulate reset_tb [list [file join $benchFolder reset_tb.sv] $rtl]]
-if {![regexp -line {^reset_tb: unknown_outputs (\d+)$} $output -> unknown]} {
-    error "reset_tb printed no summary"
+# Synthesise the controller onto kit cells
+# The reset test also runs on the kit cells' Verilog models, whose flops pass unknowns as
+# the silicon's would. abc hangs where TMPDIR is long and TERM is unset.
+set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
+set liberty [file join $kit lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set netlist [file join $folder ellwake_ctrl_cells.v]
+set temporary [file join /tmp ellwake_logic_[pid]]
+file mkdir $temporary
+set term [expr {[info exists ::env(TERM)] && $::env(TERM) ne "" ? $::env(TERM) : "dumb"}]
+puts "synthesising ellwake_ctrl onto kit cells"
+set script "read_slang $rtl; synth -top ellwake_ctrl; dfflibmap -liberty $liberty; abc -liberty $liberty; opt_clean; write_verilog -noattr $netlist"
+set status [catch {
+    exec env TMPDIR=$temporary TERM=$term yosys -q -l [file join $folder yosys.log] -p $script 2>@1
+} message]
+file delete -force $temporary
+if {$status} {
+    error "yosys failed on ellwake_ctrl: $message"
+}
+set cellModels [list [file join $kit verilog sg13g2_stdcell.v] [file join $kit verilog sg13g2_udp.v]]
+
+# Reset test from an unknown start, on the RTL and on the kit cells
+set unknown 0
+foreach name {reset_tb reset_cells_tb} sources [list $rtl [list $netlist {*}$cellModels]] {
+    set output [simulate $name [list [file join $benchFolder reset_tb.sv] {*}$sources]]
+    if {![regexp -line {^reset_tb: unknown_outputs (\d+)$} $output -> count]} {
+        error "$name printed no summary"
+    }
+    incr unknown $count
 }
 
 figure failures $failures %d

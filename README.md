@@ -72,7 +72,7 @@ which moves ready by one reference period.
 
 | Bench | Contents | Figures |
 |---|---|---|
-| logic | `benches/logic/ctrl_tb.sv`, a self-checking testbench around the filter model in Icarus (ready against the count of reference edges and against the model's duty cycle, en toggled mid-count, pd over en), and `benches/logic/reset_tb.sv`, a reset test from an unknown start | failures, unknown_outputs |
+| logic | `benches/logic/ctrl_tb.sv`, a self-checking testbench around the filter model in Icarus (ready against the count of reference edges and against the model's duty cycle, en toggled mid-count, pd over en), and `benches/logic/reset_tb.sv`, a reset test from an unknown start on the RTL and on the controller synthesised onto the kit cells' Verilog models | failures, unknown_outputs |
 | flow | the kit's stock OpenROAD flow for ihp-sg13g2 at slow and fast with a 5% derate, set up in `benches/flow/` | slack_ns, violations |
 
 You run either with `signoff sim signoff/ellwakefilter.toml logic` (or `flow`). The flow run of
