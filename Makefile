@@ -4,7 +4,7 @@ CONFIG := signoff/ellwakefilter.toml
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF ?= signoff
 
-.PHONY: all build filter test check signoff crossings lock cases core layout picture clean
+.PHONY: all build filter test check signoff crossings lock cases core layout picture model-corners clean
 
 # Run the whole filter at the typical corner
 all: filter
@@ -68,6 +68,19 @@ signoff:
 # Run the blocks' shortest benches at the crossings, one simulation at a time
 crossings:
 	$(SIGNOFF) run crossings/crossings.toml -j 1
+
+# Model corner at each corner, outside CI
+# Each THD run leaves the corner's header and netlist in its run folder, and the model's step fit
+# reads them from there. signoff sim's exit status is not used, because it fails on a missed row.
+THD_RUNS := build/signoff/ellwakefilter.sim.thd/spec/thd
+
+model-corners: build
+	@for corner in typical slow fast; do \
+		echo "make: THD bench and model corner at $$corner"; \
+		$(SIGNOFF) sim $(CONFIG) thd --corner $$corner > build/thd.$$corner.log 2>&1; \
+		grep -h '^thd_dbc' $(THD_RUNS)/$$corner/command.log || { echo "make: the THD bench failed at $$corner, see build/thd.$$corner.log"; exit 1; }; \
+		tclsh benches/modelfit.tcl $(THD_RUNS)/$$corner || exit 1; \
+	done
 
 # Copy the locked limits beside the configuration
 lock:

@@ -1,0 +1,76 @@
+# Real-number model
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model model.tcl]
+set scratch [file join $root build tests model]
+file mkdir $scratch
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Amplitude of one tone over the last whole periods of a uniform record, by a single-bin DFT
+proc tone_amplitude {times values frequency periods} {
+    set step [expr {[lindex $times 1] - [lindex $times 0]}]
+    set count [expr {int(round($periods / $frequency / $step))}]
+    if {$count > [llength $times] || $count < 16 * $periods} {
+        error "tone amplitude: the record holds too few samples for $periods periods"
+    }
+    set cosines 0.0
+    set sines 0.0
+    foreach t [lrange $times end-[expr {$count - 1}] end] v [lrange $values end-[expr {$count - 1}] end] {
+        set phase [expr {2 * acos(-1) * $frequency * $t}]
+        set cosines [expr {$cosines + $v * cos($phase)}]
+        set sines [expr {$sines + $v * sin($phase)}]
+    }
+    return [expr {2 * hypot($cosines, $sines) / $count}]
+}
+
+# Clock mixing
+# The input branch conducts (1/R) s(t), where the switching function s(t) is 1 while phi is high.
+# A tone at fclk + delta meets the first harmonic of s(t), 2 sin(pi d)/pi, and leaves a base-band
+# tone at delta of sin(pi d)/(pi d) times the level of an in-band tone at delta. This expected level
+# is derived here from the branch's switching function; it is not a figure read from a paper.
+# Each run takes a few seconds: the tone starts 10 us after enable, once the master has locked,
+# and its last two of three 20 us periods are read on means over each reference period.
+set delta 50e3
+set settings [dict create input tone code 16 enable 0.5e-6 start 10.5e-6 stop 70.5e-6 offset 0.0 \
+    amplitude 0.1 input_step 0.125e-9 interval 250e-9]
+
+test model-mixing-1 {a tone at fclk + delta reaches the base band at sin(pi d)/(pi d) of an in-band tone} -body {
+    puts "model: in-band tone at [expr {$delta / 1e3}] kHz"
+    set inBand [::model::run [file join $scratch band] {} [dict merge $settings [dict create frequency $delta]]]
+    puts "model: tone at 32 MHz + [expr {$delta / 1e3}] kHz"
+    set mixed [::model::run [file join $scratch mixed] {} [dict merge $settings [dict create frequency [expr {32e6 + $delta}]]]]
+
+    set levels {}
+    foreach record [list $inBand $mixed] {
+        lappend levels [tone_amplitude [::record::column $record time] [::record::column $record vout] $delta 2]
+    }
+    set duties [::record::column $mixed duty]
+    set d [expr {[tcl::mathop::+ {*}[lrange $duties end-239 end]] / 240.0}]
+    set expected [expr {sin(acos(-1) * $d) / (acos(-1) * $d)}]
+    set ratio [expr {[lindex $levels 1] / [lindex $levels 0]}]
+    puts [format "model: duty cycle %.4f, base-band level %.4f of the in-band tone, switching function gives %.4f" \
+        $d $ratio $expected]
+    list [near [lindex $levels 0] 0.1 0.02] [near $ratio $expected 0.05]
+} -result {1 1}
+
+# Parameter file
+test model-params-1 {an unknown parameter stops the model} -body {
+    ::model::run [file join $scratch unknown] {r_unknown 1} [dict create stop 1e-6]
+} -returnCodes error -match glob -result {*unknown parameter r_unknown*}
+
+test model-params-2 {a duty table that does not rise stops the model} -body {
+    ::model::run [file join $scratch falling] {duty_points 2 duty_ctrl_0 0.2 duty_value_0 0.3 duty_ctrl_1 -0.2 duty_value_1 0.7} \
+        [dict create stop 1e-6]
+} -returnCodes error -match glob -result {*duty_ctrl does not rise*}
+
+test model-params-3 {a garbled value fails before the model runs} -body {
+    ::model::write_params [file join $scratch garbled.params] {r_in 80k}
+} -returnCodes error -match glob -result {*not a number}
+
+cleanupTests
