@@ -988,3 +988,25 @@ the lowest and highest duty cycle with edges at 0.188 and 0.937, 0.279 and 0.901
 0.993 at typical, slow and fast, where gear read 0.288 and 0.907 at slow and 0.153 and 0.984 at
 fast (``signoff sim``, 2026-12-23). At the five crossings it reads 0.182 to 0.216 and 0.916 to
 0.964.
+
+Opamp GBW read past the one-pole slope
+--------------------------------------
+The first block fit took each opamp's GBW where its open-loop gain crossed 1. The Miller
+feedforward through Cc and Rz flattens the gain near 0.7 above 30 MHz, so the crossing read 29.4 MHz
+for integrator 1 at typical and 235 MHz for the master, whose output carries no load capacitor,
+against 21 MHz on the one-pole slope (gain times frequency is 21.1 MHz from 1 kHz to 10 MHz). The
+fit now takes ten times the frequency where the gain falls through 10. The same first fit swept the
+closed-loop DC transfer out to 0.8 V of differential output, where the opamp clips, and the odd
+polynomial then read a k3 of -23 /V2 and a THD of -51 dBc. The sweep now stops near 0.6 V.
+
+Model Q below the transistors
+-----------------------------
+With the block parameters of each corner the model locks d within 1% of the transistors (0.5563,
+0.6667 and 0.4601 against 0.556, 0.661 and 0.459), and at slow its fitted f0 equals theirs
+(246.85 kHz against 246.8 kHz from their corner and Q). Its Q is 0.010 to 0.017 lower (0.703, 0.711
+and 0.697 against 0.720, 0.727 and 0.712), and so its corner reads 0.7% to 2.1% low. These were
+tried on the fast corner's parameters and are not the cause: four times the substeps moved Q by
+0.0004, and opamp gains fitted to Re(1/A) at 250 kHz, which the non-dominant poles lower by 16%,
+moved it by 0.0002. A one-pole opamp of lower GBW raises Q but lowers f0 with it (22 MHz gave f0
+249.8 kHz and Q 0.704 at fast, against 253.1 kHz and 0.697), so the transistors carry a phase lag
+that the one-pole opamps at the fitted GBW do not have. Its source is not found.

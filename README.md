@@ -112,6 +112,78 @@ against a budget of 48,000 um2. It passes the kit's DRC and matches its schemati
 
 ![drawn core](doc/core.png)
 
+## Model
+
+`model/ellwake_model.sv` is a real-number SystemVerilog model of the whole filter, run in Icarus
+(`iverilog -g2012`). It steps with the 32 MHz clock. At each rising clk edge the duty-cycle
+generator's d is taken from vctrl, and phi is high for d of the period. Each phase is propagated by
+the trapezoidal rule in at least eight substeps, with the opamp characteristics linearised at the
+start of each substep, so the opamps' settling within a phase, duty-cycle averaging and clock
+mixing appear. All voltages are differential and every branch value is one side's.
+
+While phi is high, each branch resistor (with its switch M1) feeds its opamp's virtual ground, and
+while phib is high it feeds nothing. Rb, C1, C2 and the virtual-ground capacitance act in both
+phases. Each opamp (two integrators and the master) is one pole with a DC gain, a GBW and an odd
+output characteristic, a ve = vo (1 + k3 vo^2 + k5 vo^4). The master is its charge balance: the
+R-MOSFET branch Rm while phi is high, and Csc, sampled on the crossed drive while clk_ref is high,
+shares its charge with the master's virtual ground when clk_ref falls. vctrl is the master output
+through the smoothing pole, and d comes from the generator's table of d against vctrl. In
+power-down and standby (run = en and not pd, low) the master is reset, d holds its value at vctrl =
+0, and vout is 0.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 32 MHz switch clock |
+| clk_ref | input | 4 MHz reference clock |
+| pd, en | input | power-down and enable, as the pins |
+| trim[4:0] | input | Csc trim code |
+| vin | input, real | differential input (V) |
+| vout | output, real | differential output (V) |
+| duty | output, real | duty cycle of the last 32 MHz period |
+
+The parameters are read at time 0 from the file given by `+params=FILE`, one "name value" line
+each in SI units. An unknown name or an impossible value stops the model. Without the file the
+model uses the design's values from the netlists' sizes with ideal-ish opamps (80 dB, 25 MHz), so a
+bench that runs no ngspice still works.
+
+| Parameters | Meaning | Block simulation (`benches/blocks.tcl`) |
+|---|---|---|
+| r_in, r_q, r_fb, r_2, r_m | branch resistances with M1, one side | extracted core, on-phase, AC at 1 kHz |
+| r_b1, r_b2 | virtual-ground bias resistors | extracted core, off-phase, AC at 1 kHz |
+| c_1, c_2 | integrating capacitors with wiring | extracted core, off-phase, AC at 1 MHz |
+| c_vg1, c_vg2, c_vgm | virtual ground to ground, core and opamp input | extracted core and opamp decks, 1 MHz |
+| csc_0 to csc_31 | Csc at each code | extracted core, dump phase against sample phase, 1 MHz |
+| c_i, tau_smooth | master integrating capacitor and vctrl smoothing | ellwake_master, AC |
+| integrator1_*, integrator2_*, master_* | gain, gbw, k3, k5 of each opamp | opamp with CMFB and bias under its filter load: AC and a closed-loop DC sweep |
+| duty_points, duty_ctrl_N, duty_value_N | d against vctrl | ellwake_dutygen behind the clock entry, 13 vctrl levels of 8 periods |
+| v_drive, r_source | master drive (0.2 V, design value) and bench source resistance | set by the bench |
+
+Each opamp's GBW is ten times the frequency where its open-loop gain falls through 10, because the
+Miller feedforward flattens the response near unity gain (the crossing of 1 read 29 MHz where the
+one-pole slope gives 21 MHz at typical). Every fit is a procedure in `measure/blockfit.tcl`, and
+the block simulations run at the corner that signoff sets, through its header and netlist, in about
+one minute of CPU.
+
+The thd bench (`benches/thd.tcl`) runs the model at its corner with a 0.6 Vpp differential 10 kHz
+tone through 500 ohm a side at trim code 16 and takes the THD over the last two of three periods.
+The model has no voltage coefficient in its rppd branches and no switch nonlinearity, so its THD is
+that of the fitted opamp characteristics alone.
+`benches/modelfit.tcl` gives the model's corner from the step of the filter bench, and
+`make model-corners` runs both at each corner, outside CI. The model reads the transistors'
+locked duty cycle within 1% at every corner, but its Q is 0.010 to 0.017 below theirs, so its
+corner reads 0.7% to 2.1% low (design notes, Model Q below the transistors).
+
+The figures below come from `make model-corners` (2026-12-24) on the drawn core's extraction, and
+the transistors' corners that they are held against are those of the Results table.
+
+| Figure (model, code 16) | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| THD, 0.6 Vpp differential 10 kHz (dBc) | -108.4 | -122.5 | -105.9 | -60 at slow, stretch -70 |
+| Corner, fitted step (kHz) | 248.75 | 248.23 | 249.43 | |
+| Against the transistors' corner (%) | -1.45 | -2.08 | -0.67 | 3 |
+| Pole Q | 0.703 | 0.711 | 0.697 | |
+| Locked duty cycle | 0.5563 | 0.6667 | 0.4601 | |
+
 ## Running it
 
 You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, tclsh with tcllib, make,
@@ -131,6 +203,7 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 | `make picture` | writes `doc/core.png` from the drawn core |
 | `make cases` | writes the synthetic test records in `tests/cases/` again |
 | `make lock` | copies the locked limits from the shared lock folder beside the configuration |
+| `make model-corners` | the thd bench and the model's fitted corner at each corner (about 7 min of CPU), outside CI |
 
 ## Layout of the project
 
@@ -142,4 +215,5 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 | `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
 | `signoff/` | the filter's and the core's sign-off configurations, the locked limits and the pending list |
 | `layout/` | the KLayout scripts that draw the core and its picture, and `reduce.tcl`, which reduces the core's extraction |
+| `model/` | the real-number model and its Tcl driver (`model.tcl`) |
 | `doc/` | design review and design notes |
