@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model model.tcl]
+source [file join $root measure stepfit.tcl]
 set scratch [file join $root build tests model]
 file mkdir $scratch
 
@@ -57,6 +58,37 @@ test model-mixing-1 {a tone at fclk + delta reaches the base band at sin(pi d)/(
     puts [format "model: duty cycle %.4f, base-band level %.4f of the in-band tone, switching function gives %.4f" \
         $d $ratio $expected]
     list [near [lindex $levels 0] 0.1 0.02] [near $ratio $expected 0.05]
+} -result {1 1}
+
+# Known answer
+# With fast opamps and no bias resistors the master locks d = Rm Csc / Tref, the biquad's branches
+# average R/d, and the corner is Csc / (2 pi Tref C) with Q = RQ / R. C/Csc = 2.546 puts it at
+# 250 kHz with d = 0.503 and Q = 2/3. A 200 MHz GBW keeps the opamps' share within 1%.
+set ideal [dict create r_in 80e3 r_q 53.333e3 r_fb 80e3 r_2 80e3 r_m 80e3 r_b1 1e12 r_b2 1e12 \
+    c_1 4e-12 c_2 4e-12 c_vg1 0 c_vg2 0 c_vgm 0 csc_16 [expr {4e-12 / 2.546}] \
+    integrator1_gain 1e5 integrator1_gbw 200e6 integrator2_gain 1e5 integrator2_gbw 200e6 \
+    master_gain 1e5 master_gbw 200e6]
+
+test model-step-1 {fast opamps give the corner, Q and duty cycle of the ideal equations} -body {
+    set record [::model::run [file join $scratch ideal] $ideal [dict create input step start 8.5e-6 \
+        stop 14.55e-6 offset 1e-3 amplitude 0.2 interval 3.90625e-9]]
+    set times [::record::column $record time]
+    set fit [::stepfit::fit_periods $times [::record::column $record vout] 8.5e-6 0.2 6e-6 31.25e-9]
+    set duty [lindex [::record::column $record duty] [lsearch -bisect -real $times 8.5e-6]]
+    puts [format "model: f0 %.2f kHz, Q %.4f, gain %.4f, duty cycle %.4f" [expr {[dict get $fit f0] / 1e3}] \
+        [dict get $fit q] [dict get $fit gain] $duty]
+    list [near [dict get $fit f0] 250e3 0.01] [near [dict get $fit q] 0.6667 0.01] \
+        [near [dict get $fit gain] 1.0 0.005] [near $duty [expr {80e3 * 4e-12 / 2.546 / 250e-9}] 0.005]
+} -result {1 1 1 1}
+
+# Power-down and enable
+test model-enable-1 {the output holds 0 until enable and then follows a DC input} -body {
+    set record [::model::run [file join $scratch enable] {} [dict create input step enable 2e-6 \
+        start 30e-6 stop 12e-6 offset 0.1 amplitude 0.0 interval 250e-9]]
+    set times [::record::column $record time]
+    set values [::record::column $record vout]
+    set before [lrange $values 0 [expr {[lsearch -bisect -real $times 2e-6] - 1}]]
+    list [expr {[tcl::mathfunc::max {*}[lmap v $before {expr {abs($v)}}]] == 0.0}] [near [lindex $values end] 0.1 0.01]
 } -result {1 1}
 
 # Parameter file
