@@ -1009,4 +1009,12 @@ tried on the fast corner's parameters and are not the cause: four times the subs
 0.0004, and opamp gains fitted to Re(1/A) at 250 kHz, which the non-dominant poles lower by 16%,
 moved it by 0.0002. A one-pole opamp of lower GBW raises Q but lowers f0 with it (22 MHz gave f0
 249.8 kHz and Q 0.704 at fast, against 253.1 kHz and 0.697), so the transistors carry a phase lag
-that the one-pole opamps at the fitted GBW do not have. Its source is not found.
+that the one-pole opamps at the fitted GBW do not have.
+
+The opamp deck shows that lag at fast. Integrator 1's gain follows the one-pole fit within 0.5% from
+100 kHz to 6 MHz, but its phase falls behind by 2.3 degrees per MHz over that range (0.95 degrees at
+398 kHz, 3.6 at 1.58 MHz, 14 at 6.3 MHz), which is a delay of about 6.4 ns. A first-order all-pass
+of that delay on each integrator's input, tried in a copy of the model, raised Q from 0.697 to 0.703
+and moved the corner from 249.43 to 249.86 kHz, about 40% of the gap. A 10 ns all-pass lowered Q
+again (0.694), because an all-pass passes a switched current step inverted at first, which the
+opamp does not. The model keeps one-pole opamps, and the lag stays a listed difference.
