@@ -2,6 +2,9 @@
 # Whole-filter transient bench
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root benches ctrl.tcl]
+source [file join $root benches trimcode.tcl]
+source [file join $root benches modelfit.tcl]
 
 # Select the variant
 # wake: pd falls and en rises together, then a differential step is fitted.
@@ -41,8 +44,29 @@ if {$variant eq "ends"} {
 set stepAmplitude 0.2
 set settleWindow 2e-6
 
-# Trim code until the trim search exists
+# Trim code
+# The wake variant takes the code of the production search on the model at 1.2 V and 27 C. The
+# standby and ends variants keep the mid code, since they measure wake-up and the trim range.
 set code 16
+set channel [open $header r]
+set mismatch [regexp {_mismatch} [read $channel]]
+close $channel
+set modelFigure [expr {$variant eq "wake" && !$mismatch}]
+if {$variant eq "wake"} {
+    lassign [::trimcode::search $folder $header] code trimParameters
+}
+
+# Model corner at this corner and code
+# Mismatch samples have no model figure, because the model's parameters carry no mismatch.
+if {$modelFigure} {
+    set parameters {}
+    if {[signoff_env VDD] == 1.2 && [signoff_env TEMP] == 27} {
+        set parameters $trimParameters
+    }
+    set modelCorner [::modelfit::corner_khz $code $parameters]
+} elseif {$variant eq "wake"} {
+    puts "mismatch sample: no model corner, since the model's block parameters carry no mismatch"
+}
 
 # pd source
 if {$variant eq "standby"} {
@@ -63,7 +87,20 @@ if {$variant eq "standby"} {
 # damped integration). A charge tolerance of 0.1 pC keeps trap from cutting steps for the
 # femtofarad gate nodes of the clock path.
 set maxStep [expr {$variant eq "ends" ? "0.35n" : "0.5n"}]
-kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
+kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1 sg13g2_buf_1} [file join $folder kitcells.spice]
+
+# Controller
+# The trim-ends variant leaves the controller out: ready drives nothing in the filter, and the
+# variant's two runs are the longest of the sign-off.
+set controller "* no controller in the $variant variant"
+set readyVector ""
+if {$variant ne "ends"} {
+    set controller "* controller on the top's gated reference and run, ready loaded by a pin
+[ctrl_cosim $folder $vdd]
+Xctrl xdut.refg xdut.run ready vdd vss ellwake_ctrl
+Cready ready 0 5f"
+    set readyVector " v(ready)"
+}
 set deck [file join $folder filter.sp]
 set text "* ellwakefilter $variant bench at [signoff_env CORNER]
 .include $header
@@ -126,6 +163,8 @@ Cloadn outn 0 2p
 
 Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd vss ellwakefilter
 
+$controller
+
 .options method=trap xmu=0.45 reltol=1e-3 itl4=100 chgtol=1e-13
 .control
 set num_threads=1
@@ -134,9 +173,9 @@ set wr_vecnames
 option numdgt=7
 * Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
 optran 0 0 0 1n 10u 5u
-save v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)
+save v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)$readyVector
 tran $maxStep $tStop 0 $maxStep
-wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)
+wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)$readyVector
 .endc
 .end"
 
@@ -149,7 +188,7 @@ set seconds [run_ngspice $deck [file join $folder filter.log]]
 puts "reading the record"
 set record [::record::read [file join $folder filter.txt]]
 set columns [dict get $record columns]
-lassign $columns times outp outn phi supply reference tail1 tail2 tail3 cscp cscn vmp vmn vgmp vgmn phi1r phi2r
+lassign $columns times outp outn phi supply reference tail1 tail2 tail3 cscp cscn vmp vmn vgmp vgmn phi1r phi2r ready
 ::record::require_span $times 0 [expr {$tStop - 1e-9}] "filter record"
 set cm [lmap p $outp n $outn {expr {0.5 * ($p + $n)}}]
 set diff [lmap p $outp n $outn {expr {$p - $n}}]
@@ -184,6 +223,17 @@ set wakeCm [::wakeup::settle_time $cmSamples $cmSettled 0.010 $tEnable abs]
 set wake [::wakeup::worst $wakeDuty $wakeCm]
 puts [format "wake-up: duty cycle %.2f us, common mode %.2f us" [expr {$wakeDuty * 1e6}] [expr {$wakeCm * 1e6}]]
 figure wake_us [expr {$wake * 1e6}]
+
+# Controller's ready against wake-up
+if {$variant ne "ends"} {
+    # ready is taken high from its first time at half the supply after enable, so a ready that is
+    # already high at enable reads a negative margin.
+    lassign [::record::level_rise $times $ready [expr {$vdd / 2}] $tEnable] readyRise readyFalls
+    puts [format "ready rises %.3f us after enable and falls %d times after" [expr {($readyRise - $tEnable) * 1e6}] $readyFalls]
+    figure ready_us [expr {($readyRise - $tEnable) * 1e6}]
+    figure ready_margin_us [expr {($readyRise - $tEnable - $wake) * 1e6}]
+    figure ready_falls $readyFalls
+}
 if {$variant eq "standby"} {
     exit 0
 }
@@ -235,4 +285,9 @@ puts [format "step fit: f0 %.2f kHz, gain %.4f, rms residual %.2f mV" \
 figure f3db_khz [expr {[dict get $fit f3db] / 1e3}]
 figure q [dict get $fit q]
 figure dc_gain [dict get $fit gain]
+if {$modelFigure} {
+    set transistorCorner [expr {[dict get $fit f3db] / 1e3}]
+    puts [format "model corner %.2f kHz against %.2f kHz on the transistors at code %d" $modelCorner $transistorCorner $code]
+    figure model_error_pct [expr {100 * abs($modelCorner - $transistorCorner) / $transistorCorner}]
+}
 puts [format "trim code %d, transistor netlist %s, ngspice %.0f s, %.0f s of CPU" $code [file tail $netlist] $seconds $::cpuSeconds]

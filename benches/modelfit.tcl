@@ -9,15 +9,17 @@ namespace eval ::modelfit {}
 # Fitted corner of the model in kHz at the corner that signoff set, with the block parameters of
 # that corner and the step of the filter bench: 1 mV of differential input from the start, a 0.2 V
 # differential step with a 5 ns edge 8 us after enable, 500 ohm a side, fitted over 6 us on
-# whole-period means.
-proc ::modelfit::corner_khz {code} {
+# whole-period means. Block parameters already simulated at that corner can be passed in.
+proc ::modelfit::corner_khz {code {parameters {}}} {
     set folder [file join [signoff_env DIR] modelfit]
     set enable 0.5e-6
     set step [expr {$enable + 8e-6}]
     set window 6e-6
     set clockPeriod 31.25e-9
 
-    set parameters [::blocks::parameters]
+    if {[dict size $parameters] == 0} {
+        set parameters [::blocks::parameters]
+    }
     dict set parameters r_source 500
     set record [::model::run $folder $parameters [dict create input step code $code enable $enable \
         start $step stop [expr {$step + $window + 50e-9}] offset 1e-3 amplitude 0.2 edge 5e-9 \

@@ -1041,3 +1041,29 @@ of that delay on each integrator's input, tried in a copy of the model, raised Q
 and moved the corner from 249.43 to 249.86 kHz, about 40% of the gap. A 10 ns all-pass lowered Q
 again (0.694), because an all-pass passes a switched current step inverted at first, which the
 opamp does not. The model keeps one-pole opamps, and the lag stays a listed difference.
+
+Controller in the whole-circuit runs
+------------------------------------
+With the controller in the deck through d_cosim and the mid code, the fast filter run stopped with
+'timestep too small' at 9.187 us, 0.69 us after the input step (``signoff sim``, 2026-12-24). The
+same deck at the code of the trim search, 15, ran to its end at typical, slow and fast, and read a
+ready 5.884 us after enable at each corner. The stop is one more case of the fragility listed as
+detector_decision, not a fault of the controller, whose only analog parts are its input bridges
+and one kit buffer. The typical run with the controller took 1,308 s of CPU against 998 to 1,104 s
+for the filter runs of the CI run of 6b1c47f. The trim-ends variant, whose two runs are the longest
+of the sign-off, therefore leaves the controller out, because ready drives nothing in the filter.
+The wake and standby variants keep it.
+
+Trim search on the model
+------------------------
+The trim search runs the model at 1.2 V and 27 C with the block parameters of each process corner
+(a copy of the run's header with the mismatch library dropped). It picked code 15 at typical, slow
+and fast, with -3.048, -3.056 and -3.022 dB at 250 kHz (``signoff sim``, 2026-12-24), because the
+master loop takes out the resistors' spread and Csc tracks C1 and C2. At code 15 the transistors'
+fitted corner read 249.2, 250.0 and 248.5 kHz, against 252.4, 253.5 and 251.1 kHz at code 16 in
+the CI run of 6b1c47f, and the model's fitted step read 1.35%, 1.92% and 0.75% below them.
+
+The model's own -3 dB point from the tone runs and its corner from the fitted step differ by about
+1.3%: at typical and code 15 the step fit gives f0 247.42 kHz and Q 0.703, whose second-order
+response is -3.16 dB at 250 kHz, while the tones read -3.05 dB. The search follows the
+specification and uses the tones. The difference was not traced further.

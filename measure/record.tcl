@@ -84,6 +84,39 @@ proc ::record::require_span {times start end what} {
     }
 }
 
+# Logic level of a waveform from a start time on: the first time it is at or above the threshold,
+# interpolated, and the number of times it falls back below. Returns {time falls}.
+proc ::record::level_rise {times values threshold start} {
+    require_span $times $start $start "level rise"
+    set rise ""
+    set falls 0
+    set count [llength $times]
+    for {set index 1} {$index < $count} {incr index} {
+        set t1 [lindex $times $index]
+        if {$t1 < $start} {
+            continue
+        }
+        set t0 [lindex $times [expr {$index - 1}]]
+        set v0 [lindex $values [expr {$index - 1}]]
+        set v1 [lindex $values $index]
+        if {$rise eq ""} {
+            set a [expr {max($t0, $start)}]
+            set va [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+            if {$va >= $threshold} {
+                set rise $a
+            } elseif {$v1 >= $threshold} {
+                set rise [expr {$a + ($t1 - $a) * ($threshold - $va) / ($v1 - $va)}]
+            }
+        } elseif {$v0 >= $threshold && $v1 < $threshold} {
+            incr falls
+        }
+    }
+    if {$rise eq ""} {
+        error "level rise: the waveform never reaches $threshold after $start s"
+    }
+    return [list $rise $falls]
+}
+
 # Mean of the samples between two times, weighted by time.
 proc ::record::mean {times values start end} {
     require_span $times $start $end "mean"

@@ -228,6 +228,30 @@ test record-4 {a falling time fails} -body {
     load_case falling_time.txt
 } -returnCodes error -match glob -result {*time does not increase at 1e-9}
 
+# Logic level rise
+test record-5 {a clean rise is placed by interpolation and has no fall} -body {
+    lassign [::record::level_rise {0 1e-6 2e-6 3e-6 4e-6} {0 0 0.2 1.2 1.2} 0.6 0.5e-6] rise falls
+    list [format %.4g $rise] $falls
+} -result {2.4e-06 0}
+
+test record-6 {a level high at the start reads the start, and each later fall is counted} -body {
+    lassign [::record::level_rise {0 1e-6 2e-6 3e-6 4e-6 5e-6} {1.2 1.2 0 1.2 0 1.2} 0.6 0.5e-6] rise falls
+    list [format %.4g $rise] $falls
+} -result {5e-07 2}
+
+test record-7 {a rise before the start is not taken} -body {
+    lassign [::record::level_rise {0 1e-6 2e-6 3e-6 4e-6} {0 1.2 0 0 1.2} 0.6 1.5e-6] rise falls
+    list [format %.4g $rise] $falls
+} -result {3.5e-06 0}
+
+test record-8 {a level that never rises fails} -body {
+    ::record::level_rise {0 1e-6 2e-6} {0 0.1 0.2} 0.6 0
+} -returnCodes error -match glob -result {level rise: the waveform never reaches 0.6*}
+
+test record-9 {a start outside the record fails} -body {
+    ::record::level_rise {0 1e-6 2e-6} {0 1.2 1.2} 0.6 3e-6
+} -returnCodes error -match glob -result {level rise: record spans*}
+
 test duty-boundary {a sample on a rounded window boundary does not stall the windows} -body {
     # (1.25e-6 - 1e-6) / 250e-9 rounds just below 1, while 1e-6 + 250e-9 equals 1.25e-6
     set result [::duty::per_window {0 1.25e-6 1.5e-6} {1.0 1.0 1.0} 0.5 1e-6 1.5e-6 250e-9]

@@ -31,10 +31,10 @@ proc tone_amplitude {times values frequency periods} {
 }
 
 # Clock mixing
-# The input branch conducts (1/R) s(t), where the switching function s(t) is 1 while phi is high.
-# A tone at fclk + delta meets the first harmonic of s(t), 2 sin(pi d)/pi, and leaves a base-band
-# tone at delta of sin(pi d)/(pi d) times the level of an in-band tone at delta. This expected level
-# is derived here from the branch's switching function; it is not a figure read from a paper.
+# Section IV of "Design of Low-Voltage Highly Linear Switched-R-MOSFET-C Filters" (Kurahashi et
+# al., IEEE JSSC 2007) puts the branch's mixing ahead of a time-invariant filter (its equation 8),
+# so a tone at fclk + delta reaches the base band at sinc(d) = sin(pi d)/(pi d) times the level of
+# an in-band tone at delta, at the model's own locked d.
 # Each run takes a few seconds: the tone starts 10 us after enable, once the master has locked,
 # and its last two of three 20 us periods are read on means over each reference period.
 set delta 50e3

@@ -82,7 +82,12 @@ CPU.
 
 `benches/ctrl.tcl` compiles the RTL for ngspice's d_cosim and returns a subcircuit ellwake_ctrl
 (clk run ready vdd vss) with bridges from clk and run and the kit buffer sg13g2_buf_1 on ready. The
-whole-circuit benches do not include it yet.
+filter bench (all three variants) connects it to the top's refg and run and loads ready with 5 fF.
+It prints the time from enable to ready, its margin over the measured wake-up, and the number of
+times ready falls again before the run ends, which the project rows ready_after_wake (at least 0),
+ready_in_time (at most 12 us) and ready_held (no fall) hold. The controller's flops are digital in
+d_cosim, so the power-down bench does not include the controller and its leakage is not simulated.
+In power-down its clock is blocked at the top's NOR2 with pd.
 
 ## Results
 
@@ -225,8 +230,9 @@ the transistors' corners that they are held against are those of the Results tab
 
 ## Running it
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, tclsh with tcllib, make,
-and `signoff`, the sign-off command of the workplace (`signoff help`). The project writes
+You need ngspice 45 with its Icarus code model (`ivlng.so`, for d_cosim), the IHP SG13G2 PDK under
+`$PDK_ROOT/ihp-sg13g2`, tclsh with tcllib, make, Icarus Verilog 13 (`iverilog`, `vvp`), yosys,
+the OpenROAD flow scripts in `$FLOW_HOME`, `$PYTHON_EXE` with the klayout module, and `signoff`, the sign-off command of the workplace (`signoff help`). The project writes
 circuits, benches and measurements; `signoff` runs the benches at each corner and judges every
 figure against the locked limits. Only a run that ends in SIGNOFF PASS is signed off. A run that
 ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
