@@ -4,7 +4,7 @@ CONFIG := signoff/ellwakefilter.toml
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF ?= signoff
 
-.PHONY: all build filter test check signoff crossings lock cases core layout picture model-corners clean
+.PHONY: all build filter test check signoff crossings lock cases core layout picture plots model-corners clean
 
 # Run the whole filter at the typical corner
 all: filter
@@ -68,6 +68,18 @@ signoff:
 # Run the blocks' shortest benches at the crossings, one simulation at a time
 crossings:
 	$(SIGNOFF) run crossings/crossings.toml -j 1
+
+# Datasheet plots and row table from the filter runs of the last signoff run
+SPEC_RUNS := build/signoff/ellwakefilter/spec
+FILTER_RUNS := $(SPEC_RUNS)/filter
+RUN_NAME ?= the last signoff run
+
+plots:
+	tclsh plot/rows.tcl doc/rows.rst $(SPEC_RUNS)/values.csv "$(RUN_NAME)"
+	tclsh plot/step.tcl doc/step.png $(FILTER_RUNS) typical slow fast
+	tclsh plot/response.tcl doc/response.png $(FILTER_RUNS)/typical
+	tclsh plot/wakeup.tcl doc/wakeup.png $(FILTER_RUNS)/fast
+	tclsh plot/trim.tcl doc/trim.png $(FILTER_RUNS)/typical
 
 # Model corner at each corner, outside CI
 # Each THD run leaves the corner's header and netlist in its run folder, and the model's step fit

@@ -9,7 +9,7 @@ module ellwake_ctrl (
 );
 
     // Wake-up count in reference periods
-    // 24 periods of 4 MHz are 6 us. The slowest whole-circuit wake-up measured is 4.0 us at slow,
+    // 24 periods of 4 MHz are 6 us. The slowest whole-circuit wake-up measured is 4.0 us at fast,
     // against 12 us allowed, so ready keeps 2 us of margin and is high before the filter bench's
     // input step 8 us after enable.
     localparam int unsigned WAKE_PERIODS = 24;

@@ -470,6 +470,16 @@ trim_ends runs finished. The standby run ended 5 us after enable failed its own 
 or timing change moves the stops and only a full set of runs shows whether a set finishes. The
 cost of a whole-circuit run stays listed (filter_cpu) after these attempts.
 
+In the clean-clone CI run of commit e3647c2 (``.ci/run``, empty HOME, 8 cores, 2026-12-24), with
+the trim search and the model in each wake run and the controller in the wake and standby runs, the
+whole of CI took 4,256 s (71 min) and 24,958 s of CPU (416 min, read by ``/usr/bin/time -v``), and
+ended SIGNOFF PASS for the core and SIGNOFF OPEN for the filter. Its longest bench was trim_ends at
+fast, 2,253 s of CPU in ngspice for 26.5 us (2,217 s at slow), which has no controller. The eleven
+filter runs took 1,371 to 1,740 s of CPU in ngspice each (fast the most), and wake_standby 892 s.
+Each wake run spent a further 58 to 71 s on the block simulations and the trim search at 1.2 V and
+27 C, and at slow and fast 56 to 63 s more on the block simulations of the model's corner. A
+machine of two cores would need about 210 min.
+
 Trim ends in the filter run
 ---------------------------
 The trim ends were moved into the filter bench's transient at slow and fast, after the step fit.
@@ -1050,7 +1060,14 @@ same deck at the code of the trim search, 15, ran to its end at typical, slow an
 ready 5.884 us after enable at each corner. The stop is one more case of the fragility listed as
 detector_decision, not a fault of the controller, whose only analog parts are its input bridges
 and one kit buffer. The typical run with the controller took 1,308 s of CPU against 998 to 1,104 s
-for the filter runs of the CI run of 6b1c47f. The trim-ends variant, whose two runs are the longest
+for the filter runs of the CI run of 6b1c47f. Copies of the typical deck cut at 2.5 us and run
+outside the benches, two at a time (2026-12-24), traced the cost to ngspice's event-driven code models: with the
+controller the transient took 220 s for 10,955 time points (1,682 rejected), without it 139 s for
+7,358 (521 rejected), and one adc_bridge alone on a static node (vdd), with no d_cosim, cost the
+same as the whole controller (10,954 points, 208 s). The extra points fall at the 32 MHz clock
+edges, not at the reference edges that the controller counts, and a 1 ns bridge delay in place of
+1 ps changed nothing. The synthesised controller as kit cells (22 cells, six flops) would avoid the
+event-driven models at the price of its own devices, and was not tried. The trim-ends variant, whose two runs are the longest
 of the sign-off, therefore leaves the controller out, because ready drives nothing in the filter.
 The wake and standby variants keep it.
 

@@ -67,15 +67,17 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - Blocks
      - Each clock pin meets a NOR2 with pd first, pd disables the bias start-up, and the
        controller's clock will be blocked by pd at its input.
-     - Row idd_powerdown with both clocks running at 0.5 ns edges. The controller is not built yet.
+     - Row idd_powerdown with both clocks running at 0.5 ns edges. The controller is digital in
+       d_cosim, so its leakage is not simulated; its clock is the top's gated reference, which pd
+       blocks.
    * - R8
      - The first error budget summed to 6.5%, a plain binary search errs by up to a whole step,
        and a model that steps a phase at once misses the opamps' settling.
      - Margin
      - The search compares its final code with the neighbour, the model substeps each phase,
        and the budget is 0.6% + 1.5% + 1.0% + 3%.
-     - Rows model_corner, corner and corner_mismatch, and the tcltest cases trim-1 to trim-6
-       of the search on a synthetic filter. The model is not built yet.
+     - Rows model_corner, corner and corner_mismatch, and the tcltest cases of the search on a
+       synthetic filter. The filter bench runs the search on the model before each wake run.
    * - R9
      - Integrating the held-phase noise over the mapped band reads Rb low by the square root of
        d (57 uV against 81 uV at d = 0.5).
@@ -86,9 +88,9 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - A trim search on the slow-corner model (1.08 V, -20 C) picks a code that hides the drift
        from 1.2 V, 27 C, so a part that reads 232 kHz in production passes.
      - Blocks
-     - The trim search is to use block parameters simulated at 1.2 V and 27 C for each process
-       corner, and keep the sign-off-corner parameters for model_corner and THD.
-     - Not built yet (the search's run on the model), listed.
+     - The trim search uses block parameters simulated at 1.2 V and 27 C for each process
+       corner, and the sign-off corner's own parameters serve model_corner and THD.
+     - Filter bench (trim search in ``benches/trimcode.tcl``), rows corner and model_corner.
    * - C2
      - Without pd in the opamp the second-stage gates float in power-down, and a pMOS device
        that drifts on sends about 16 uA from vdd through the branches to the input pins.
@@ -116,9 +118,11 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - A supply ramp with pd low and en high can leave the controller's flops with run high and a
        random trim code.
      - Blocks
-     - ellwake_ctrl is to reset every flop asynchronously from pd and from a power-on reset.
-       The present top has no trim register, and the trim pins drive the Csc switches directly.
-     - Not built yet (ellwake_ctrl), listed.
+     - Every flop of ellwake_ctrl resets asynchronously while run (en and not pd) is low. There
+       is no power-on reset, so the pins carry the rule that pd is high until the supply is valid.
+       The top has no trim register, and the trim pins drive the Csc switches directly.
+     - Row logic_reset (reset test from an unknown state on the RTL and on the synthesised
+       netlist), and the planted fault ready_one_short on row logic_bench.
    * - F1
      - One filter run cost about 20 min of CPU and CI took 93 min. Five of fourteen whole-circuit
        runs stopped with 'timestep too small' where the duty-cycle ramp reaches the detector's

@@ -23,40 +23,18 @@ period, and a 5-bit Csc array trims what is left.
  refg (gated clk_ref), run --> ellwake_ctrl --> ready
 ```
 
-## Pins
+## Pins and datasheet
 
-| Pin | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.08 V to 1.32 V |
-| inp, inn | input | differential input, common mode 0.4 V |
-| outp, outn | output | differential output, common mode 0.4 V, 2 pF load each |
-| vcm | input | 0.4 V common-mode reference; it feeds the master drive divider and three CMFB reference dividers and draws 10 to 12.5 uA in run (11.1 uA at typical, filter bench figure vcm_ua) and under 0.1 uA in power-down |
-| clk | input | 32 MHz switch clock, 50% duty |
-| clk_ref | input | 4 MHz reference clock |
-| pd | input | power-down, active high, overrides en |
-| en | input | enable, active high, asynchronous |
-| trim0 to trim4 | input | Csc trim code, binary, code 16 nominal |
-| ready | output | high once the corner has settled, 24 clk_ref periods (6 us) after en rises with pd low; low while pd is high or en is low |
-
-| Mode | pd | en | State |
-|---|---|---|---|
-| Power-down | 1 | x | bias, start-up and every switch of the biquad off, both clocks blocked at their first gate |
-| Standby | 0 | 0 | bias, opamps and CMFB on, phi held high and phib low, master reset, outputs at vcm |
-| Run | 0 | 1 | clocks running, master released, d locked |
-
-In power-down and standby phi1r is held high, so the Csc top plates sit on the master drive. A
-deselected trim cell is shorted plate to plate, so no node of the core floats in any mode.
-
-You must hold pd high until the supply is valid. The controller has no power-on reset, and its flops
-are cleared only while pd is high or en is low, so a supply ramp with pd low and en high can leave
-ready high before the corner has settled. The trim pins drive the Csc switches directly, so no
-stored trim code can be stale.
+The datasheet (`doc/datasheet.rst`) gives the pins, modes, trim, corner spread before and after
+trim, the main figures at each corner and the area. In power-down and standby phi1r is held high,
+so the Csc top plates sit on the master drive. A deselected trim cell is shorted plate to plate, so
+no node of the core floats in any mode.
 
 ## Controller
 
 ellwake_ctrl (`design/ellwake_ctrl.sv`, synthesisable SystemVerilog) counts rising edges of the
 gated reference clock while run is high and raises ready on the 24th, 5.75 to 6 us after run rises.
-The slowest whole-circuit wake-up in the results below is 4.0 us (slow), so ready comes well after
+The slowest whole-circuit wake-up in the datasheet is 4.0 us (fast), so ready comes well after
 the corner has settled and before the filter bench's input step 8 us after enable. run low clears
 the count and ready asynchronously, so en falling or pd rising at any time restarts the count.
 
@@ -82,7 +60,10 @@ CPU.
 
 `benches/ctrl.tcl` compiles the RTL for ngspice's d_cosim and returns a subcircuit ellwake_ctrl
 (clk run ready vdd vss) with bridges from clk and run and the kit buffer sg13g2_buf_1 on ready. The
-filter bench (all three variants) connects it to the top's refg and run and loads ready with 5 fF.
+filter bench's wake and standby variants connect it to the top's refg and run and load ready with
+5 fF. The trim-ends variant leaves it out, because ready drives nothing in the filter and ngspice's
+event-driven bridges add about half again to a run's time points (design notes, Controller in the
+whole-circuit runs).
 It prints the time from enable to ready, its margin over the measured wake-up, and the number of
 times ready falls again before the run ends, which the project rows ready_after_wake (at least 0),
 ready_in_time (at most 12 us) and ready_held (no fall) hold. The controller's flops are digital in
@@ -92,34 +73,27 @@ In power-down its clock is blocked at the top's NOR2 with pd.
 ## Results
 
 The whole-circuit benches simulate the schematic blocks in `design/` around the drawn core's
-extraction (`make build`), in ngspice 45, at trim code 16, because the trim search has no model to
-run on yet. Every figure below comes from the clean-clone CI run of commit 6b1c47f (`.ci/run`, empty HOME,
-8 cores, 2026-12-24, 57 min, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter). Typical is
-tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. `signoff/pending` lists what
-is not met or not built.
+extraction (`make build`), in ngspice 45. The datasheet gives the main figures. The figures below
+are the benches' further results, from the clean-clone CI run of commit e3647c2 (`.ci/run`, empty
+HOME, 8 cores, 2026-12-24). The wake runs use the code of the trim search (15 at each corner), and
+the standby and trim-ends runs code 16. `signoff/pending` lists what is not met or not built.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Corner, fitted step (kHz) | 252.4 | 253.5 | 251.1 | 235 to 265 | filter |
-| Pole Q | 0.720 | 0.727 | 0.712 | 0.665 to 0.750 | filter |
-| Wake-up from enable (us) | 2.25 | 4.0 | 3.75 | 12 | filter |
-| Active supply current (uA) | 649 | 429 | 984 | 1000 at typical | filter |
-| Least CMFB tail voltage (mV) | 571 | 407 | 741 | 100 | filter |
-| Output common mode (mV) | 397.1 | 400.8 | 393.8 | | filter |
-| Differential output offset with 1 mV in (mV) | 0.87 | 0.90 | 0.86 | 20, project row loop_sign | filter |
-| Locked duty cycle | 0.556 | 0.661 | 0.459 | | filter |
-| vcm pin load in run (uA) | 11.1 | 10.1 | 12.3 | | filter |
+| Corner in mismatch samples 1 to 8, code 15 (kHz) | 250.2, 247.6, 249.3, 248.6, 247.9, 247.7, 247.8, 248.4 | | | 235 to 265 | filter |
+| Wake-up in mismatch samples 1 to 8 (us) | 1.75, 2.5, 2.25, 3.5, 2.25, 2.25, 2.0, 2.25 | | | | filter |
 | Wake-up from standby's steady state, en alone (us) | 1.75 | | | 12 | wake_standby |
+| Margin of ready over the wake-up (us) | 3.88 | 2.13 | 1.88 | 0, project row ready_after_wake | filter |
+| Margin of ready over the wake-up from standby (us) | 4.13 | | | | wake_standby |
+| Differential output offset with 1 mV in (mV) | 0.87 | 0.89 | 0.86 | 20, project row loop_sign | filter |
+| Same, mismatch samples 1 to 8 (mV) | -3.9, -4.1, -1.4, 7.4, -2.3, -10.8, -2.8, 2.1 | | | | filter |
+| vcm pin load in run (uA) | 11.2 | 10.2 | 12.3 | | filter |
 | Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | 19.52, 15.80 | 18.29, 17.87 | 15 | trim_ends |
-| Corner in mismatch samples 1 to 8, code 16 (kHz) | 254.2, 251.8, 252.9, 252.0, 251.6, 251.5, 251.7, 252.8 | | | 235 to 265 | filter |
 | Duty cycle with a phi edge in every period, lowest and highest | 0.188, 0.937 | 0.279, 0.901 | 0.149, 0.993 | at most 0.30, at least 0.75 | dutygen |
-| Csc top plate residual 3 ns before the end of each reference phase, whole circuit (% of the step) | 1.482 | 0.567 | 0.346 | printed only | filter |
+| Csc top plate residual 3 ns before the end of each reference phase, whole circuit (% of the step) | 1.197 | 0.554 | 0.279 | printed only | filter |
 | Csc differential residual at the end of the sample and dump phases, core alone (%) | 0.038, 0.239 | 0.197, 0.211 | 0.014, 0.076 | 0.1, project row csc_settling | packet |
 | Phase margin, integrators and master, on, released and off cases (deg) | 75.5 to 96.9 | 74.3 to 96.0 | 73.9 to 94.6 | 55 | stability |
 | Phase margin, CMFB loops, same cases (deg) | 68.5 to 73.7 | 71.5 to 76.5 | 64.9 to 70.4 | 55 | stability |
-| Output noise, 1 kHz to 250 kHz (uVrms, .noise estimate) | 156.0 | | | 200 | noise |
-| Power-down current (uA) | 0.018 | 0.003 | 0.539 | 2 at fast | powerdown |
-| Bias current 5 us after pd falls (uA) | 6.66 | 4.42 | 9.78 | 2 minimum | startup |
 | Trim step, drawn core (% of Csc at code 16) | 1.10 to 1.27 | 1.11 to 1.27 | 1.09 to 1.28 | 0.5 to 1.5 | csc |
 | Trim span below and above code 16, drawn core (%) | 18.4, 17.1 | 18.5, 17.2 | 18.3, 17.0 | 15 | csc |
 
@@ -127,7 +101,8 @@ The core is drawn as two mirror halves, so each p net has the same neighbours as
 the top netlist crosses each Rfb string and each Csc sample drive to the other side through the
 core ports fbp, fbn, samplep and samplen (design notes, Core redrawn as mirror halves). Its
 whole-circuit runs need steps of at most 0.5 ns, and 0.35 ns for the trim ends, to finish in
-ngspice (design notes, Stops on the mirrored core).
+ngspice (design notes, Stops on the mirrored core). The datasheet gives the core's area, and
+`doc/core.png` shows it.
 
 ## Noise estimate
 
@@ -150,11 +125,6 @@ branches and Rb, and reads the amplifiers lower than the mapping does (62 uV of 
 75 uV, and at most 49 uV of white noise against 75 uV). Amplifier flicker that reaches the output
 through Rb has an exact weight of 1/d^2, above the mapping's 1.25/d, so the mapping reads high on the
 whole filter but is not a bound for every single source.
-
-The drawn core (`doc/core.png`) measures 43,393 um2 (`ellwake_core.area_um2`, core configuration),
-against a budget of 48,000 um2. It passes the kit's DRC and matches its schematic in LVS.
-
-![drawn core](doc/core.png)
 
 ## Model
 
@@ -210,36 +180,47 @@ one minute of CPU.
 
 The thd bench (`benches/thd.tcl`) runs the model at its corner with a 0.6 Vpp differential 10 kHz
 tone through 500 ohm a side at trim code 16 and takes the THD over the last two of three periods.
+The THD row is held at slow only.
 The model has no voltage coefficient in its rppd branches and no switch nonlinearity, so its THD is
 that of the fitted opamp characteristics alone.
-`benches/modelfit.tcl` gives the model's corner from the step of the filter bench, and
-`make model-corners` runs both at each corner, outside CI. The model reads the transistors'
-locked duty cycle within 1% at every corner, but its Q is 0.010 to 0.017 below theirs, so its
-corner reads 0.7% to 2.1% low (design notes, Model Q below the transistors).
+`benches/modelfit.tcl` gives the model's corner from the step of the filter bench. The filter
+bench runs it at each corner with that corner's block parameters and the run's trim code, and
+prints model_error_pct, the distance of the model's corner from the transistors' in per cent. The
+model reads the transistors' locked duty cycle within 1% at every corner, but its Q is 0.010 to
+0.017 below theirs, so its corner reads low (design notes, Model Q below the transistors).
+`make model-corners` runs the thd bench and the model's fit at each corner, outside CI.
 
-The figures below come from `make model-corners` (2026-12-24) on the drawn core's extraction, and
-the transistors' corners that they are held against are those of the Results table.
+| Figure (model) | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| THD, 0.6 Vpp differential 10 kHz, code 16 (dBc) | -108.4 | -122.5 | -105.9 | -60 at slow, stretch -70 | `make model-corners`, 2026-12-24 |
+| Corner, fitted step, code 16 (kHz) | 248.75 | 248.23 | 249.43 | | `make model-corners`, 2026-12-24 |
+| Corner below the transistors', code 15 (%) | 1.35 | 1.92 | 0.75 | 3 | CI run of e3647c2 |
+| Pole Q, code 16 | 0.703 | 0.711 | 0.697 | | `make model-corners`, 2026-12-24 |
+| Locked duty cycle, code 16 | 0.5563 | 0.6667 | 0.4601 | | `make model-corners`, 2026-12-24 |
 
-| Figure (model, code 16) | Typical | Slow | Fast | Limit |
-|---|---|---|---|---|
-| THD, 0.6 Vpp differential 10 kHz (dBc) | -108.4 | -122.5 | -105.9 | -60 at slow, stretch -70 |
-| Corner, fitted step (kHz) | 248.75 | 248.23 | 249.43 | |
-| Against the transistors' corner (%) | -1.45 | -2.08 | -0.67 | 3 |
-| Pole Q | 0.703 | 0.711 | 0.697 | |
-| Locked duty cycle | 0.5563 | 0.6667 | 0.4601 | |
+## Trim
+
+`trim/trim.tcl` is the production trim search, described in the datasheet. `benches/trimcode.tcl`
+runs it for the filter bench. It copies the run's header with the mismatch library dropped, at
+1.2 V and 27 C, simulates the block parameters of that process corner, and runs the search on the
+model in about 10 s of CPU after about 50 s of block simulation. The wake runs of the filter bench
+use the code it returns, so each mismatch sample runs at the typical code. The standby and trim-ends
+variants keep code 16, because they measure the wake-up and the trim range. The search found code
+15 at typical, slow and fast (CI run of e3647c2).
 
 ## Running it
 
 You need ngspice 45 with its Icarus code model (`ivlng.so`, for d_cosim), the IHP SG13G2 PDK under
-`$PDK_ROOT/ihp-sg13g2`, tclsh with tcllib, make, Icarus Verilog 13 (`iverilog`, `vvp`), yosys,
-the OpenROAD flow scripts in `$FLOW_HOME`, `$PYTHON_EXE` with the klayout module, and `signoff`, the sign-off command of the workplace (`signoff help`). The project writes
-circuits, benches and measurements; `signoff` runs the benches at each corner and judges every
-figure against the locked limits. Only a run that ends in SIGNOFF PASS is signed off. A run that
-ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
+`$PDK_ROOT/ihp-sg13g2`, tclsh with tcllib, make, Icarus Verilog 13 (`iverilog`, `vvp`), yosys, the
+OpenROAD flow scripts in `$FLOW_HOME`, `$PYTHON_EXE` with the klayout module, ImageMagick 7
+(`magick`, for `make plots` only), and `signoff`, the sign-off command of the workplace (`signoff
+help`). The project writes circuits, benches and measurements; `signoff` runs the benches at each
+corner and judges every figure against the locked limits. Only a run that ends in SIGNOFF PASS is
+signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the core's extraction and runs one whole-filter transient at the typical corner, without mismatch samples (about 20 min of CPU); prints every figure, the rows it reaches and the run's CPU time, and fails only when the run itself fails |
+| `make` | builds the core's extraction and runs one whole-filter transient at the typical corner, without mismatch samples, after the trim search on the model (about 23 min of CPU); prints every figure, the rows it reaches and the run's CPU time, and fails only when the run itself fails |
 | `make test` | the tcltest cases of the measurement procedures |
 | `make check` | tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make core` | writes `design/ellwake_core.sp` again from `design/make_core.tcl` |
@@ -248,6 +229,7 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 | `make picture` | writes `doc/core.png` from the drawn core |
 | `make cases` | writes the synthetic test records in `tests/cases/` again |
 | `make lock` | copies the locked limits from the shared lock folder beside the configuration |
+| `make plots` | writes the datasheet's row table (`doc/rows.rst`) and draws its plots (`doc/step.png`, `response.png`, `wakeup.png` and `trim.png`) from the runs of the last `make check`, with the model where a plot needs it (about 1 min of CPU); `RUN_NAME` names that run in the table |
 | `make model-corners` | the thd bench and the model's fitted corner at each corner (about 7 min of CPU), outside CI |
 
 ## Layout of the project
@@ -255,11 +237,12 @@ ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit per block, the top `ellwakefilter.sp`, and the controller `ellwake_ctrl.sv` |
-| `benches/` | the filter, stability, noise, powerdown, startup, csc, packet, opamp and dutygen benches, the controller's logic and flow benches, and `ctrl.tcl`, which brings the controller into ngspice |
+| `benches/` | the filter, stability, noise, powerdown, startup, csc, packet, opamp and dutygen benches, the model's thd bench and block simulations, the controller's logic and flow benches, `ctrl.tcl`, which brings the controller into ngspice, and `trimcode.tcl`, which runs the trim search for the filter bench |
 | `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain, switched-capacitor settling, harmonic distortion and tone gain |
 | `trim/` | the production trim search, which takes the filter's gain at 250 kHz from a measurement command, and its measurement on the model |
 | `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
 | `signoff/` | the filter's and the core's sign-off configurations, the locked limits and the pending list |
 | `layout/` | the KLayout scripts that draw the core and its picture, and `reduce.tcl`, which reduces the core's extraction |
 | `model/` | the real-number model and its Tcl driver (`model.tcl`) |
-| `doc/` | design review and design notes |
+| `plot/` | the datasheet's plots, drawn through ImageMagick |
+| `doc/` | datasheet, design review and design notes |
