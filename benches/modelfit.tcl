@@ -6,21 +6,15 @@ source [file join $root model model.tcl]
 
 namespace eval ::modelfit {}
 
-# Fitted corner of the model in kHz at the corner that signoff set, with the block parameters of
-# that corner and the step of the filter bench: 1 mV of differential input from the start, a 0.2 V
-# differential step with a 5 ns edge 8 us after enable, 500 ohm a side, fitted over 6 us on
-# whole-period means. Block parameters already simulated at that corner can be passed in.
-proc ::modelfit::corner_khz {code {parameters {}}} {
-    set folder [file join [signoff_env DIR] modelfit]
+# Step of the filter bench on the model, in a folder, with the given parameters and code: 1 mV of
+# differential input from the start, a 0.2 V differential step with a 5 ns edge 8 us after enable,
+# fitted over 6 us on whole-period means. Returns the fit as ::stepfit::fit_periods gives it.
+proc ::modelfit::step_fit {folder parameters code} {
     set enable 0.5e-6
     set step [expr {$enable + 8e-6}]
     set window 6e-6
     set clockPeriod 31.25e-9
 
-    if {[dict size $parameters] == 0} {
-        set parameters [::blocks::parameters]
-    }
-    dict set parameters r_source 500
     set record [::model::run $folder $parameters [dict create input step code $code enable $enable \
         start $step stop [expr {$step + $window + 50e-9}] offset 1e-3 amplitude 0.2 edge 5e-9 \
         input_step 1.953125e-9 interval 3.90625e-9] step]
@@ -30,6 +24,18 @@ proc ::modelfit::corner_khz {code {parameters {}}} {
     puts [format "model step fit at code %d: f0 %.2f kHz, Q %.4f, gain %.4f, rms residual %.2f mV, duty cycle %.4f" \
         $code [expr {[dict get $fit f0] / 1e3}] [dict get $fit q] [dict get $fit gain] \
         [expr {1e3 * [dict get $fit rms]}] $duty]
+    return $fit
+}
+
+# Fitted corner of the model in kHz at the corner that signoff set, with the block parameters of
+# that corner, 500 ohm a side, and the step of the filter bench. Block parameters already simulated
+# at that corner can be passed in.
+proc ::modelfit::corner_khz {code {parameters {}}} {
+    if {[dict size $parameters] == 0} {
+        set parameters [::blocks::parameters]
+    }
+    dict set parameters r_source 500
+    set fit [step_fit [file join [signoff_env DIR] modelfit] $parameters $code]
     return [expr {[dict get $fit f3db] / 1e3}]
 }
 

@@ -2,8 +2,7 @@
 # Corner against trim code plot
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root measure stepfit.tcl]
-source [file join $root model model.tcl]
+source [file join $root benches modelfit.tcl]
 source [file join $root plot chart.tcl]
 source [file join $root plot runs.tcl]
 
@@ -20,22 +19,16 @@ set corner [::runs::corner $run]
 set transistorCorner [::runs::match $run command.log {^f3db_khz = (\S+)} "corner frequency"]
 set parameters [::runs::params $run]
 
-# Model step of the filter bench at each code, fitted on whole-period means
-# The two limits are drawn as one line that runs back along the right edge of the frame.
+# Model step of the filter bench at each code
+# The parameters of the run's step fit already hold its 500 ohm source.
 set folder [file join $root build plot trim]
-set enable 0.5e-6
-set step [expr {$enable + 8e-6}]
-set window 6e-6
 set modelPoints {}
 for {set trial 0} {$trial < 32} {incr trial} {
-    set record [::model::run $folder $parameters [dict create input step code $trial enable $enable \
-        start $step stop [expr {$step + $window + 50e-9}] offset 1e-3 amplitude 0.2 edge 5e-9 \
-        input_step 1.953125e-9 interval 3.90625e-9] step]
-    set fit [::stepfit::fit_periods [::record::column $record time] [::record::column $record vout] $step 0.2 $window 31.25e-9]
-    puts [format "code %d: model corner %.2f kHz" $trial [expr {[dict get $fit f3db] / 1e3}]]
+    set fit [::modelfit::step_fit $folder $parameters $trial]
     lappend modelPoints [list $trial [expr {[dict get $fit f3db] / 1e3}]]
 }
 
+# The two limits are drawn as one line that runs back along the right edge of the frame.
 set axes [dict create x {0 31} y {200 310} xticks {0 4 8 12 16 20 24 28 31} yticks {200 220 235 250 265 280 300} \
     xlabel "trim code" ylabel "corner frequency, fitted step (kHz)"]
 ::chart::draw $output $axes [list \
