@@ -8,8 +8,10 @@ master loop locks that duty cycle against a switched capacitor clocked at 4 MHz,
 of that capacitor takes out the spread that remains. It runs from 1.08 V to 1.32 V over -20 C to 85 C, and
 it powers down to under 1 uA.
 
-Every figure in this datasheet comes from simulation in ngspice 45 with the kit's models. None is
-a measurement of silicon.
+Every figure whose source is transistors or the .noise estimate comes from simulation in ngspice 45
+with the kit's models. Rows whose source is the model come from the real-number model in Icarus,
+the logic rows from Icarus on the controller's RTL and kit-cell netlist, and the flow rows from the
+OpenROAD flow. None is a measurement of silicon.
 
 Pins
 ----
@@ -49,10 +51,10 @@ Pins
    * - trim0 to trim4
      - input
      - Csc trim code, binary, from the production trim (code 15 at every process corner)
-   * - ready
-     - output
-     - high from the 24th clk_ref rising edge after en rises with pd low, low while pd is high or
-       en is low
+
+The top netlist has no ready output. The controller ellwake_ctrl is a separate block that is not
+instanced in ellwakefilter, and its ready figures come from a bench that connects it to the top's
+internal nets refg and run.
 
 .. list-table::
    :header-rows: 1
@@ -75,9 +77,9 @@ Pins
      - 1
      - clocks running, master released, duty cycle locked
 
-You must hold pd high until the supply is valid. The controller that drives ready has no power-on
-reset, and its flops are cleared only while pd is high or en is low, so a supply ramp with pd low
-and en high can leave ready high before the corner has settled. The trim pins drive the Csc
+Where you use ellwake_ctrl, you must hold pd high until the supply is valid. Its flops have no
+power-on reset and are cleared only while pd is high or en is low, so a supply ramp with pd low and
+en high can leave ready high before the corner has settled. The trim pins drive the Csc
 switches directly, so no stored trim code can be stale.
 
 Trim
@@ -155,6 +157,9 @@ with junction areas and wire-load estimates, which the sign-off reports as "sche
 holds every row of the specification and of the project, with the least margin over the corners
 and samples in the row's unit. A stretch row gates nothing.
 
+The THD rows are the model's, which has no rppd voltage coefficient or switch nonlinearity, so they
+give the opamps' distortion alone and not the circuit's.
+
 .. include:: rows.rst
 
 .. list-table::
@@ -194,7 +199,7 @@ and samples in the row's unit. A stretch row gates nothing.
    :alt: Frequency response of the model and of the transistors' fitted step at typical
 
 .. image:: wakeup.png
-   :alt: Duty cycle, output common mode and ready after enable at the fast corner
+   :alt: Duty cycle, output common mode and the controller's ready after enable at the fast corner
 
 ``make plots`` draws these from the same CI run's filter records. The step response is shown as
 means over each 32 MHz period. The frequency response gives the model's gain at single tones

@@ -5,9 +5,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
 plan, and again later from the plan and the specification alone. The first circuit was then
 reviewed from its netlists, benches and runs at typical (F1 to F9), and the drawn core from a
 clean-clone CI run, its filter records, the core's extraction and the measurement procedures run on
-records of known answer (G1 to G8). Each finding below was worked
-through with numbers. None of the fixes eases a requirement. The last column names the check
-that covers the case; where that check is not built yet, the case stands in ``signoff/pending``.
+records of known answer (G1 to G8). Each of those findings was worked through with numbers. The
+datasheet was later read against the top netlist (H1). None of the fixes eases a requirement.
+The last column names the check that covers the case; where that check is not built yet, the case
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +246,9 @@ that covers the case; where that check is not built yet, the case stands in ``si
      - The fault was cut again for the mirrored core's script as one missing via in the drawn
        half, so both input strings open.
      - The core configuration's fault check (LVS fails with the patch).
+   * - H1
+     - The datasheet listed ready, which ellwakefilter lacks, as a pin and called every figure
+       ngspice's, THD included.
+     - Usability
+     - ready became a note on ellwake_ctrl, and each row kind names its source.
+     - No check, datasheet text only.

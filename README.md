@@ -20,7 +20,6 @@ period, and a 5-bit Csc array trims what is left.
  clk 32 MHz ---> NOR2(pd) --> clock gate(run) --> ellwake_dutygen --> phi, phib
  clk_ref 4 MHz -> NOR2(pd) --> clock gate(run) --> ellwake_refphase --> phi1r, phi2r
  pd, en --> run (kit cells)                        ellwake_bias(pd) --> vbp, vbpc, vbn, vbnc
- refg (gated clk_ref), run --> ellwake_ctrl --> ready
 ```
 
 ## Pins and datasheet
@@ -34,6 +33,8 @@ no node of the core floats in any mode.
 
 ellwake_ctrl (`design/ellwake_ctrl.sv`, synthesisable SystemVerilog) counts rising edges of the
 gated reference clock while run is high and raises ready on the 24th, 5.75 to 6 us after run rises.
+It is not instanced in the top netlist ellwakefilter, which has no ready pin, and its clock and run
+are internal nets of the top.
 The slowest whole-circuit wake-up in the datasheet is 4.0 us (fast), so ready comes well after
 the corner has settled and before the filter bench's input step 8 us after enable. run low clears
 the count and ready asynchronously, so en falling or pd rising at any time restarts the count.
@@ -60,10 +61,10 @@ CPU.
 
 `benches/ctrl.tcl` compiles the RTL for ngspice's d_cosim and returns a subcircuit ellwake_ctrl
 (clk run ready vdd vss) with bridges from clk and run and the kit buffer sg13g2_buf_1 on ready. The
-filter bench's wake and standby variants connect it to the top's refg and run and load ready with
-5 fF. The trim-ends variant leaves it out, because ready drives nothing in the filter and ngspice's
-event-driven bridges add about half again to a run's time points (design notes, Controller in the
-whole-circuit runs).
+filter bench's wake and standby variants connect it to the top's refg and run by hierarchical
+names (xdut.refg, xdut.run) and load ready with 5 fF. The trim-ends variant leaves it out, because
+ready drives nothing in the filter and ngspice's event-driven bridges add about half again to a
+run's time points (design notes, Controller in the whole-circuit runs).
 It prints the time from enable to ready, its margin over the measured wake-up, and the number of
 times ready falls again before the run ends, which the project rows ready_after_wake (at least 0),
 ready_in_time (at most 12 us) and ready_held (no fall) hold. The controller's flops are digital in
