@@ -481,12 +481,15 @@ Each wake run spent a further 58 to 71 s on the block simulations and the trim s
 machine of two cores would need about 210 min.
 
 In the clean-clone CI run of commit a4b8c4c (``.ci/run``, empty HOME, 8 cores, 2026-12-25), whose
-circuits and benches are those of e3647c2, the whole of CI took 3,635 s (61 min) and 22,285 s of
+circuits are those of e3647c2 and whose benches differ only in the model's step fit, now one
+procedure (``::modelfit::step_fit``), the whole of CI took 3,635 s (61 min) and 22,285 s of
 CPU (371 min, read by ``/usr/bin/time -v``), and ended SIGNOFF PASS for the core and SIGNOFF OPEN
 for the filter, csc_settling the only failed row. Its longest bench was trim_ends at fast, 1,802 s
 of CPU in ngspice (1,788 s at slow). The eleven filter runs took 1,273 to 1,582 s of CPU in ngspice
 each and wake_standby 823 s. The row table that ``plot/rows.tcl`` writes from this run's values
-equals the committed one. A machine of two cores would need about 186 min.
+equals the committed one. A machine of two cores would need about 186 min. A clean clone with no
+shared lock folder beside it reads the lock check as not applicable, so this run was made from a
+clone placed beside it, after a first start from a clone elsewhere was stopped at the core's checks.
 
 Trim ends in the filter run
 ---------------------------
