@@ -104,6 +104,22 @@ whole-circuit runs need steps of at most 0.5 ns, and 0.35 ns for the trim ends, 
 ngspice (design notes, Stops on the mirrored core). The datasheet gives the core's area, and
 `doc/core.png` shows it.
 
+## Known issues
+
+The drawn core breaks two kit layout rules that the kit's DRC deck, as the sign-off runs it, does
+not report (rule check in KLayout on the core of f5fc0bc, 2026-12-26). The sign-off's DRC check
+passes, so these are not in `signoff/pending`.
+
+| Name | Case | Places |
+|---|---|---|
+| `ellwake_core:drc:ellwake_core/M5.f` | In each integrating capacitor array, each cell's 13 um Metal5 bottom plate faces the plate of the cell above at 0.3 um over 13 um, under the 0.6 um that M5.f asks beside a line over 10 um wide | 70, one at each row gap, such as (-121.52, 59.45) |
+| `ellwake_core:drc:ellwake_core/TV1.c` | The top via of the dummy strip above each Csc array has no Metal5 under it, so that strip's top plate floats | 2, at (-22.6, 117.8) and (22.6, 117.8) |
+
+A core with the rows 0.6 um apart and that via's pad run past it passes both rules, its DRC and
+LVS, but on its extraction the filter bench's mismatch sample 7 stops in ngspice with 'timestep
+too small' at 12.346 us, where the same deck on the present core finishes (2026-12-26). So that
+core is not in the circuit yet.
+
 ## Noise estimate
 
 ngspice has no periodic noise analysis, so the noise bench runs `.noise` with phi held high, where
