@@ -112,7 +112,7 @@ passes, so these are not in `signoff/pending`.
 
 | Name | Case | Places |
 |---|---|---|
-| `ellwake_core:drc:ellwake_core/M5.f` | In each integrating capacitor array, each cell's 13 um Metal5 bottom plate faces the plate of the cell above at 0.3 um over 13 um, under the 0.6 um that M5.f asks beside a line over 10 um wide | 70, one at each row gap, such as (-121.52, 59.45) |
+| `ellwake_core:drc:ellwake_core/M5.f` | In each integrating capacitor array, the 13 um Metal5 bottom plates of each two cells one above the other face each other at 0.3 um over 13 um, under the 0.6 um that M5.f asks beside a line over 10 um wide | 70, one at each row gap, such as (-121.52, 59.45) |
 | `ellwake_core:drc:ellwake_core/TV1.c` | The top via of the dummy strip above each Csc array has no Metal5 under it, so that strip's top plate floats | 2, at (-22.6, 117.8) and (22.6, 117.8) |
 
 A core with the rows 0.6 um apart and that via's pad run past it passes both rules, its DRC and
