@@ -923,6 +923,20 @@ under the 0.6 um that Metal5 lines wider than 5 um need. The top plate tab of th
 came closer than 1.64 um to the inner strip's TopMetal1. The inner strip then started
 2.6 um beyond the fixed cells, and the centre line lay 10.1 um beyond them.
 
+Layout rules outside the deck
+-----------------------------
+The kit's DRC deck, as the sign-off runs it, reports no M5.f pair for two 13 um Metal5 plates
+0.3 um apart over a 13 um run, and no TV1.c for a TopVia1 with no Metal5 under it (``signoff run
+signoff/ellwake_core.toml --only drc`` on the core of f5fc0bc, 2026-12-26, which held 70 and 2 of
+them). The rows of each integrating capacitor array therefore sit 0.6 um apart in Metal5, and the
+Metal5 pad of each Csc dummy strip's top via runs from the strip out past the via.
+``layout/rules.py`` checks the two rules on every metal and via they apply to (M1.f to M5.f, V1.c
+to V4.c, TV1.c and TV1.d), and ``make test`` runs it on the core drawn from ``layout/core.py`` and
+on two planted faults, which fail it at the 70 row gaps and the 2 vias. In the core's extraction
+the wider rows take the coupling of out1p to out2p, and of out1n to out2n, from 157.2 to 128.3 fF,
+and the core grows from 43,393 to 43,495 um2 (``signoff run signoff/ellwake_core.toml``,
+2026-12-26).
+
 Stops on the mirrored core
 --------------------------
 The whole-circuit decks that finished every run on the first drawn core stopped on the mirrored

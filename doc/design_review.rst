@@ -6,7 +6,9 @@ plan, and again later from the plan and the specification alone. The first circu
 reviewed from its netlists, benches and runs at typical (F1 to F9), and the drawn core from a
 clean-clone CI run, its filter records, the core's extraction and the measurement procedures run on
 records of known answer (G1 to G8). Each of those findings was worked through with numbers. The
-datasheet was later read against the top netlist (H1). None of the fixes eases a requirement.
+datasheet was later read against the top netlist (H1), and the drawn core was checked for two kit
+rules that the DRC deck, as the sign-off runs it, passes over (I1, I2). None of the fixes eases a
+requirement.
 The last column names the check that covers the case; where that check is not built yet, the case
 stands in ``signoff/pending``.
 
@@ -252,3 +254,19 @@ stands in ``signoff/pending``.
      - Usability
      - ready became a note on ellwake_ctrl, and each row kind names its source.
      - No check, datasheet text only.
+   * - I1
+     - In each integrating capacitor array, every cell's 13 um Metal5 bottom plate faced the
+       plate of the cell above at 0.3 um over 13 um, under the 0.6 um of rule M5.f, at 70 places
+       in the core.
+     - Blocks
+     - The rows sit 0.6 um apart in Metal5, which adds 2.1 um to each array's height and
+       102 um2 to the core.
+     - ``layout/rules.py`` in ``make test`` (layout-1), which fails the planted patch
+       ``capacitor_rows_close`` (layout-2); the core configuration's DRC and LVS.
+   * - I2
+     - The top via of the dummy strip above each Csc array had no Metal5 under it (rule TV1.c),
+       so that strip's top plate floated.
+     - Blocks
+     - The Metal5 pad of each strip's top via runs from the strip out past the via.
+     - ``layout/rules.py`` in ``make test`` (layout-1), which fails the planted patch
+       ``dummy_via_off_metal5`` (layout-3).

@@ -25,6 +25,7 @@ CELL = 11.8
 TRIM_CELL = 3.64  # spans 16.5% each way of code 16 despite the wiring on Csc
 DUMMY = 3.0
 CELL_GAP = 2.2
+ROW_GAP = 0.6  # M5 between plate rows, M5.f beside plates over 10 um wide
 RESISTOR_PITCH = 0.7
 
 layout = db.Layout()
@@ -360,7 +361,7 @@ def csc_array(name):
         place(cell, "cmim", {"w": f"{x1 - x0:.2f}u", "l": f"{y1 - y0:.2f}u"}, x0, y0)
         edge_y = y0 if dy < 0 else y1
         x, y = (x0 + x1) / 2, edge_y + dy * 1.3
-        rect(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, edge_y)
+        rect(cell, "Metal5", x - 0.31, edge_y, x + 0.31, y + 0.31 * dy)
         rect(cell, "TopMetal1", x - 0.82, y + 0.82 * dy, x + 0.82, edge_y - dy * 1.0)
         square(cell, "TopVia1", x, y, 0.42)
     for x0, x1 in ((-1.2, 0.9), (edge - 0.9, edge + 3.2)):
@@ -541,7 +542,7 @@ def draw_half():
     # Integrating capacitors, 11.8 um cells, C1 and C2 point-symmetric about the array's centre
     big = {"C1p": ("vg1p", "out1p"), "C2p": ("vg2p", "out2p")}
     grid = centroid_grid(8, 5, [("C1p", "C2p")], {"C1p": 9, "C2p": 9})
-    caps = capacitor_array("capacitors", CELL, grid, big, CELL + 1.2 + CELL_GAP, CELL + 1.5, integrator_tracks,
+    caps = capacitor_array("capacitors", CELL, grid, big, CELL + 1.2 + CELL_GAP, CELL + 1.2 + ROW_GAP, integrator_tracks,
                            ["vss", "vg1p", "out1p", "out2p", "vg2p", "vss"])
 
     # Csc array between them and the centre line, tops aligned

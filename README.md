@@ -213,7 +213,7 @@ variants keep code 16, because they measure the wake-up and the trim range. The 
 You need ngspice 45 with its Icarus code model (`ivlng.so`, for d_cosim), the IHP SG13G2 PDK under
 `$PDK_ROOT/ihp-sg13g2`, tclsh with tcllib, make, Icarus Verilog 13 (`iverilog`, `vvp`), yosys, the
 OpenROAD flow scripts in `$FLOW_HOME`, `$PYTHON_EXE` with the klayout module, ImageMagick 7
-(`magick`, for `make plots` only), and `signoff`, the sign-off command of the workplace (`signoff
+(`magick`, for `make plots` only), `patch`, and `signoff`, the sign-off command of the workplace (`signoff
 help`). The project writes circuits, benches and measurements; `signoff` runs the benches at each
 corner and judges every figure against the locked limits. Only a run that ends in SIGNOFF PASS is
 signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
@@ -221,7 +221,7 @@ signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `s
 | Command | What it does |
 |---|---|
 | `make` | builds the core's extraction and runs one whole-filter transient at the typical corner, without mismatch samples, after the trim search on the model (about 23 min of CPU); prints every figure, the rows it reaches and the run's CPU time, and fails only when the run itself fails |
-| `make test` | the tcltest cases of the measurement procedures |
+| `make test` | the tcltest cases of the measurement procedures, and of `layout/rules.py` on the core drawn from `layout/core.py` and on two planted layout faults |
 | `make check` | tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make core` | writes `design/ellwake_core.sp` again from `design/make_core.tcl` |
 | `make layout` | draws the core into `build/core/ellwake_core.gds` from `layout/core.py` |
@@ -242,7 +242,7 @@ signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `s
 | `trim/` | the production trim search, which takes the filter's gain at 250 kHz from a measurement command, and its measurement on the model |
 | `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
 | `signoff/` | the filter's and the core's sign-off configurations, the locked limits and the pending list |
-| `layout/` | the KLayout scripts that draw the core and its picture, and `reduce.tcl`, which reduces the core's extraction |
+| `layout/` | the KLayout scripts that draw the core and its picture, `rules.py`, which checks two kit rules that the kit's DRC deck, as the sign-off runs it, passes over, and `reduce.tcl`, which reduces the core's extraction |
 | `model/` | the real-number model and its Tcl driver (`model.tcl`) |
 | `plot/` | the datasheet's plots, drawn through ImageMagick |
 | `doc/` | datasheet, design review and design notes |
