@@ -211,12 +211,15 @@ Area
 ----
 
 The drawn core (the biquad's switched branches and capacitors, with the master's resistor and Csc
-arrays) measures 43,393 um2, against a budget of 48,000 um2. It passes the kit's DRC and matches
-its schematic in LVS (core configuration, CI run of e3647c2). The opamps, CMFB amplifiers, bias, master integrator, duty-cycle generator,
+arrays) measures 43,495 um2, against a budget of 48,000 um2. It passes the kit's DRC and matches
+its schematic in LVS (core configuration, CI run of a697f4b). It also passes ``layout/rules.py``,
+which checks two kit rules that the DRC deck, as the sign-off runs it, passes over: the 0.6 um
+space beside a line over 10 um wide (M1.f to M5.f), and each via wholly inside its metals (V1.c to
+V4.c, TV1.c and TV1.d) (``make test``, same run). The opamps, CMFB amplifiers, bias, master integrator, duty-cycle generator,
 reference phases and controller are not drawn. Their devices cover 38,168 um2 (32,290 um2 of
 cap_cmim, 3,364 um2 of gate and 2,514 um2 of rppd, summed from the netlists by
 ``tclsh layout/device_area.tcl``), without the 41 kit logic cells and the controller. The whole
-filter therefore needs more than 81,561 um2 (0.082 mm2), and its drawn area is not known.
+filter therefore needs more than 81,663 um2 (0.082 mm2), and its drawn area is not known.
 
 .. image:: core.png
    :alt: Drawn core

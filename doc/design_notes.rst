@@ -491,6 +491,21 @@ equals the committed one. A machine of two cores would need about 186 min. A cle
 shared lock folder beside it reads the lock check as not applicable, so this run was made from a
 clone placed beside it, after a first start from a clone elsewhere was stopped at the core's checks.
 
+In the clean-clone CI run of commit a697f4b (``.ci/run``, empty HOME, 8 cores, 2026-12-26), on a
+machine whose processor reads as an 8-core Intel Xeon at 2.00 GHz, the whole of CI took 7,906 s
+(132 min) and 40,668 s of CPU (678 min, read by ``/usr/bin/time -v``), and ended SIGNOFF PASS for
+the core and SIGNOFF FAIL for the filter. The eight filter runs at typical and slow that finished
+took 3,076 to 3,349 s of CPU in ngspice each and wake_standby 1,888 s, about 2.2 times the figures
+of the run of a4b8c4c. The filter run at fast and both trim_ends runs passed the benches' limit of
+60 minutes and were stopped, and mismatch sample 7 stopped in ngspice with 'timestep too small' at
+12.346 us (Stops on the mirrored core). The fast filter run, run alone on the same machine, passed
+its limit too (``signoff sim signoff/ellwakefilter.toml filter --corner fast``, 2026-12-26). The
+layout change of that commit does not set the cost: a 4 us copy of the typical filter deck took
+645.0 s of CPU on the extraction of f5fc0bc and 645.2 s on that of a697f4b, for 15,407 and 15,383
+time points, the two run side by side (2026-12-26). At typical the filter run read the corner, Q,
+wake-up, supply current and offset of the run of e3647c2 (249.2 kHz, 0.7192, 2 us, 649.2 uA,
+0.87 mV), and at slow a Q of 0.7269 against 0.7268.
+
 Trim ends in the filter run
 ---------------------------
 The trim ends were moved into the filter bench's transient at slow and fast, after the step fit.
@@ -967,6 +982,13 @@ On the first drawn core the same decks with xmu=0.45 and the 0.1 pC tolerance fi
 whole-circuit runs in two CI runs (commits 5ec7eb9 and e063295), and on the mirrored core they
 stopped in 3 of 4 runs. The two extractions hold the same devices in nearly the same numbers (280
 against 272 rppd segments, 1,643 against 1,751 capacitors, no net without a DC path in either).
+
+On the core of a697f4b, whose capacitor rows sit 0.6 um apart, the deck of mismatch sample 7
+stops with 'timestep too small' at 12.346 us after 2,771 s of CPU, while the same deck with the
+extraction of f5fc0bc finishes in 3,208 s for 59,037 time points (the two run side by side,
+2026-12-26). The samples that finish on that core read other figures than before (sample 1's
+offset -2.611 against -3.9 mV), so each sample's draws differ with the extraction. Row
+corner_mismatch has no figure for sample 7 on that core, which therefore is not on main.
 
 Every stop read since falls at phi's falling edge, where the ramp crosses the detector's threshold
 2 to 3 ns after the bench clock rises at typical and the detector's slow output runs into the
