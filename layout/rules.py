@@ -21,8 +21,15 @@ def um(value):
     return int(round(value * 1000))
 
 
-def region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+def regions(layout, cell):
+    """Merged shapes of each layer, read once."""
+    cache = {}
+
+    def region(layer):
+        if layer not in cache:
+            cache[layer] = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+        return cache[layer]
+    return region
 
 
 def places(points):
@@ -38,9 +45,10 @@ def check(path):
     if len(tops) != 1:
         raise SystemExit(f"rules: {path} has {len(tops)} top cells")
     cell = tops[0]
+    region = regions(layout, cell)
     misses = []
     for rule, metal in WIDE_RULES:
-        shapes = region(layout, cell, METALS[metal])
+        shapes = region(METALS[metal])
         wide = shapes.sized(-um(WIDE / 2)).sized(um(WIDE / 2))
         pairs = shapes.space_check(um(SPACE), False, db.Metrics.Euclidian, None, um(RUN) + 1, None)
         found = []
@@ -51,7 +59,7 @@ def check(path):
         text = f"Min. space beside a line wider than {WIDE} um, over a run of more than {RUN} um, is {SPACE} um"
         misses.append((rule, text, sorted(found)))
     for rule, via, layer, metal in VIA_RULES:
-        outside = region(layout, cell, layer).not_inside(region(layout, cell, METALS[metal]))
+        outside = region(layer).not_inside(region(METALS[metal]))
         found = [(round(p.bbox().center().x / 1000, 3), round(p.bbox().center().y / 1000, 3)) for p in outside.each()]
         misses.append((rule, f"The whole {via} must lie inside {metal}", sorted(found)))
     return cell.name, misses
