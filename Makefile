@@ -57,10 +57,16 @@ test:
 # Tests, then every configuration in full
 check: build test signoff
 
+# Every run of a configuration starts at once. signoff queues its benches in the order that the rows
+# name them, the locked rows first, so with one run a core the two trim_ends runs, the longest,
+# would start only after the first eight filter runs had ended. The filter bench's wake and standby
+# runs take a lower priority instead, and the configuration doubles every time-out.
+SIGNOFF_JOBS := 64
+
 signoff:
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		echo "signoff run $$config -j $(SIGNOFF_JOBS)"; \
+		$(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

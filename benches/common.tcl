@@ -58,11 +58,16 @@ proc child_cpu {} {
 }
 
 # Run ngspice on a deck in the run folder and fail on any sign of a failed simulation.
-proc run_ngspice {deck log} {
+# A niceness above 0 runs it at that lower priority.
+proc run_ngspice {deck log {niceness 0}} {
     puts "running ngspice on [file tail $deck]"
     set start [clock milliseconds]
     set cpuStart [child_cpu]
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set command [list ngspice -b $deck]
+    if {$niceness > 0} {
+        set command [list nice -n $niceness {*}$command]
+    }
+    set status [catch {exec {*}$command > $log 2>@1} message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set ::cpuSeconds [expr {[child_cpu] - $cpuStart}]
     set channel [open $log r]

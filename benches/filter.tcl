@@ -76,30 +76,26 @@ if {$variant eq "standby"} {
 }
 
 # Write the deck
-# Trap with steps of at most 0.5 ns, and 0.35 ns for the trim ends. 2 ns steps let trap's error in
-# placing the ramp's crossing reach several per cent of the duty cycle (design notes, Duty cycle
-# wanders at fast), and on the mirrored core 1 ns steps let a Newton iterate turn NaN at phi's
-# falling edge, which stops the run with 'timestep too small' (design notes, Stops on the mirrored
-# core). At 0.5 ns the fast trim_ends run moved phi's high time by 0.4 ns for 24 periods at code 0
-# and failed its settling check, so that variant takes shorter steps. The sign-off voids any run
-# whose output carries an ngspice error, so a stopped run is not retried with other settings.
-# xmu=0.45 damps trap's ringing on the kit devices' inner nodes (design notes, Trap ringing and
-# damped integration). A charge tolerance of 0.1 pC keeps trap from cutting steps for the
-# femtofarad gate nodes of the clock path.
-set maxStep [expr {$variant eq "ends" ? "0.35n" : "0.5n"}]
-kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1 sg13g2_buf_1} [file join $folder kitcells.spice]
+# Trap with steps of at most 0.35 ns. 2 ns steps let trap's error in placing the ramp's crossing
+# reach several per cent of the duty cycle (design notes, Duty cycle wanders at fast), and on the
+# mirrored core 1 ns and 0.5 ns steps let a Newton iterate turn NaN at phi's falling edge, which
+# stops the run with 'timestep too small' (design notes, Stops on the mirrored core). At 0.5 ns the
+# fast trim_ends run also moved phi's high time by 0.4 ns for 24 periods at code 0 and failed its
+# settling check. The sign-off voids any run whose output carries an ngspice error, so a stopped
+# run is not retried with other settings. xmu=0.45 damps trap's ringing on the kit devices' inner
+# nodes (design notes, Trap ringing and damped integration). A charge tolerance of 0.1 pC keeps
+# trap from cutting steps for the femtofarad gate nodes of the clock path.
+set maxStep 0.35n
+kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 
 # Controller
-# The trim-ends variant leaves the controller out: ready drives nothing in the filter, and the
-# variant's two runs are the longest of the sign-off.
-set controller "* no controller in the $variant variant"
-set readyVector ""
+# The wake and standby variants record the top's refg and run, and ellwake_ctrl runs in Icarus on
+# that record after ngspice. The controller loads neither net, and ngspice's event-driven bridges
+# would add about half again to a run's time points (design notes, Controller in the whole-circuit
+# runs).
+set ctrlVectors ""
 if {$variant ne "ends"} {
-    set controller "* controller on the top's gated reference and run, ready loaded by a pin
-[ctrl_cosim $folder $vdd]
-Xctrl xdut.refg xdut.run ready vdd vss ellwake_ctrl
-Cready ready 0 5f"
-    set readyVector " v(ready)"
+    set ctrlVectors " v(xdut.refg) v(xdut.run)"
 }
 set deck [file join $folder filter.sp]
 set text "* ellwakefilter $variant bench at [signoff_env CORNER]
@@ -163,8 +159,6 @@ Cloadn outn 0 2p
 
 Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd vss ellwakefilter
 
-$controller
-
 .options method=trap xmu=0.45 reltol=1e-3 itl4=100 chgtol=1e-13
 .control
 set num_threads=1
@@ -173,22 +167,26 @@ set wr_vecnames
 option numdgt=7
 * Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
 optran 0 0 0 1n 10u 5u
-save v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)$readyVector
+save v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)$ctrlVectors
 tran $maxStep $tStop 0 $maxStep
-wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)$readyVector
+wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)$ctrlVectors
 .endc
 .end"
 
 set channel [open $deck w]
 puts $channel $text
 close $channel
-set seconds [run_ngspice $deck [file join $folder filter.log]]
+# Priority
+# The trim_ends runs are the longest of the sign-off and signoff queues them after the locked rows'
+# benches, so the wake and standby runs yield the processor to them (README, Continuous integration).
+set niceness [expr {$variant eq "ends" ? 0 : 10}]
+set seconds [run_ngspice $deck [file join $folder filter.log] $niceness]
 
 # Read the record
 puts "reading the record"
 set record [::record::read [file join $folder filter.txt]]
 set columns [dict get $record columns]
-lassign $columns times outp outn phi supply reference tail1 tail2 tail3 cscp cscn vmp vmn vgmp vgmn phi1r phi2r ready
+lassign $columns times outp outn phi supply reference tail1 tail2 tail3 cscp cscn vmp vmn vgmp vgmn phi1r phi2r refg run
 ::record::require_span $times 0 [expr {$tStop - 1e-9}] "filter record"
 set cm [lmap p $outp n $outn {expr {0.5 * ($p + $n)}}]
 set diff [lmap p $outp n $outn {expr {$p - $n}}]
@@ -226,9 +224,10 @@ figure wake_us [expr {$wake * 1e6}]
 
 # Controller's ready against wake-up
 if {$variant ne "ends"} {
-    # ready is taken high from its first time at half the supply after enable, so a ready that is
-    # already high at enable reads a negative margin.
-    lassign [::record::level_rise $times $ready [expr {$vdd / 2}] $tEnable] readyRise readyFalls
+    # ready is taken high from its first time high after enable, so a ready that is already high at
+    # enable reads a negative margin. It is the flop's output, with no buffer delay.
+    lassign [ctrl_replay $folder $times $refg $run [expr {$vdd / 2}] $vdd] readyTimes readyLevels
+    lassign [::record::level_rise $readyTimes $readyLevels [expr {$vdd / 2}] $tEnable] readyRise readyFalls
     puts [format "ready rises %.3f us after enable and falls %d times after" [expr {($readyRise - $tEnable) * 1e6}] $readyFalls]
     figure ready_us [expr {($readyRise - $tEnable) * 1e6}]
     figure ready_margin_us [expr {($readyRise - $tEnable - $wake) * 1e6}]
