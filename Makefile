@@ -37,7 +37,7 @@ build/core/ellwake_core.gds: layout/core.py
 	mkdir -p build/core
 	KLAYOUT_PATH=$(KLAYOUT_PATH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py $@
 
-# Extracted core for the whole-circuit benches, couplings under 1 fF moved to vss
+# Extracted core for the whole-circuit benches, couplings under 1 fF moved to vss, fingers joined
 build/core/ellwake_core.reduced.spice: build/core/ellwake_core.gds layout/reduce.tcl design/ellwake_core.sp
 	$(SIGNOFF) extract signoff/ellwake_core.toml ellwake_core --out build/extract --to build/extracted
 	tclsh layout/reduce.tcl build/extracted/ellwake_core.spice $@

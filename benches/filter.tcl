@@ -166,7 +166,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * Reach the operating point by a supply ramp, because Newton, gmin and source stepping fail on the whole circuit.
-optran 0 0 0 1n 10u 5u
+* A 1 us ramp run for 3 us ends within 10 uV of a 5 us ramp run for 10 us on the outputs.
+optran 0 0 0 1n 3u 1u
 save v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd) v(xdut.xcmfb1.tail) v(xdut.xcmfb2.tail) v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)$ctrlVectors
 tran $maxStep $tStop 0 $maxStep
 wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref) v(vdd)-v(xdut.xcmfb1.tail) v(vdd)-v(xdut.xcmfb2.tail) v(vdd)-v(xdut.xcmfb3.tail) v(xdut.xcore.cscp) v(xdut.xcore.cscn) v(xdut.vmp) v(xdut.vmn) v(xdut.vgmp) v(xdut.vgmn) v(xdut.phi1r) v(xdut.phi2r)$ctrlVectors

@@ -10,8 +10,8 @@ it powers down to under 1 uA.
 
 Every figure whose source is transistors or the .noise estimate comes from simulation in ngspice 45
 with the kit's models. Rows whose source is the model come from the real-number model in Icarus,
-the logic rows from Icarus on the controller's RTL and kit-cell netlist, and the flow rows from the
-OpenROAD flow. None is a measurement of silicon.
+the logic rows from Icarus on the controller's RTL and kit-cell netlist, the ready rows from Icarus
+on the controller's RTL driven by the transistors' record, and the flow rows from the OpenROAD flow. None is a measurement of silicon.
 
 Pins
 ----
@@ -53,8 +53,8 @@ Pins
      - Csc trim code, binary, from the production trim (code 15 at every process corner)
 
 The top netlist has no ready output. The controller ellwake_ctrl is a separate block that is not
-instanced in ellwakefilter, and its ready figures come from a bench that connects it to the top's
-internal nets refg and run.
+instanced in ellwakefilter, and its ready figures come from its RTL, run in Icarus on the top's
+internal nets refg and run as each whole-circuit run recorded them.
 
 .. list-table::
    :header-rows: 1

@@ -1114,9 +1114,15 @@ controller the transient took 220 s for 10,955 time points (1,682 rejected), wit
 same as the whole controller (10,954 points, 208 s). The extra points fall at the 32 MHz clock
 edges, not at the reference edges that the controller counts, and a 1 ns bridge delay in place of
 1 ps changed nothing. The synthesised controller as kit cells (22 cells, six flops) would avoid the
-event-driven models at the price of its own devices, and was not tried. The trim-ends variant, whose two runs are the longest
-of the sign-off, therefore leaves the controller out, because ready drives nothing in the filter.
-The wake and standby variants keep it.
+event-driven models at the price of its own devices, and was not tried.
+
+No whole-circuit deck now holds an event-driven model. The wake and standby variants record the
+top's refg and run, and ``benches/ctrl.tcl`` runs ellwake_ctrl in Icarus on that record after
+ngspice, each net read at half the supply as the bridges did. The controller loads neither net, so
+the filter's own waveforms are those of a deck without it; ready is the flop's output, without the
+kit buffer's delay of some tens of picoseconds. Without the bridges the steps grow faster after each
+clock edge, and the deck of mismatch sample 7 stopped at 0.5 ns steps (Stops on the mirrored core),
+so the wake and standby runs take the 0.35 ns steps of the trim ends.
 
 Trim search on the model
 ------------------------

@@ -88,8 +88,140 @@ if {$count + $kept == 0} {
     error "no capacitors found in $source"
 }
 
+# Value of a length or area with an optional p or u suffix, in metres or square metres
+proc dimension {text} {
+    set scales {"" 1.0 u 1e-6 p 1e-12}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(u|p)?$} $text -> number suffix]
+        || ![string is double -strict $number]} {
+        error "unreadable MOS parameter $text"
+    }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
+# Fingers joined
+# Magic lists each finger of a multi-finger switch as its own MOS. Fingers with the same gate, bulk,
+# model, width and length between the same two nets, in either orientation, become one device of ng
+# fingers, whose drain and source areas and perimeters are the sums on each net. The kit's MOS takes
+# given areas as they are and w as the width of all fingers.
+set groups [dict create]
+set joined {}
+foreach line $body {
+    set fields [regexp -inline -all {\S+} $line]
+    if {![string match -nocase x* [lindex $fields 0]] || ![regexp {^sg13_(lv|hv)_(nmos|pmos)$} [lindex $fields 5]]} {
+        lappend joined $line
+        continue
+    }
+    lassign $fields name d g s b model
+    set params [dict create]
+    foreach field [lrange $fields 6 end] {
+        if {![regexp {^([a-z_]+)=(\S+)$} $field -> key value]} {
+            error "unparsed MOS parameter $field: $line"
+        }
+        dict set params $key $value
+    }
+    foreach key {w l ad as pd ps} {
+        if {![dict exists $params $key]} {
+            error "MOS without $key: $line"
+        }
+    }
+    if {[dict exists $params ng] || [dict exists $params m]} {
+        error "MOS with ng or m given: $line"
+    }
+    set pair [lsort [list $d $s]]
+    set key [list $model $g $b [dict get $params l] [dict get $params w] {*}$pair]
+    if {![dict exists $groups $key]} {
+        dict set groups $key [dict create name $name count 0 params $params line $line]
+        lappend joined [list JOIN $key]
+    }
+    dict set groups $key count [expr {[dict get $groups $key count] + 1}]
+    foreach {net area perimeter} [list $d ad pd $s as ps] {
+        foreach {field value} [list area [dimension [dict get $params $area]] perimeter [dimension [dict get $params $perimeter]]] {
+            dict set groups $key sum $net $field [expr {[dict exists $groups $key sum $net $field] ? [dict get $groups $key sum $net $field] + $value : $value}]
+        }
+    }
+}
+set body {}
+foreach line $joined {
+    if {[lindex $line 0] ne "JOIN"} {
+        lappend body $line
+        continue
+    }
+    set key [lindex $line 1]
+    lassign $key model g b l w a c
+    set group [dict get $groups $key]
+    set fingerCount [dict get $group count]
+    if {$fingerCount == 1} {
+        lappend body [dict get $group line]
+        continue
+    }
+    set extra {}
+    dict for {field value} [dict get $group params] {
+        if {$field ni {w l ad as pd ps}} {
+            lappend extra $field=$value
+        }
+    }
+    # Drain on the first net of the pair, source on the second; one net for both when they are shorted
+    set sums [dict get $group sum]
+
+    set ad [dict get $sums $a area]
+    set pd [dict get $sums $a perimeter]
+    if {$a eq $c} {
+        set ad [expr {$ad / 2.0}]
+        set pd [expr {$pd / 2.0}]
+        set as $ad
+        set ps $pd
+    } else {
+        set as [dict get $sums $c area]
+        set ps [dict get $sums $c perimeter]
+    }
+    lappend body [format "%s %s %s %s %s %s ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu w=%.6gu l=%s ng=%d %s" \
+        [dict get $group name] $a $g $c $b $model [expr {$ad * 1e12}] [expr {$pd * 1e6}] [expr {$as * 1e12}] \
+        [expr {$ps * 1e6}] [expr {[dimension $w] * $fingerCount * 1e6}] $l $fingerCount [join $extra " "]]
+}
+
+# Nets that hold only capacitors to vss and the extraction's 1e15 Ohm tie are dropped with them
+set ports {}
+set uses [dict create]
+foreach line $body {
+    set fields [regexp -inline -all {\S+} $line]
+    if {[string equal -nocase [lindex $fields 0] .subckt]} {
+        set ports [lrange $fields 2 end]
+        continue
+    }
+    set first [string index [lindex $fields 0] 0]
+    if {[string first $first "CcRrXx"] < 0} {
+        continue
+    }
+    set nets [expr {[string match -nocase x* [lindex $fields 0]] ? [lrange $fields 1 4] : [lrange $fields 1 2]}]
+    set tie [expr {[string match -nocase c* [lindex $fields 0]] && $ground in $nets
+        || [string match -nocase rfloat* [lindex $fields 0]] && [lindex $fields 2] in [list 0 $ground]}]
+    foreach net $nets {
+        if {$net in [list 0 $ground]} {
+            continue
+        }
+        dict lappend uses $net [expr {$tie ? "tie" : "device"}]
+    }
+}
+set isolated {}
+dict for {net kinds} $uses {
+    if {$net ni $ports && "device" ni $kinds} {
+        lappend isolated $net
+    }
+}
+set dropped 0
+set remaining {}
+foreach line $body {
+    set fields [regexp -inline -all {\S+} $line]
+    if {[regexp {^[CcRr]} [lindex $fields 0]] && ([lindex $fields 1] in $isolated || [lindex $fields 2] in $isolated)} {
+        incr dropped
+        continue
+    }
+    lappend remaining $line
+}
+set body $remaining
+
 set out [open $target w]
-puts $out "* ellwake_core extracted, couplings under 1 fF off the Csc cells moved to vss; generated by layout/reduce.tcl from [file tail $source]"
+puts $out "* ellwake_core extracted, couplings under 1 fF off the Csc cells moved to vss, fingers joined, isolated nets dropped; generated by layout/reduce.tcl from [file tail $source]"
 puts $out [join $body \n]
 close $out
-puts "layout/reduce.tcl: $count couplings moved to $ground over [dict size $moved] nets, $kept capacitors kept"
+puts "layout/reduce.tcl: $count couplings moved to $ground over [dict size $moved] nets, $kept capacitors kept, [tcl::mathop::+ 0 {*}[lmap {key group} $groups {dict get $group count}]] MOS joined into [dict size $groups], [llength $isolated] isolated nets dropped with $dropped elements"

@@ -70,6 +70,7 @@ proc source_of {row} {
         flow.* {return "OpenROAD flow"}
         filter.model_error_pct {return "model against transistors"}
         noise.* {return ".noise estimate, extracted core"}
+        filter.ready_* {return "RTL on the transistors' record"}
         default {return "transistors, extracted core"}
     }
 }

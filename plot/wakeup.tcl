@@ -6,6 +6,7 @@ source [file join $root measure record.tcl]
 source [file join $root measure duty.tcl]
 source [file join $root plot chart.tcl]
 source [file join $root plot runs.tcl]
+source [file join $root benches ctrl.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh plot/wakeup.tcl OUT.png RUN_FOLDER  (a filter run folder of signoff, such as build/signoff/ellwakefilter/spec/filter/slow)"
@@ -31,15 +32,25 @@ set duty [lmap window [::duty::per_window $times [::record::column $record v(xdu
 set bin 62.5e-9
 set start [expr {$tEnable - 0.5e-6}]
 set cmValues [lmap p [::record::column $record v(outp)] n [::record::column $record v(outn)] {expr {($p + $n) / 2 / 0.4}}]
-set readyValues [lmap r [::record::column $record v(ready)] {expr {$r / $vdd}}]
 set cm {}
-set ready {}
-foreach column {cmValues readyValues} target {cm ready} {
-    lassign [::record::bin_means $times [set $column] $start $tEnd $bin] centres means
-    foreach t $centres v $means {
-        lappend $target [list [expr {($t - $tEnable) * 1e6}] $v]
+lassign [::record::bin_means $times $cmValues $start $tEnd $bin] centres means
+foreach t $centres v $means {
+    lappend cm [list [expr {($t - $tEnable) * 1e6}] $v]
+}
+
+# ready from the controller's RTL on the recorded refg and run, as the filter bench takes it
+set scratch [file join /tmp ellwake_wakeup_[pid]]
+file mkdir $scratch
+lassign [ctrl_replay $scratch $times [::record::column $record v(xdut.refg)] [::record::column $record v(xdut.run)] \
+    [expr {$vdd / 2}] 1.0] readyTimes readyLevels
+file delete -force $scratch
+set ready [list [list [expr {($start - $tEnable) * 1e6}] [lindex $readyLevels 0]]]
+foreach t $readyTimes v $readyLevels {
+    if {$t > $start && $t < $tEnd} {
+        lappend ready [list [expr {($t - $tEnable) * 1e6}] $v]
     }
 }
+lappend ready [list [expr {($tEnd - $tEnable) * 1e6}] [lindex $ready end 1]]
 
 set axes [dict create x {-0.5 8} y {0 1.6} xticks {0 1 2 3 4 5 6 7 8} yticks {0.0 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6} \
     xlabel "time from enable (us), $corner" ylabel "fraction"]

@@ -58,16 +58,17 @@ You run either with `signoff sim signoff/ellwakefilter.toml logic` (or `flow`). 
 124.6 ns) and no routing, antenna or unrouted-net violation. The logic bench takes about 4 s of
 CPU.
 
-`benches/ctrl.tcl` compiles the RTL for ngspice's d_cosim and returns a subcircuit ellwake_ctrl
-(clk run ready vdd vss) with bridges from clk and run and the kit buffer sg13g2_buf_1 on ready. The
-filter bench's wake and standby variants connect it to the top's refg and run by hierarchical
-names (xdut.refg, xdut.run) and load ready with 5 fF. The trim-ends variant leaves it out, because
-ready drives nothing in the filter and ngspice's event-driven bridges add about half again to a
-run's time points (design notes, Controller in the whole-circuit runs).
+`benches/ctrl.tcl` runs the RTL in Icarus on the top's refg and run as the filter bench recorded
+them: it reads each net at half the supply, with crossings interpolated between time points, and
+returns ready as a waveform. The filter bench's wake and standby variants record xdut.refg and
+xdut.run and replay the controller after ngspice, because it loads neither net and ngspice's
+event-driven bridges add about half again to a run's time points (design notes, Controller in the
+whole-circuit runs). ready is the flop's output, with no output buffer or pin load.
 It prints the time from enable to ready, its margin over the measured wake-up, and the number of
 times ready falls again before the run ends, which the project rows ready_after_wake (at least 0),
-ready_in_time (at most 12 us) and ready_held (no fall) hold. The controller's flops are digital in
-d_cosim, so the power-down bench does not include the controller and its leakage is not simulated.
+ready_in_time (at most 12 us) and ready_held (no fall) hold. The controller's flops are not in any
+transistor deck, so the power-down bench does not include the controller and its leakage is not
+simulated.
 In power-down its clock is blocked at the top's NOR2 with pd.
 
 ## Results
@@ -100,25 +101,9 @@ the standby and trim-ends runs code 16. `signoff/pending` lists what is not met 
 The core is drawn as two mirror halves, so each p net has the same neighbours as its n twin, and
 the top netlist crosses each Rfb string and each Csc sample drive to the other side through the
 core ports fbp, fbn, samplep and samplen (design notes, Core redrawn as mirror halves). Its
-whole-circuit runs need steps of at most 0.5 ns, and 0.35 ns for the trim ends, to finish in
-ngspice (design notes, Stops on the mirrored core). The datasheet gives the core's area, and
+whole-circuit runs take steps of at most 0.35 ns, because at 1 ns and at 0.5 ns some of them
+stopped in ngspice (design notes, Stops on the mirrored core). The datasheet gives the core's area, and
 `doc/core.png` shows it.
-
-## Known issues
-
-The drawn core breaks two kit layout rules that the kit's DRC deck, as the sign-off runs it, does
-not report (rule check in KLayout on the core of f5fc0bc, 2026-12-26). The sign-off's DRC check
-passes, so these are not in `signoff/pending`.
-
-| Name | Case | Places |
-|---|---|---|
-| `ellwake_core:drc:ellwake_core/M5.f` | In each integrating capacitor array, the 13 um Metal5 bottom plates of each two cells one above the other face each other at 0.3 um over 13 um, under the 0.6 um that M5.f asks beside a line over 10 um wide | 70, one at each row gap, such as (-121.52, 59.45) |
-| `ellwake_core:drc:ellwake_core/TV1.c` | The top via of the dummy strip above each Csc array has no Metal5 under it, so that strip's top plate floats | 2, at (-22.6, 117.8) and (22.6, 117.8) |
-
-A core with the rows 0.6 um apart and that via's pad run past it passes both rules, its DRC and
-LVS, but on its extraction the filter bench's mismatch sample 7 stops in ngspice with 'timestep
-too small' at 12.346 us, where the same deck on the present core finishes (2026-12-26). So that
-core is not in the circuit yet.
 
 ## Noise estimate
 
@@ -226,10 +211,10 @@ variants keep code 16, because they measure the wake-up and the trim range. The 
 
 ## Running it
 
-You need ngspice 45 with its Icarus code model (`ivlng.so`, for d_cosim), the IHP SG13G2 PDK under
+You need ngspice 45, the IHP SG13G2 PDK under
 `$PDK_ROOT/ihp-sg13g2`, tclsh with tcllib, make, Icarus Verilog 13 (`iverilog`, `vvp`), yosys, the
 OpenROAD flow scripts in `$FLOW_HOME`, `$PYTHON_EXE` with the klayout module, ImageMagick 7
-(`magick`, for `make plots` only), `patch`, and `signoff`, the sign-off command of the workplace (`signoff
+(`magick`, for `make plots` only), `patch`, `nice`, and `signoff`, the sign-off command of the workplace (`signoff
 help`). The project writes circuits, benches and measurements; `signoff` runs the benches at each
 corner and judges every figure against the locked limits. Only a run that ends in SIGNOFF PASS is
 signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
@@ -241,19 +226,30 @@ signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `s
 | `make check` | tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make core` | writes `design/ellwake_core.sp` again from `design/make_core.tcl` |
 | `make layout` | draws the core into `build/core/ellwake_core.gds` from `layout/core.py` |
-| `make build` | the core netlist, its layout, and its extraction with couplings under 1 fF off the Csc cells moved to vss (`build/core/ellwake_core.reduced.spice`), which the whole-circuit benches simulate |
+| `make build` | the core netlist, its layout, and its extraction with couplings under 1 fF off the Csc cells moved to vss, parallel MOS fingers joined and nets that hold only capacitors to vss dropped (`build/core/ellwake_core.reduced.spice`), which the whole-circuit benches simulate |
 | `make picture` | writes `doc/core.png` from the drawn core |
 | `make cases` | writes the synthetic test records in `tests/cases/` again |
 | `make lock` | copies the locked limits from the shared lock folder beside the configuration |
 | `make plots` | writes the datasheet's row table (`doc/rows.rst`) and draws its plots (`doc/step.png`, `response.png`, `wakeup.png` and `trim.png`) from the runs of the last `make check`, with the model where a plot needs it (about 1 min of CPU); `RUN_NAME` names that run in the table |
 | `make model-corners` | the thd bench and the model's fitted corner at each corner (about 7 min of CPU), outside CI |
 
+## Continuous integration
+
+`.ci/run` installs the packages that the checks use, checks the tools above, and runs `make check`.
+`make check` runs `signoff run` on each configuration with `-j 64`, so that every run of a
+configuration starts at once. signoff queues the benches in the order in which the rows name them,
+the locked rows first, so with one run a core the two trim_ends runs, the longest of the sign-off,
+would start only after the first eight filter runs had ended. The filter bench's wake and standby
+runs take nice 10 instead, and the trim_ends runs and the short benches keep the processor first.
+The filter configuration sets `patience = 2`, which doubles every time-out, because runs that share
+the cores take longer from start to end.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit per block, the top `ellwakefilter.sp`, and the controller `ellwake_ctrl.sv` |
-| `benches/` | the filter, stability, noise, powerdown, startup, csc, packet, opamp and dutygen benches, the model's thd bench and block simulations, the controller's logic and flow benches, `ctrl.tcl`, which brings the controller into ngspice, and `trimcode.tcl`, which runs the trim search for the filter bench |
+| `benches/` | the filter, stability, noise, powerdown, startup, csc, packet, opamp and dutygen benches, the model's thd bench and block simulations, the controller's logic and flow benches, `ctrl.tcl`, which runs the controller on a whole-circuit record, and `trimcode.tcl`, which runs the trim search for the filter bench |
 | `measure/` | Tcl measurement procedures: step fit, duty cycle, wake-up, noise mapping, loop gain, switched-capacitor settling, harmonic distortion and tone gain |
 | `trim/` | the production trim search, which takes the filter's gain at 250 kHz from a measurement command, and its measurement on the model |
 | `tests/` | tcltest cases, the synthetic records they read, and the planted faults in `tests/faults/` |
