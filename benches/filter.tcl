@@ -181,7 +181,29 @@ close $channel
 # The trim_ends runs are the longest of the sign-off and signoff queues them after the locked rows'
 # benches, so the wake and standby runs yield the processor to them (README, Continuous integration).
 set niceness [expr {$variant eq "ends" ? 0 : 10}]
-set seconds [run_ngspice $deck [file join $folder filter.log] $niceness]
+set log [file join $folder filter.log]
+if {[catch {run_ngspice $deck $log $niceness} message]} {
+    # A run that ngspice stops at phi's falling edge is made once more with gear, which does not ring
+    # (design notes, Stops on the mirrored core). Any other failure ends the bench.
+    set channel [open $log r]
+    set stopped [regexp -line {(?i)timestep too small; time = (\S+),} [read $channel] -> stopTime]
+    close $channel
+    if {!$stopped} {
+        error $message
+    }
+    set trapCpu $::cpuSeconds
+    file rename -force $log [file join $folder filter_trap.log]
+    file rename -force $deck [file join $folder filter_trap.sp]
+    puts [format "the trap run ended early at %.3f us after %.0f s of CPU (filter_trap.log); the deck runs again with gear" \
+        [expr {$stopTime * 1e6}] $trapCpu]
+    set text [string map {".options method=trap xmu=0.45 " ".options method=gear "} $text]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set seconds [run_ngspice $deck $log 0]
+} else {
+    set seconds $message
+}
 
 # Read the record
 puts "reading the record"

@@ -466,9 +466,10 @@ With the joined fingers, the 3 us ramp and the step 7 us after enable, the fast 
 with 'timestep too small' at 9.218 us (``signoff sim``, 2026-12-24), again at phi's falling edge,
 which at fast comes 0.2 to 0.5 ns before the next clock rise. The typical filter, standby and slow
 trim_ends runs finished. The standby run ended 5 us after enable failed its own settling check
-(spread 2.86% over the last 2 us). None of these changes is in the benches, because each netlist
-or timing change moves the stops and only a full set of runs shows whether a set finishes. The
-cost of a whole-circuit run stays listed (filter_cpu) after these attempts.
+(spread 2.86% over the last 2 us). None of these changes went into the benches then, because each
+netlist or timing change moves the stops and only a full set of runs shows whether a set finishes.
+The joined fingers, the dropped nets and the 1 us ramp are in the benches since commit 4648d36,
+with the step still 8 us after enable and steps of at most 0.35 ns (see below).
 
 In the clean-clone CI run of commit e3647c2 (``.ci/run``, empty HOME, 8 cores, 2026-12-24), with
 the trim search and the model in each wake run and the controller in the wake and standby runs, the
@@ -983,12 +984,19 @@ whole-circuit runs in two CI runs (commits 5ec7eb9 and e063295), and on the mirr
 stopped in 3 of 4 runs. The two extractions hold the same devices in nearly the same numbers (280
 against 272 rppd segments, 1,643 against 1,751 capacitors, no net without a DC path in either).
 
-On the core of a697f4b, whose capacitor rows sit 0.6 um apart, the deck of mismatch sample 7
-stops with 'timestep too small' at 12.346 us after 2,771 s of CPU, while the same deck with the
-extraction of f5fc0bc finishes in 3,208 s for 59,037 time points (the two run side by side,
-2026-12-26). The samples that finish on that core read other figures than before (sample 1's
-offset -2.611 against -3.9 mV), so each sample's draws differ with the extraction. Row
-corner_mismatch has no figure for sample 7 on that core, which therefore is not on main.
+On the core of a697f4b, whose capacitor rows sit 0.6 um apart, the deck of mismatch sample 7, with
+the controller through d_cosim and steps of at most 0.5 ns, stopped with 'timestep too small' at
+12.346 us after 2,771 s of CPU, while the same deck on the extraction of f5fc0bc finished in
+3,208 s for 59,037 time points (the two run side by side, 2026-12-26). Each sample's draws differ
+with the extraction (sample 1's offset read -2.611 against -3.9 mV). Without the controller's
+bridges, the deck of sample 7 on the extraction of f5fc0bc stopped at 2.06 us, ngspice naming vcm.
+Copies run to 2.4 us (outside the benches, eight at a time, 2026-12-26) stopped at the same point
+with itl4=10, itl4=30 and gmin=1e-11, and ran past it with xmu=0.40, with the default charge
+tolerance, with gear, and with steps of at most 0.45 ns. Every whole-circuit run now takes steps of
+at most 0.35 ns, as the trim ends have since the mirrored core. In the CI run of 4648d36, on the
+core with joined fingers and with the 1 us supply ramp, mismatch sample 2 still stopped, at
+10.690 us, ngspice naming vcm again. A run that stops is therefore made once more with gear at the
+same steps, which does not ring.
 
 Every stop read since falls at phi's falling edge, where the ramp crosses the detector's threshold
 2 to 3 ns after the bench clock rises at typical and the detector's slow output runs into the

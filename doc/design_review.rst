@@ -7,8 +7,8 @@ reviewed from its netlists, benches and runs at typical (F1 to F9), and the draw
 clean-clone CI run, its filter records, the core's extraction and the measurement procedures run on
 records of known answer (G1 to G8). Each of those findings was worked through with numbers. The
 datasheet was later read against the top netlist (H1), and the drawn core was checked for two kit
-rules that the DRC deck, as the sign-off runs it, passes over (I1, I2). None of the fixes eases a
-requirement.
+rules that the DRC deck, as the sign-off runs it, passes over (I1, I2), and the cost of CI was
+taken up again on a slower machine (J1). None of the fixes eases a requirement.
 The last column names the check that covers the case; where that check is not built yet, the case
 stands in ``signoff/pending``.
 
@@ -196,7 +196,7 @@ stands in ``signoff/pending``.
      - A core drawn as one half and its mirror image, with a fixed track plan and each switch
        node between nets of its own stage, with Rfb's far end and the Csc sample drive crossed in
        the top netlist, gives equal p and n totals and 0.86 to 0.90 mV of offset. Its
-       whole-circuit runs stopped in ngspice at 1 ns steps and finish at steps of at most 0.5 ns.
+       whole-circuit runs stopped in ngspice at 1 ns steps and take steps of at most 0.35 ns (J1).
      - Project row loop_sign at three corners (filter bench), and the p and n totals in the design
        notes (Core redrawn as mirror halves).
    * - G2
@@ -270,3 +270,17 @@ stands in ``signoff/pending``.
      - The Metal5 pad of each strip's top via runs from the strip out past the via.
      - ``layout/rules.py`` in ``make test`` (layout-1), which fails the planted patch
        ``dummy_via_off_metal5`` (layout-3).
+   * - J1
+     - On a machine about 2.2 times slower, the clean-clone CI run took 132 min, past the 120 min
+       at which CI does not land: the fourteen whole-circuit runs of about 3,100 s of CPU each ran
+       in two waves on eight cores, the two trim_ends runs started after the first wave, and three
+       runs passed their 60-minute limit.
+     - Margin
+     - ellwake_ctrl runs in Icarus on the recorded refg and run instead of through ngspice's
+       event-driven bridges; the core's reduced extraction joins parallel fingers and drops nets
+       that hold only capacitors to vss; the supply ramp is 1 us; every run of a configuration
+       starts at once, the wake and standby runs at nice 10, with every time-out doubled. The
+       wake and standby runs take the 0.35 ns steps of the trim ends, because without the bridges
+       a sample stopped at 0.5 ns.
+     - tcltest ctrl-edges-1, ctrl-replay-1 to 3, reduce-4 and reduce-5; the wall and CPU time of
+       the clean-clone CI run, in the design notes (CPU time).

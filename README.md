@@ -101,9 +101,11 @@ the standby and trim-ends runs code 16. `signoff/pending` lists what is not met 
 The core is drawn as two mirror halves, so each p net has the same neighbours as its n twin, and
 the top netlist crosses each Rfb string and each Csc sample drive to the other side through the
 core ports fbp, fbn, samplep and samplen (design notes, Core redrawn as mirror halves). Its
-whole-circuit runs take steps of at most 0.35 ns, because at 1 ns and at 0.5 ns some of them
-stopped in ngspice (design notes, Stops on the mirrored core). The datasheet gives the core's area, and
-`doc/core.png` shows it.
+whole-circuit runs take trap with steps of at most 0.35 ns, because at 1 ns and at 0.5 ns some of
+them stopped in ngspice (design notes, Stops on the mirrored core). A run that ngspice still stops
+with 'timestep too small' is made once more with gear at the same steps, and the bench prints where
+the trap run ended; its log stays in the run folder as `filter_trap.log`. The datasheet gives the
+core's area, and `doc/core.png` shows it.
 
 ## Noise estimate
 
