@@ -39,9 +39,9 @@ Cloadn outn 0 2p
 
 Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd 0 ellwakefilter
 
-* Run damped trap with the filter bench's tolerances, which take about half the CPU time of gear
-* with reltol=1e-4 (design notes, CPU time).
-.options method=trap xmu=0.45 reltol=1e-3 itl4=100 chgtol=1e-13
+* Gear with reltol=1e-4: on the core with joined fingers, damped trap stopped at slow and gear with
+* reltol=1e-3 at fast (design notes, Stops on the mirrored core).
+.options method=gear reltol=1e-4 itl4=100 chgtol=1e-13
 .control
 set num_threads=1
 save i(vdd) i(vinp) i(vinn) i(vref)
