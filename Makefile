@@ -15,7 +15,7 @@ FILTER_LOG := build/filter.log
 FILTER_BENCH_LOG := build/signoff/ellwakefilter.sim.filter/spec/filter/typical/command.log
 
 filter: build
-	@echo "make: one whole-filter transient at the typical corner, trim code 16, no mismatch samples (about 20 min of CPU on one core)"
+	@echo "make: one whole-filter transient at the typical corner, trim code 16, no mismatch samples (about 35 min of CPU on one core)"
 	@$(SIGNOFF) sim $(CONFIG) filter --corner typical --samples 0 > $(FILTER_LOG) 2>&1; cat $(FILTER_LOG)
 	@grep -q '^filter typical: .*f3db_khz=' $(FILTER_LOG) || { echo "make: the filter run printed no figures, see $(FILTER_LOG)"; exit 1; }
 	@grep -h '^trim code.*of CPU' $(FILTER_BENCH_LOG)

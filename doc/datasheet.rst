@@ -116,23 +116,23 @@ search found for it on the model, and each mismatch sample at the code of the ty
      - Code after trim
    * - Typical (tt, 1.2 V, 27 C)
      - 252.4
-     - 249.2
+     - 248.9
      - 15
    * - Slow (ss, 1.08 V, -20 C)
      - 253.5
-     - 250.0
+     - 249.2
      - 15
    * - Fast (ff, 1.32 V, 85 C)
      - 251.1
-     - 248.5
+     - 247.6
      - 15
    * - Mismatch samples 1 to 8, typical
      - 251.5 to 254.2
-     - 247.6 to 250.2
+     - 246.5 to 251.8
      - 15
    * - Spread of all eleven runs
      - 251.1 to 254.2 (+0.4% to +1.7%)
-     - 247.6 to 250.2 (-1.0% to +0.1%)
+     - 246.5 to 251.8 (-1.4% to +0.7%)
      -
    * - Limit
      - 
@@ -140,18 +140,19 @@ search found for it on the model, and each mismatch sample at the code of the ty
      -
 
 The figures before trim come from the clean-clone CI run of commit 6b1c47f (2026-12-24), and those
-after trim from the clean-clone CI run of commit e3647c2 (2026-12-24). The two commits simulate the
-same analog circuit, and the later one adds the controller. The master loop takes out the resistors'
-process spread and Csc tracks the integrating capacitors, so the search finds the same code at every
-process corner. At code 15 the model's gain at 250 kHz is -3.02 to -3.06 dB, so its -3 dB point lies
-just below 250 kHz, and the transistors' fitted corners lie within 0.6% of 250 kHz at the three
-corners and within 1.0% in the mismatch samples.
+after trim from the clean-clone CI run of commit f2bd176 (2026-12-26). The later commit draws the
+core's capacitor rows 0.6 um apart, joins parallel fingers in the core's reduced extraction, runs
+the controller in Icarus on the whole circuit's record and takes steps of at most 0.35 ns. The
+master loop takes out the resistors' process spread and Csc tracks the integrating capacitors, so
+the search finds the same code at every process corner. At code 15 the model's gain at 250 kHz is
+-3.02 to -3.06 dB, so its -3 dB point lies just below 250 kHz, and the transistors' fitted corners
+lie within 1.0% of 250 kHz at the three corners and within 1.4% in the mismatch samples.
 
 Characteristics
 ---------------
 
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. Every figure in
-the tables below comes from the clean-clone CI run of commit e3647c2 (``.ci/run``, 2026-12-24).
+the tables below comes from the clean-clone CI run of commit f2bd176 (``.ci/run``, 2026-12-26).
 Each whole-circuit run simulates the drawn core's extraction with the other blocks as schematics
 with junction areas and wire-load estimates, which the sign-off reports as "schematic". The table
 holds every row of the specification and of the project, with the least margin over the corners
@@ -174,15 +175,15 @@ give the opamps' distortion alone and not the circuit's.
    * - Output common mode (mV)
      - 397.0
      - 400.7
-     - 393.6
+     - 393.7
      - filter
    * - Locked duty cycle
-     - 0.547
-     - 0.650
+     - 0.548
+     - 0.649
      - 0.453
      - filter
    * - vcm pin load in run (uA)
-     - 11.2
+     - 11.1
      - 10.2
      - 12.3
      - filter
@@ -204,7 +205,7 @@ give the opamps' distortion alone and not the circuit's.
 ``make plots`` draws these from the same CI run's filter records. The step response is shown as
 means over each 32 MHz period. The frequency response gives the model's gain at single tones
 beside the second-order response of the transistors' fitted step, both at code 15. The wake-up
-plot is taken at fast, whose wake-up of 4.0 us is the slowest of the three corners. The output
+plot is taken at fast, whose wake-up of 4.0 us equals those at typical and slow. The output
 common mode leaves vcm for about 0.3 us when the clocks start.
 
 Area

@@ -421,7 +421,8 @@ each in the CI run of commit 5ec7eb9, so CI should take about 17 CPU-min less, a
 about 280 CPU-min. That is short of the 240 CPU-min aimed at, and the trim_ends runs still start
 last and set the end of the run. The other levers tried that day did not hold up, and none is in
 the benches (Trim ends in the filter run, Shorter step-fit window, KLU on the drawn core, Shorter
-power-down run).
+power-down run). Since commit f2bd176 the power-down bench runs gear with reltol=1e-4 again, because damped
+trap stopped at slow on the core with joined fingers (Stops on the mirrored core).
 
 In the clean-clone CI run of commit e063295 (``.ci/run``, empty HOME, 8 cores, 2026-12-24), on
 the first drawn core with the power-down bench on damped trap and the new packet bench, the whole of
@@ -506,6 +507,27 @@ layout change of that commit does not set the cost: a 4 us copy of the typical f
 time points, the two run side by side (2026-12-26). At typical the filter run read the corner, Q,
 wake-up, supply current and offset of the run of e3647c2 (249.2 kHz, 0.7192, 2 us, 649.2 uA,
 0.87 mV), and at slow a Q of 0.7269 against 0.7268.
+
+In the clean-clone CI run of commit 4648d36 (``.ci/run``, empty HOME, 8 cores, 2026-12-26), the
+first with the controller replayed in Icarus, the joined fingers, the 1 us supply ramp, steps of at
+most 0.35 ns in every whole-circuit run and every run started at once, the whole of CI took 5,185 s
+(86 min) and 38,460 s of CPU (641 min, read by ``/usr/bin/time -v``); for its last 30 min, decks
+run outside the benches shared the machine. It ended SIGNOFF PASS for the core and SIGNOFF FAIL
+for the filter, because mismatch sample 2 stopped at 10.690 us and the power-down deck at slow at
+1.006 us (Stops on the mirrored core). The short benches had ended about 20 min into the filter
+configuration. The two trim_ends runs, at normal priority, then held two cores and took 3,644 s
+(slow) and 3,765 s (fast) of CPU; the ten filter runs that finished took 2,025 to 2,176 s each and
+wake_standby 1,313 s. A clean-clone CI run of a98fc8e before it, with the controller replayed and
+0.35 ns steps but the extraction as drawn and the 10 us supply ramp, was stopped by hand after
+39 min, when its filter runs had had 8 min of CPU each and the run was projected to take about
+110 min.
+
+The clean-clone CI run of commit f2bd176 (``.ci/run``, empty HOME, 8 cores, started 2026-12-26
+18:33) runs the trap decks of 4648d36 again, with the power-down bench on gear. Mismatch sample 2
+stopped again at 10.690 us, after 1,627 s of CPU, 76 min into the run, and the bench then started
+its gear run at normal priority, which alone took 2,695 s of CPU as a deck run outside the benches
+(2026-12-26). That gear run sets the end of CI, projected at about 120 min on this machine; the
+run had not ended when this note was written.
 
 Trim ends in the filter run
 ---------------------------
@@ -996,7 +1018,11 @@ tolerance, with gear, and with steps of at most 0.45 ns. Every whole-circuit run
 at most 0.35 ns, as the trim ends have since the mirrored core. In the CI run of 4648d36, on the
 core with joined fingers and with the 1 us supply ramp, mismatch sample 2 still stopped, at
 10.690 us, ngspice naming vcm again. A run that stops is therefore made once more with gear at the
-same steps, which does not ring.
+same steps, which does not ring. The power-down deck on the core with joined fingers stopped at
+slow with damped trap at 1 ns steps (1.006 us), and with gear at reltol=1e-3 at fast (0.266 us);
+with gear at reltol=1e-4, its setting before 2026-12-24, it finished at all three corners and read
+0.0156, 0.00257 and 0.541 uA (decks of the CI run of 4648d36 run outside the benches,
+2026-12-26), so it runs gear with reltol=1e-4 again. Gear alone does not prevent the stops.
 
 Every stop read since falls at phi's falling edge, where the ramp crosses the detector's threshold
 2 to 3 ns after the bench clock rises at typical and the detector's slow output runs into the

@@ -133,10 +133,11 @@ stands in ``signoff/pending``.
      - Blocks
      - Every node has a DC path (trim complements short deselected cells, phi1r is held high while
        run is low). The ramp charges on through the threshold without a steering pair; latched and
-       Schmitt versions stopped more and were dropped. Whole-circuit transients run once with trap
-       at 1 ns, damped by xmu=0.45 against the ringing of the kit devices' inner nodes, a charge
-       tolerance of 0.1 pC and the step 8 us after enable; the non-overlap feeds back from the
-       drivers without delay cells. The standby variant starts from standby's operating point
+       Schmitt versions stopped more and were dropped. Whole-circuit transients run trap with
+       steps of at most 0.35 ns, damped by xmu=0.45 against the ringing of the kit devices' inner
+       nodes, a charge tolerance of 0.1 pC and the step 8 us after enable, and a run that ngspice
+       stops is made once more with gear (J1); the non-overlap feeds back from the drivers without
+       delay cells. The standby variant starts from standby's operating point
        (design notes).
      - Whole-circuit rows at every corner and sample; the CPU target and any run that still stops
        stand in ``signoff/pending``.
@@ -237,10 +238,11 @@ stands in ``signoff/pending``.
    * - G7
      - Scheduling alone could not bring CI near 35 minutes at about 280 CPU-min.
      - Margin
-     - The power-down bench runs damped trap instead of gear, about 17 CPU-min less. Running the
-       trim ends inside the filter runs, a shorter fit window and KLU each failed a check and were
-       dropped. The steps of at most 0.5 ns that the mirrored core needs took a filter run from
-       854 to 1,004 s of CPU to 998 to 1,104 s, so its cost stays listed (filter_cpu).
+     - The power-down bench ran damped trap instead of gear, about 17 CPU-min less, until it
+       stopped on the core with joined fingers (J1). Running the trim ends inside the filter runs,
+       a shorter fit window and KLU each failed a check and were dropped. The steps of at most
+       0.5 ns that the mirrored core needed took a filter run from 854 to 1,004 s of CPU to 998 to
+       1,104 s, so its cost stays listed (filter_cpu).
      - The CPU time and wall time of the clean-clone CI run, in the design notes (CPU time).
    * - G8
      - The rewritten layout script no longer took the planted layout fault's patch.
@@ -281,6 +283,7 @@ stands in ``signoff/pending``.
        that hold only capacitors to vss; the supply ramp is 1 us; every run of a configuration
        starts at once, the wake and standby runs at nice 10, with every time-out doubled. The
        wake and standby runs take the 0.35 ns steps of the trim ends, because without the bridges
-       a sample stopped at 0.5 ns.
+       a sample stopped at 0.5 ns, and a run that still stops is made once more with gear. The
+       power-down bench, which stopped at slow on the joined fingers, runs gear with reltol=1e-4.
      - tcltest ctrl-edges-1, ctrl-replay-1 to 3, reduce-4 and reduce-5; the wall and CPU time of
        the clean-clone CI run, in the design notes (CPU time).
