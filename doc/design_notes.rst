@@ -522,12 +522,14 @@ wake_standby 1,313 s. A clean-clone CI run of a98fc8e before it, with the contro
 39 min, when its filter runs had had 8 min of CPU each and the run was projected to take about
 110 min.
 
-The clean-clone CI run of commit f2bd176 (``.ci/run``, empty HOME, 8 cores, started 2026-12-26
-18:33) runs the trap decks of 4648d36 again, with the power-down bench on gear. Mismatch sample 2
+The clean-clone CI run of commit f2bd176 (``.ci/run``, empty HOME, 8 cores, 2026-12-26) runs the trap decks of 4648d36 again, with the power-down bench on gear. Mismatch sample 2
 stopped again at 10.690 us, after 1,627 s of CPU, 76 min into the run, and the bench then started
 its gear run at normal priority, which alone took 2,695 s of CPU as a deck run outside the benches
-(2026-12-26). That gear run sets the end of CI, projected at about 120 min on this machine; the
-run had not ended when this note was written.
+(2026-12-26); in CI it took 2,276 s of CPU and set the end of the run. The whole of CI took 7,005 s
+(117 min) and 42,036 s of CPU (701 min, read by ``/usr/bin/time -v``), and ended SIGNOFF PASS for
+the core and SIGNOFF OPEN for the filter, csc_settling the only failed row. Its longest bench was
+the gear run of mismatch sample 2 with its stopped trap run, 3,903 s of CPU in ngspice. A machine of
+two cores would need about 350 min.
 
 Trim ends in the filter run
 ---------------------------

@@ -247,8 +247,9 @@ would start only after the first eight filter runs had ended. The filter bench's
 runs take nice 10 instead, and the trim_ends runs and the short benches keep the processor first.
 The filter configuration sets `patience = 2`, which doubles every time-out, because runs that share
 the cores take longer from start to end. On the 8-core machine of 2026-12-26 the clean-clone CI run
-of 4648d36 took 86 min and 641 CPU-min; a run that ngspice stops adds its gear run at the end, which
-brings CI near its 120 min limit there (design notes, CPU time; `signoff/pending`, filter_cpu).
+of 4648d36 took 86 min and 641 CPU-min. In that of f2bd176 ngspice stopped one run, whose gear run
+then set the end: it took 117 min and 701 CPU-min, near the 120 min limit (design notes, CPU time;
+`signoff/pending`, filter_cpu).
 
 ## Layout of the project
 
