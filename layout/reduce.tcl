@@ -21,14 +21,24 @@ if {[llength $argv] != 2} {
 }
 lassign $argv source target
 
+# Value of a number with an optional suffix of the given scales, such as {f 1e-15 p 1e-12}
+proc scaled {text scales what} {
+    set suffixes [join [dict keys $scales] |]
+    if {![regexp -nocase "^(\[-+\]?\[0-9.\]+(?:e\[-+\]?\[0-9\]+)?)($suffixes)?\$" $text -> number suffix]
+        || ![string is double -strict $number]} {
+        error "unreadable $what $text"
+    }
+    return [expr {$number * ($suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]])}]
+}
+
 # Value of a capacitor: a plain number or one with an f or p suffix
 proc capacitance {text} {
-    set scales {"" 1.0 f 1e-15 p 1e-12}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(f|p)?$} $text -> number suffix]
-        || ![string is double -strict $number]} {
-        error "unreadable capacitor value $text"
-    }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    scaled $text {f 1e-15 p 1e-12} "capacitor value"
+}
+
+# Value of a length or area with an optional u or p suffix, in metres or square metres
+proc dimension {text} {
+    scaled $text {u 1e-6 p 1e-12} "MOS parameter"
 }
 
 set channel [open $source r]
@@ -86,16 +96,6 @@ if {$ends != 1} {
 }
 if {$count + $kept == 0} {
     error "no capacitors found in $source"
-}
-
-# Value of a length or area with an optional p or u suffix, in metres or square metres
-proc dimension {text} {
-    set scales {"" 1.0 u 1e-6 p 1e-12}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(u|p)?$} $text -> number suffix]
-        || ![string is double -strict $number]} {
-        error "unreadable MOS parameter $text"
-    }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
 }
 
 # Fingers joined
@@ -162,7 +162,6 @@ foreach line $joined {
     }
     # Drain on the first net of the pair, source on the second; one net for both when they are shorted
     set sums [dict get $group sum]
-
     set ad [dict get $sums $a area]
     set pd [dict get $sums $a perimeter]
     if {$a eq $c} {
