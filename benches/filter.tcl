@@ -159,7 +159,7 @@ Cloadn outn 0 2p
 
 Xdut inp inn outp outn vcm clk clk_ref pd en trim0 trim1 trim2 trim3 trim4 vdd vss ellwakefilter
 
-.options method=trap xmu=0.45 reltol=1e-3 itl4=100 chgtol=1e-13
+.options @INTEGRATION@ reltol=1e-3 itl4=100 chgtol=1e-13
 .control
 set num_threads=1
 set wr_singlescale
@@ -174,9 +174,13 @@ wrdata [file join $folder filter.txt] v(outp) v(outn) v(xdut.phi) i(vdd) i(vref)
 .endc
 .end"
 
-set channel [open $deck w]
-puts $channel $text
-close $channel
+# Write the deck with an integration method
+proc write_deck {deck text integration} {
+    set channel [open $deck w]
+    puts $channel [string map [list @INTEGRATION@ $integration] $text]
+    close $channel
+}
+write_deck $deck $text "method=trap xmu=0.45"
 # Priority
 # The trim_ends runs are the longest of the sign-off and signoff queues them after the locked rows'
 # benches, so the wake and standby runs yield the processor to them (README, Continuous integration).
@@ -196,10 +200,7 @@ if {[catch {run_ngspice $deck $log $niceness} message]} {
     file rename -force $deck [file join $folder filter_trap.sp]
     puts [format "the trap run ended early at %.3f us after %.0f s of CPU (filter_trap.log); the deck runs again with gear" \
         [expr {$stopTime * 1e6}] $trapCpu]
-    set text [string map {".options method=trap xmu=0.45 " ".options method=gear "} $text]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
+    write_deck $deck $text "method=gear"
     set seconds [run_ngspice $deck $log 0]
 } else {
     set seconds $message
