@@ -29,9 +29,11 @@ set refPeriod 250e-9
 set clockPeriod 31.25e-9
 set tPd 0.5e-6
 set tEnable $tPd
-# The step comes 8 us after enable. The slowest wake-up measured on the drawn core is 5.75 us at slow,
-# just before the 2 us window that checks the lock before the step.
-set tStep [expr {$tEnable + 8e-6}]
+# The step comes 6.5 us after enable. By 5.5 us after enable the duty cycle is within 1.2% of its
+# mean over the fit window at every corner and mismatch sample, and the 2 us window that checks the
+# lock before the step starts after the slowest wake-up, 4 us (design notes, CPU time). The standby
+# variant, whose lock settles later, ends 8 us after enable.
+set tStep [expr {$tEnable + ($variant eq "standby" ? 8e-6 : 6.5e-6)}]
 set fitWindow 6e-6
 set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow + 50e-9 : $tStep}]
 # Each trim code is held 8 us. At slow, after the code steps from 0 to 31, d rose to 0.784 and held

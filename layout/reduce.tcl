@@ -6,10 +6,12 @@
 # Each coupling capacitor under 1 fF between two nets that are not vss is moved to vss at both of
 # its nets, and the moved values are summed into one capacitor a net. Every net keeps at least the
 # load it had. Magic's thousands of femtofarad couplings made a whole-circuit run take about 65
-# times as long per time point. Couplings of 1 fF and more, every coupling of a Csc top plate or of
-# a trim cell's bottom plate, and all devices stay as extracted: a deselected cell's bottom plate is
-# shorted to its top plate, so its couplings, moved to vss, would count as Csc and shrink the trim
-# span.
+# times as long per time point. Couplings of 1 fF and more and every coupling of a Csc top plate or of
+# a trim cell's bottom plate stay: a deselected cell's bottom plate is shorted to its top plate, so
+# its couplings, moved to vss, would count as Csc and shrink the trim span. Devices are then joined
+# where they are parallel (trim cells of one bit, fingers, capacitors between the same nets) and
+# dropped where every terminal is on one net, because each kit device adds inner nodes and model
+# evaluations to every time point of the whole-circuit runs.
 
 set threshold 1e-15
 set ground vss
@@ -36,9 +38,9 @@ proc capacitance {text} {
     scaled $text {f 1e-15 p 1e-12} "capacitor value"
 }
 
-# Value of a length or area with an optional u or p suffix, in metres or square metres
+# Value of a length or area with an optional m, u or p suffix, in metres or square metres
 proc dimension {text} {
-    scaled $text {u 1e-6 p 1e-12} "MOS parameter"
+    scaled $text {m 1e-3 u 1e-6 p 1e-12} "dimension"
 }
 
 set channel [open $source r]
@@ -55,6 +57,72 @@ foreach line $lines {
             lappend keptNets $b
         }
     }
+}
+
+# Trim cells joined per bit
+# Bottom plates whose devices match, the same cap_cmim to the same top plate and the same switches
+# with the same gates, width and length, are made one net. Their switches then join as fingers
+# below and their capacitors as one, so each trim bit of each side becomes one cell. The cells of a
+# bit are alike and driven alike, so their bottom plates move together; a coupling between two of
+# them then carries no current and is dropped. Couplings to other nets are kept and summed.
+proc device_nets {fields} {
+    set model [lindex $fields end]
+    foreach field [lrange $fields 1 end] {
+        if {[string first = $field] >= 0} {
+            break
+        }
+        set model $field
+    }
+    set index [lsearch -exact $fields $model]
+    return [list $model [lrange $fields 1 [expr {$index - 1}]] [lrange $fields [expr {$index + 1}] end]]
+}
+set signatures [dict create]
+foreach line $lines {
+    set fields [regexp -inline -all {\S+} $line]
+    if {![string match -nocase x* [lindex $fields 0]]} {
+        continue
+    }
+    lassign [device_nets $fields] model nets params
+    set sizes [lsearch -all -inline -regexp $params {^(w|l)=}]
+    foreach plate [lsort -unique $nets] {
+        if {$plate in [lrange $keptNets 0 1] || $plate ni $keptNets} {
+            continue
+        }
+        dict lappend signatures $plate [list $model [lmap net $nets {expr {$net eq $plate ? "@" : $net}}] $sizes]
+    }
+}
+set firstOf [dict create]
+set renamed [dict create]
+dict for {plate devices} $signatures {
+    set signature [lsort $devices]
+    if {[dict exists $firstOf $signature]} {
+        dict set renamed $plate [dict get $firstOf $signature]
+    } else {
+        dict set firstOf $signature $plate
+    }
+}
+set selfCouplings 0
+if {[dict size $renamed] > 0} {
+    set relabelled {}
+    foreach line $lines {
+        set fields [regexp -inline -all {\S+} $line]
+        set first [string index [lindex $fields 0] 0]
+        if {$first in {x X}} {
+            lassign [device_nets $fields] model nets params
+            set nets [lmap net $nets {expr {[dict exists $renamed $net] ? [dict get $renamed $net] : $net}}]
+            set line [join [list [lindex $fields 0] {*}$nets $model {*}$params] " "]
+        } elseif {$first in {c C r R}} {
+            set nets [lmap net [lrange $fields 1 2] {expr {[dict exists $renamed $net] ? [dict get $renamed $net] : $net}}]
+            if {[lindex $nets 0] eq [lindex $nets 1]} {
+                incr selfCouplings
+                continue
+            }
+            set line [join [list [lindex $fields 0] {*}$nets {*}[lrange $fields 3 end]] " "]
+        }
+        lappend relabelled $line
+    }
+    set lines $relabelled
+    set keptNets [lmap net $keptNets {expr {[dict exists $renamed $net] ? [continue] : $net}}]
 }
 
 set body {}
@@ -178,6 +246,81 @@ foreach line $joined {
         [expr {$ps * 1e6}] [expr {[dimension $w] * $fingerCount * 1e6}] $l $fingerCount [join $extra " "]]
 }
 
+# Devices shorted on one net dropped
+# A cap_cmim, rppd or MOS whose every terminal lies on one net, such as a dummy tied to vss, carries
+# no current, but each kit device adds inner nodes to the matrix.
+set terminals {cap_cmim 2 rppd 3 sg13_lv_nmos 4 sg13_lv_pmos 4 sg13_hv_nmos 4 sg13_hv_pmos 4}
+set shorted 0
+set remaining {}
+foreach line $body {
+    set fields [regexp -inline -all {\S+} $line]
+    if {[string match -nocase x* [lindex $fields 0]]} {
+        set model {}
+        foreach {candidate terminalCount} $terminals {
+            if {[lindex $fields [expr {$terminalCount + 1}]] eq $candidate} {
+                set model $candidate
+                set modelTerminals $terminalCount
+                break
+            }
+        }
+        if {$model ne "" && [llength [lsort -unique [lrange $fields 1 $modelTerminals]]] == 1} {
+            incr shorted
+            continue
+        }
+    }
+    lappend remaining $line
+}
+set body $remaining
+
+# Parallel capacitors joined
+# cap_cmim devices between the same top and bottom nets become one whose area and perimeter are the
+# sums of theirs, a rectangle of sides l and w with l*w and l+w summed. The kit's cap_cmim takes
+# its value from area and perimeter alone and draws its mismatch once per device with a sigma that
+# falls as one over the root of the area, so the joined device keeps both the value and its spread.
+set capGroups [dict create]
+set joined {}
+foreach line $body {
+    set fields [regexp -inline -all {\S+} $line]
+    if {![string match -nocase x* [lindex $fields 0]] || [lindex $fields 3] ne "cap_cmim"} {
+        lappend joined $line
+        continue
+    }
+    if {[llength $fields] != 6 || ![regexp {^l=(\S+)$} [lindex $fields 4] -> l] || ![regexp {^w=(\S+)$} [lindex $fields 5] -> w]} {
+        error "unparsed cap_cmim line: $line"
+    }
+    set key [lrange $fields 1 2]
+    if {![dict exists $capGroups $key]} {
+        dict set capGroups $key [dict create name [lindex $fields 0] count 0 area 0.0 half 0.0 line $line]
+        lappend joined [list CAPJOIN $key]
+    }
+    set l [dimension $l]
+    set w [dimension $w]
+    dict set capGroups $key count [expr {[dict get $capGroups $key count] + 1}]
+    dict set capGroups $key area [expr {[dict get $capGroups $key area] + $l * $w}]
+    dict set capGroups $key half [expr {[dict get $capGroups $key half] + $l + $w}]
+}
+set body {}
+set capsJoined 0
+foreach line $joined {
+    if {[lindex $line 0] ne "CAPJOIN"} {
+        lappend body $line
+        continue
+    }
+    set key [lindex $line 1]
+    set group [dict get $capGroups $key]
+    if {[dict get $group count] == 1} {
+        lappend body [dict get $group line]
+        continue
+    }
+    incr capsJoined [dict get $group count]
+    set area [dict get $group area]
+    set half [dict get $group half]
+    set root [expr {sqrt($half * $half - 4.0 * $area)}]
+    set long [expr {($half + $root) / 2.0}]
+    set short [expr {$area / $long}]
+    lappend body [format "%s %s %s cap_cmim l=%.6gu w=%.6gu" [dict get $group name] {*}$key [expr {$long * 1e6}] [expr {$short * 1e6}]]
+}
+
 # Nets that hold only capacitors to vss and the extraction's 1e15 Ohm tie are dropped with them
 set ports {}
 set uses [dict create]
@@ -220,7 +363,7 @@ foreach line $body {
 set body $remaining
 
 set out [open $target w]
-puts $out "* ellwake_core extracted, couplings under 1 fF off the Csc cells moved to vss, fingers joined, isolated nets dropped; generated by layout/reduce.tcl from [file tail $source]"
+puts $out "* ellwake_core extracted, couplings under 1 fF off the Csc cells moved to vss, trim cells of a bit and parallel capacitors joined, fingers joined, shorted devices and isolated nets dropped; generated by layout/reduce.tcl from [file tail $source]"
 puts $out [join $body \n]
 close $out
-puts "layout/reduce.tcl: $count couplings moved to $ground over [dict size $moved] nets, $kept capacitors kept, [tcl::mathop::+ 0 {*}[lmap {key group} $groups {dict get $group count}]] MOS joined into [dict size $groups], [llength $isolated] isolated nets dropped with $dropped elements"
+puts "layout/reduce.tcl: [dict size $renamed] trim-cell bottom plates joined to others with $selfCouplings couplings between them, $capsJoined capacitors joined into [dict size [dict filter $capGroups script {k v} {expr {[dict get $v count] > 1}}]], $count couplings moved to $ground over [dict size $moved] nets, $kept capacitors kept, [tcl::mathop::+ 0 {*}[lmap {key group} $groups {dict get $group count}]] MOS joined into [dict size $groups], $shorted shorted devices dropped, [llength $isolated] isolated nets dropped with $dropped elements"

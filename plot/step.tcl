@@ -14,7 +14,7 @@ lassign $argv output benchFolder
 set corners [lrange $argv 2 end]
 
 # Step of the filter bench
-set tStep 8.5e-6
+set tStep 7.0e-6
 set amplitude 0.2
 set period 31.25e-9
 set before 1e-6

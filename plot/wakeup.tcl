@@ -16,7 +16,7 @@ lassign $argv output run
 
 # Enable and reference period of the filter bench
 set tEnable 0.5e-6
-set tEnd 8.5e-6
+set tEnd 7.0e-6
 set refPeriod 250e-9
 
 # Corner and supply of the run

@@ -35,7 +35,7 @@ ellwake_ctrl (`design/ellwake_ctrl.sv`, synthesisable SystemVerilog) counts risi
 gated reference clock while run is high and raises ready on the 24th, 5.75 to 6 us after run rises.
 It is not instanced in the top netlist ellwakefilter, which has no ready pin.
 The slowest whole-circuit wake-up in the datasheet is 4.0 us (fast), so ready comes well after
-the corner has settled and before the filter bench's input step 8 us after enable. run low clears
+the corner has settled and before the filter bench's input step 6.5 us after enable. run low clears
 the count and ready asynchronously, so en falling or pd rising at any time restarts the count.
 
 | Port | Direction | Description |
