@@ -83,10 +83,10 @@ if {$variant eq "standby"} {
 # mirrored core 1 ns and 0.5 ns steps let a Newton iterate turn NaN at phi's falling edge, which
 # stops the run with 'timestep too small' (design notes, Stops on the mirrored core). At 0.5 ns the
 # fast trim_ends run also moved phi's high time by 0.4 ns for 24 periods at code 0 and failed its
-# settling check. The sign-off voids any run whose output carries an ngspice error, so a stopped
-# run is not retried with other settings. xmu=0.45 damps trap's ringing on the kit devices' inner
-# nodes (design notes, Trap ringing and damped integration). A charge tolerance of 0.1 pC keeps
-# trap from cutting steps for the femtofarad gate nodes of the clock path.
+# settling check, and 0.7 ns moved the corner at slow by 1.9% (design notes, CPU time). A run that
+# ngspice stops is made once more with gear, below. xmu=0.45 damps trap's ringing on the kit
+# devices' inner nodes (design notes, Trap ringing and damped integration). A charge tolerance of
+# 0.1 pC keeps trap from cutting steps for the femtofarad gate nodes of the clock path.
 set maxStep 0.35n
 kit_cells $netlist {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_lgcp_1} [file join $folder kitcells.spice]
 

@@ -531,6 +531,85 @@ the core and SIGNOFF OPEN for the filter, csc_settling the only failed row. Its 
 the gear run of mismatch sample 2 with its stopped trap run, 3,903 s of CPU in ngspice. A machine of
 two cores would need about 350 min.
 
+The same CI run did not finish within the 120 min limit of the landing check on its machine. Each
+filter run's ngspice time is mostly device evaluation: on a 4.5 us copy of the typical filter deck
+of that run (outside the benches, 2026-12-26), 471 of 557 s went to loading the matrix, 79 s to
+factoring it, and a profile of the running deck put 42% in the kit's PSP model, 13% in the maths
+library it calls and 8% in the r3_cmc resistor model. The matrix had 4,360 equations, most of
+them inner nodes of the kit's MOS. Of the core's 140 MOS, 124 were the trim cells' switches, whose
+gates are static, and 94 devices (78 cap_cmim and 16 rppd, the dummies) had every terminal on one
+net.
+
+A first further reduction joined the trim cells of one bit on one side into one cell (their
+switches as fingers, their capacitors as one cap_cmim with the summed area and perimeter) and left
+the core 36 MOS and the deck 3,700 equations. The sign-off then refused the netlist as an
+extraction of the core (cap_cmim 16 against 68 in the schematic, MOS 36 against 140, nets 51
+against 103, counting parallel devices as one; clean-clone CI run of 7f7fb02, 2026-12-26, which
+ended SIGNOFF FAIL within minutes), because the cells' bottom plates are distinct nets. The
+reduced extraction (``layout/reduce.tcl``) now joins only devices between the same nets: fingers,
+as before, and parallel capacitors, into one cap_cmim with the summed area and perimeter (the
+integrating capacitors' 19 units each and the fixed Csc units, 92 capacitors into 6). The kit's
+cap_cmim takes its value from area and perimeter, and its mismatch once per device with a sigma
+that falls as one over the root of the area, so the joined capacitor keeps its value and its
+spread. It also drops the 94 devices with every terminal on one net (78 cap_cmim and 16 rppd
+dummies). The 4.5 us copies below ran seven at a time (outside the benches, 2026-12-26, typical,
+from the deck of the CI run of f2bd176).
+
+===========================================  ===========  ==========  ========  =========  ==============
+Deck                                         Time points  Rejected    Newton    CPU (s)    d, 4 to 4.5 us
+===========================================  ===========  ==========  ========  =========  ==============
+trap, xmu=0.45, steps of at most 0.35 ns     17,029       1,002       74,387    653        0.5622
+the same, trim cells joined (dropped)        17,019       997         74,306    490        0.5614
+trap, xmu=0.45, 0.7 ns                       11,392       1,091       59,239    513        0.5596
+trap, xmu=0.45, 1 ns                         9,937        1,187       56,181    508        0.5490
+gear, 0.7 ns                                 14,430       2,146       76,106    645        0.5628
+gear, 1 ns                                   12,847       2,128       72,275    630        0.5618
+gear, 1.5 ns                                 11,758       2,129       69,688    599        0.5634
+===========================================  ===========  ==========  ========  =========  ==============
+
+The deck with joined trim cells started after the others and ran its end with fewer runs beside
+it, so its CPU figure flatters it; its matrix load time fell from 471 to 361 s for the same Newton
+iterations, and its duty cycle per 0.5 us stayed within 0.4% of the deck before it from 2.5 to
+4.5 us, and its outputs within 0.1 mV. Gear took no fewer Newton iterations, because it rejected
+twice the time points. Trap at 1 ns saved a quarter of the iterations, but its duty cycle ran 2.4%
+away from the 0.35 ns deck at 4 us.
+
+The filter bench was then run with steps of at most 0.7 ns, the step 6.5 us after enable and the
+present reduction (``signoff sim``, typical with its mismatch samples, slow and fast, 2026-12-26,
+ten runs sharing eight cores). Every run finished without a stop.
+
+=================  ===========  ==================  ============  ============  ========  ============
+Run                CPU (s)      Spread before step  Wake-up (us)  f3dB (kHz)    Q         Model (%)
+=================  ===========  ==================  ============  ============  ========  ============
+typical            1,429        0.21%               2.25          249.6         0.719     1.499
+sample 1           1,447        2.62%               4.5           253.0         0.7176
+sample 2           1,442        0.38%               2.75          249.2         0.7144
+sample 3           1,445        1.21%               2.25          248.0         0.7172
+sample 4           1,506        0.53%               4.25          250.8         0.725
+sample 5           1,427        1.67%               2.25          248.7         0.7185
+sample 6           1,463        1.04%               2.25          249.5         0.7196
+sample 7           1,473        1.36%               2.25          245.4         0.7169
+slow               1,621        1.97%               4.25          251.9         0.7272        2.659
+fast               1,464        2.47%               4.0           248.0         0.7131        0.571
+=================  ===========  ==================  ============  ============  ========  ============
+
+The same bench with steps of at most 0.35 ns read at slow 247.1 kHz, Q 0.7274, a model error of
+0.770% and a spread of 0.51% (1,733 s of CPU), and at fast 248.1 kHz, Q 0.7121, 0.611% and 0.78%
+(1,778 s), each run alone beside at most two others (``signoff sim``, 2026-12-27). So 0.7 ns moved
+the corner at slow by 1.9% and its model error to 2.659% against the row's 3%, and the spread
+before the step reached 2.62% against the bench's 3%. At slow the duty cycle under 0.7 ns fell to
+0.638 at 6 us and rose to 0.659 after the step. The larger step moves the corner by more than the
+sign-off can spare, so the wake variant keeps steps of at most 0.35 ns. At 0.35 ns the earlier step
+moved the corner at slow from 249.2 to 247.1 kHz and at fast from 247.6 to 248.1 kHz, against
+the CI run of f2bd176, as the duty cycle at slow still rises by about 1% after the input step.
+
+The wake variant's step now comes 6.5 us after enable, and a run ends at 13.05 us instead of
+14.55 us. In the runs of f2bd176 the duty cycle per 0.5 us was within 1.2% of its mean over the fit
+window from 5.5 us after enable on at every corner and sample, and its spread per reference period
+over the 2 us before a step 6.5 us after enable would have read 0.61% to 2.17% against the bench's
+3%, where the 2 us before the step at 8 us read 0.01% to 1.27%. The standby variant, whose own
+check failed when it ended 5 us after enable, keeps 8 us.
+
 Trim ends in the filter run
 ---------------------------
 The trim ends were moved into the filter bench's transient at slow and fast, after the step fit.

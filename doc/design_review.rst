@@ -135,9 +135,10 @@ stands in ``signoff/pending``.
        run is low). The ramp charges on through the threshold without a steering pair; latched and
        Schmitt versions stopped more and were dropped. Whole-circuit transients run trap with
        steps of at most 0.35 ns, damped by xmu=0.45 against the ringing of the kit devices' inner
-       nodes, a charge tolerance of 0.1 pC and the step 8 us after enable, and a run that ngspice
-       stops is made once more with gear (J1); the non-overlap feeds back from the drivers without
-       delay cells. The standby variant starts from standby's operating point
+       nodes, a charge tolerance of 0.1 pC and the step 6.5 us after enable (8 us in the standby
+       variant), and a run that ngspice stops is made once more with gear (J1); the reduced
+       extraction joins fingers and parallel capacitors and drops devices shorted on one net;
+       the non-overlap feeds back from the drivers without delay cells. The standby variant starts from standby's operating point
        (design notes).
      - Whole-circuit rows at every corner and sample; the CPU target and any run that still stops
        stand in ``signoff/pending``.
