@@ -116,23 +116,23 @@ search found for it on the model, and each mismatch sample at the code of the ty
      - Code after trim
    * - Typical (tt, 1.2 V, 27 C)
      - 252.4
-     - 248.9
+     - 248.4
      - 15
    * - Slow (ss, 1.08 V, -20 C)
      - 253.5
-     - 249.2
+     - 247.1
      - 15
    * - Fast (ff, 1.32 V, 85 C)
      - 251.1
-     - 247.6
+     - 248.1
      - 15
    * - Mismatch samples 1 to 8, typical
      - 251.5 to 254.2
-     - 246.5 to 251.8
+     - 244.9 to 251.2
      - 15
    * - Spread of all eleven runs
      - 251.1 to 254.2 (+0.4% to +1.7%)
-     - 246.5 to 251.8 (-1.4% to +0.7%)
+     - 244.9 to 251.2 (-2.0% to +0.5%)
      -
    * - Limit
      - 
@@ -140,19 +140,20 @@ search found for it on the model, and each mismatch sample at the code of the ty
      -
 
 The figures before trim come from the clean-clone CI run of commit 6b1c47f (2026-12-24), and those
-after trim from the clean-clone CI run of commit f2bd176 (2026-12-26). The later commit draws the
-core's capacitor rows 0.6 um apart, joins parallel fingers in the core's reduced extraction, runs
-the controller in Icarus on the whole circuit's record and takes steps of at most 0.35 ns. The
+after trim from the clean-clone CI run of commit 6a8d379 (2026-12-27). The later commit draws the
+core's capacitor rows 0.6 um apart, joins parallel fingers and capacitors in the core's reduced
+extraction, runs the controller in Icarus on the whole circuit's record, takes steps of at most
+0.35 ns and applies the input step 6.5 us after enable instead of 8 us. The
 master loop takes out the resistors' process spread and Csc tracks the integrating capacitors, so
 the search finds the same code at every process corner. At code 15 the model's gain at 250 kHz is
 -3.02 to -3.06 dB, so its -3 dB point lies just below 250 kHz, and the transistors' fitted corners
-lie within 1.0% of 250 kHz at the three corners and within 1.4% in the mismatch samples.
+lie within 1.2% of 250 kHz at the three corners and within 2.1% in the mismatch samples.
 
 Characteristics
 ---------------
 
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C. Every figure in
-the tables below comes from the clean-clone CI run of commit f2bd176 (``.ci/run``, 2026-12-26).
+the tables below comes from the clean-clone CI run of commit 6a8d379 (``.ci/run``, 2026-12-27).
 Each whole-circuit run simulates the drawn core's extraction with the other blocks as schematics
 with junction areas and wire-load estimates, which the sign-off reports as "schematic". The table
 holds every row of the specification and of the project, with the least margin over the corners
@@ -178,7 +179,7 @@ give the opamps' distortion alone and not the circuit's.
      - 393.7
      - filter
    * - Locked duty cycle
-     - 0.548
+     - 0.552
      - 0.649
      - 0.453
      - filter
@@ -205,7 +206,7 @@ give the opamps' distortion alone and not the circuit's.
 ``make plots`` draws these from the same CI run's filter records. The step response is shown as
 means over each 32 MHz period. The frequency response gives the model's gain at single tones
 beside the second-order response of the transistors' fitted step, both at code 15. The wake-up
-plot is taken at fast, whose wake-up of 4.0 us equals those at typical and slow. The output
+plot is taken at fast, whose wake-up reads 3.75 us, against 2.25 us at typical and 4.0 us at slow. The output
 common mode leaves vcm for about 0.3 us when the clocks start.
 
 Area

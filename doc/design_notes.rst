@@ -552,7 +552,7 @@ integrating capacitors' 19 units each and the fixed Csc units, 92 capacitors int
 cap_cmim takes its value from area and perimeter, and its mismatch once per device with a sigma
 that falls as one over the root of the area, so the joined capacitor keeps its value and its
 spread. It also drops the 94 devices with every terminal on one net (78 cap_cmim and 16 rppd
-dummies). The 4.5 us copies below ran seven at a time (outside the benches, 2026-12-26, typical,
+dummies). The typical filter deck then has 4,116 equations against 4,360. The 4.5 us copies below ran seven at a time (outside the benches, 2026-12-26, typical,
 from the deck of the CI run of f2bd176).
 
 ===========================================  ===========  ==========  ========  =========  ==============
@@ -609,6 +609,18 @@ window from 5.5 us after enable on at every corner and sample, and its spread pe
 over the 2 us before a step 6.5 us after enable would have read 0.61% to 2.17% against the bench's
 3%, where the 2 us before the step at 8 us read 0.01% to 1.27%. The standby variant, whose own
 check failed when it ended 5 us after enable, keeps 8 us.
+
+In the clean-clone CI run of commit 6a8d379 (``.ci/run``, empty HOME, 8 cores, 2026-12-27), with
+the reduction above and the input step 6.5 us after enable, the whole of CI took 5,217 s (87 min)
+and 38,938 s of CPU (649 min, read by ``/usr/bin/time -v``), and ended SIGNOFF PASS for the core
+and SIGNOFF OPEN for the filter, csc_settling the only failed row. The ten filter runs that trap
+finished took 1,897 to 2,031 s of CPU in ngspice each, against 2,045 to 2,189 s in the run of
+f2bd176, and the trim_ends runs 3,712 and 3,780 s against 3,784 and 3,861 s, so joining the
+capacitors saved little. Mismatch sample 8 stopped under trap at 2.157 us after 325 s, and its gear
+run took 2,460 s. The longest benches were the trim_ends runs, which ended about 73 min into the
+run, and the filter runs ended about 8 min later. A machine of two cores would need over 5 hours.
+The same runs made alone or beside one or two others take about 1,750 s (``signoff sim``, above),
+so a run's CPU time grows by about 15% when every core is busy.
 
 Trim ends in the filter run
 ---------------------------

@@ -34,7 +34,7 @@ no node of the core floats in any mode.
 ellwake_ctrl (`design/ellwake_ctrl.sv`, synthesisable SystemVerilog) counts rising edges of the
 gated reference clock while run is high and raises ready on the 24th, 5.75 to 6 us after run rises.
 It is not instanced in the top netlist ellwakefilter, which has no ready pin.
-The slowest whole-circuit wake-up in the datasheet is 4.0 us (fast), so ready comes well after
+The slowest whole-circuit wake-up in the datasheet is 4.0 us (slow), so ready comes well after
 the corner has settled and before the filter bench's input step 6.5 us after enable. run low clears
 the count and ready asynchronously, so en falling or pd rising at any time restarts the count.
 
@@ -75,25 +75,25 @@ In power-down its clock is blocked at the top's NOR2 with pd.
 
 The whole-circuit benches simulate the schematic blocks in `design/` around the drawn core's
 extraction (`make build`), in ngspice 45. The datasheet gives the main figures. The figures below
-are the benches' further results, from the clean-clone CI run of commit f2bd176 (`.ci/run`, empty
-HOME, 8 cores, 2026-12-26). The wake runs use the code of the trim search (15 at each corner), and
-the standby and trim-ends runs code 16. In that run ngspice stopped the trap run of mismatch sample 2
-at 10.690 us, and its figures come from the gear run that the bench made next. `signoff/pending`
+are the benches' further results, from the clean-clone CI run of commit 6a8d379 (`.ci/run`, empty
+HOME, 8 cores, 2026-12-27). The wake runs use the code of the trim search (15 at each corner), and
+the standby and trim-ends runs code 16. In that run ngspice stopped the trap run of mismatch sample 8
+at 2.157 us, and its figures come from the gear run that the bench made next. `signoff/pending`
 lists what is not met or not built.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Corner in mismatch samples 1 to 8, code 15 (kHz) | 251.8, 248.8, 248.3, 249.2, 246.9, 248.5, 246.5, 247.6 | | | 235 to 265 | filter |
-| Wake-up in mismatch samples 1 to 8 (us) | 3.5, 2.5, 2.25, 3.75, 2.25, 2.25, 2.0, 2.25 | | | | filter |
+| Corner in mismatch samples 1 to 8, code 15 (kHz) | 251.2, 247.5, 247.4, 250.2, 248.2, 248.2, 244.9, 248.8 | | | 235 to 265 | filter |
+| Wake-up in mismatch samples 1 to 8 (us) | 2.0, 2.75, 2.25, 4.0, 2.25, 2.25, 2.25, 2.5 | | | | filter |
 | Wake-up from standby's steady state, en alone (us) | 1.75 | | | 12 | wake_standby |
-| Margin of ready over the wake-up (us) | 1.88 | 1.88 | 1.88 | 0, project row ready_after_wake | filter |
+| Margin of ready over the wake-up (us) | 3.63 | 1.88 | 2.13 | 0, project row ready_after_wake | filter |
 | Margin of ready over the wake-up from standby (us) | 4.13 | | | | wake_standby |
 | Differential output offset with 1 mV in (mV) | 0.87 | 0.89 | 0.86 | 20, project row loop_sign | filter |
-| Same, mismatch samples 1 to 8 (mV) | -1.3, -5.0, 0.4, 5.6, -5.0, -4.8, -3.9, 1.4 | | | | filter |
+| Same, mismatch samples 1 to 8 (mV) | -2.8, -7.5, -0.7, 7.6, 0.2, -6.8, -1.6, 2.3 | | | | filter |
 | vcm pin load in run (uA) | 11.1 | 10.2 | 12.3 | | filter |
-| Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | 19.50, 15.89 | 18.19, 17.60 | 15 | trim_ends |
+| Locked duty cycle below code 16 at code 0, above it at code 31 (%) | | 19.48, 15.92 | 18.45, 17.28 | 15 | trim_ends |
 | Duty cycle with a phi edge in every period, lowest and highest | 0.188, 0.937 | 0.279, 0.901 | 0.149, 0.993 | at most 0.30, at least 0.75 | dutygen |
-| Csc top plate residual 3 ns before the end of each reference phase, whole circuit (% of the step) | 0.898 | 0.543 | 0.276 | printed only | filter |
+| Csc top plate residual 3 ns before the end of each reference phase, whole circuit (% of the step) | 1.007 | 0.543 | 0.276 | printed only | filter |
 | Csc differential residual at the end of the sample and dump phases, core alone (%) | 0.037, 0.237 | 0.195, 0.221 | 0.014, 0.076 | 0.1, project row csc_settling | packet |
 | Phase margin, integrators and master, on, released and off cases (deg) | 75.7 to 96.9 | 74.5 to 96.0 | 74.1 to 94.6 | 55 | stability |
 | Phase margin, CMFB loops, same cases (deg) | 68.6 to 73.7 | 71.6 to 76.5 | 65.0 to 70.4 | 55 | stability |
@@ -199,7 +199,7 @@ model reads the transistors' locked duty cycle within 1% at every corner, but it
 |---|---|---|---|---|---|
 | THD, 0.6 Vpp differential 10 kHz, code 16 (dBc) | -108.4 | -122.5 | -105.9 | -60 at slow, stretch -70 | `make model-corners`, 2026-12-24 |
 | Corner, fitted step, code 16 (kHz) | 248.75 | 248.23 | 249.43 | | `make model-corners`, 2026-12-24 |
-| Corner below the transistors', code 15 (%) | 1.24 | 1.60 | 0.41 | 3 | CI run of f2bd176 |
+| Corner below the transistors', code 15 (%) | 1.03 | 0.77 | 0.61 | 3 | CI run of 6a8d379 |
 | Pole Q, code 16 | 0.703 | 0.711 | 0.697 | | `make model-corners`, 2026-12-24 |
 | Locked duty cycle, code 16 | 0.5563 | 0.6667 | 0.4601 | | `make model-corners`, 2026-12-24 |
 
@@ -211,7 +211,7 @@ runs it for the filter bench. It copies the run's header with the mismatch libra
 model in about 10 s of CPU after about 50 s of block simulation. The wake runs of the filter bench
 use the code it returns, so each mismatch sample runs at the typical code. The standby and trim-ends
 variants keep code 16, because they measure the wake-up and the trim range. The search found code
-15 at typical, slow and fast (CI run of f2bd176).
+15 at typical, slow and fast (CI run of 6a8d379).
 
 ## Running it
 
@@ -225,12 +225,12 @@ signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `s
 
 | Command | What it does |
 |---|---|
-| `make` | builds the core's extraction and runs one whole-filter transient at the typical corner, without mismatch samples, after the trim search on the model (about 35 min of CPU); prints every figure, the rows it reaches and the run's CPU time, and fails only when the run itself fails |
+| `make` | builds the core's extraction and runs one whole-filter transient at the typical corner, without mismatch samples, after the trim search on the model (about 32 min of CPU); prints every figure, the rows it reaches and the run's CPU time, and fails only when the run itself fails |
 | `make test` | the tcltest cases of the measurement procedures, and of `layout/rules.py` on the core drawn from `layout/core.py` and on two planted layout faults |
 | `make check` | tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make core` | writes `design/ellwake_core.sp` again from `design/make_core.tcl` |
 | `make layout` | draws the core into `build/core/ellwake_core.gds` from `layout/core.py` |
-| `make build` | the core netlist, its layout, and its extraction with couplings under 1 fF off the Csc cells moved to vss, parallel MOS fingers joined and nets that hold only capacitors to vss dropped (`build/core/ellwake_core.reduced.spice`), which the whole-circuit benches simulate |
+| `make build` | the core netlist, its layout, and its extraction with couplings under 1 fF off the Csc cells moved to vss, parallel MOS fingers and parallel capacitors joined, and devices with every terminal on one net and nets that hold only capacitors to vss dropped (`build/core/ellwake_core.reduced.spice`), which the whole-circuit benches simulate |
 | `make picture` | writes `doc/core.png` from the drawn core |
 | `make cases` | writes the synthetic test records in `tests/cases/` again |
 | `make lock` | copies the locked limits from the shared lock folder beside the configuration |
@@ -247,9 +247,10 @@ would start only after the first eight filter runs had ended. The filter bench's
 runs take nice 10 instead, and the trim_ends runs and the short benches keep the processor first.
 The filter configuration sets `patience = 2`, which doubles every time-out, because runs that share
 the cores take longer from start to end. On the 8-core machine of 2026-12-26 the clean-clone CI run
-of 4648d36 took 86 min and 641 CPU-min. In that of f2bd176 ngspice stopped one run, whose gear run
-then set the end: it took 117 min and 701 CPU-min, near the 120 min limit (design notes, CPU time;
-`signoff/pending`, filter_cpu).
+of f2bd176 took 117 min and 701 CPU-min, because ngspice stopped one run late and its gear run set
+the end. That of 6a8d379, with the input step 6.5 us after enable and ngspice stopping one run at
+2.157 us, took 87 min and 649 CPU-min, so a machine of two cores would need over five hours
+(design notes, CPU time; `signoff/pending`, filter_cpu).
 
 ## Layout of the project
 
