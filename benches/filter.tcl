@@ -32,7 +32,8 @@ set tEnable $tPd
 # The step comes 6.5 us after enable. By 5.5 us after enable the duty cycle is within 1.2% of its
 # mean over the fit window at every corner and mismatch sample, and the 2 us window that checks the
 # lock before the step starts after the slowest wake-up, 4 us (design notes, CPU time). The standby
-# variant, whose lock settles later, ends 8 us after enable.
+# variant keeps 8 us: its own settling check failed when it ended 5 us after enable, and it has
+# not been run to 6.5 us.
 set tStep [expr {$tEnable + ($variant eq "standby" ? 8e-6 : 6.5e-6)}]
 set fitWindow 6e-6
 set tStop [expr {$variant eq "wake" ? $tStep + $fitWindow + 50e-9 : $tStep}]

@@ -190,15 +190,14 @@ set remaining {}
 foreach line $body {
     set fields [regexp -inline -all {\S+} $line]
     if {[string match -nocase x* [lindex $fields 0]]} {
-        set model {}
+        set modelTerminals 0
         foreach {candidate terminalCount} $terminals {
             if {[lindex $fields [expr {$terminalCount + 1}]] eq $candidate} {
-                set model $candidate
                 set modelTerminals $terminalCount
                 break
             }
         }
-        if {$model ne "" && [llength [lsort -unique [lrange $fields 1 $modelTerminals]]] == 1} {
+        if {$modelTerminals > 0 && [llength [lsort -unique [lrange $fields 1 $modelTerminals]]] == 1} {
             incr shorted
             continue
         }
